@@ -7,13 +7,14 @@ GENERATOR  := $(wildcard xschem/gen/*.py)
 LEAVES     := orcgain_ota orcgain_cmfb orcgain_bias orcgain_clkgen \
               orcgain_swreset orcgain_swboot orcgain_swtg
 NETLISTS   := $(LEAVES:%=build/xschem/%.spice)
+CORE       := build/core/orcgain_core.spice
 COSIM      := build/cosim/orcgain_sequencer_cosim.so
 RTL        := rtl/orcgain_sequencer.sv rtl/orcgain_sequencer_cosim.v
 CONFIG     := signoff/orcgain.toml
 
-.PHONY: all schematics netlists cosim test signoff typical clean
+.PHONY: all schematics netlists core cosim test signoff typical clean
 
-all: schematics netlists cosim
+all: schematics netlists core cosim
 
 #----------------------------------------------------------------------------
 # Leaf schematics
@@ -37,6 +38,19 @@ build/xschem/%.spice: xschem/%.sch
 	HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set undo_type memory' -o build/xschem $< > build/xschem/$*.log 2>&1
 	@grep -q '^\*\*\.subckt $* ' $@ || { cat build/xschem/$*.log; echo "no netlist for $*"; rm -f $@; exit 1; }
+
+#----------------------------------------------------------------------------
+# Core schematic
+#----------------------------------------------------------------------------
+# The drawn block is the core, so its schematic holds the hand-written level
+# and both leaves, with the leaves' own .subckt lines restored.
+core: $(CORE)
+
+$(CORE): build/xschem/orcgain_ota.spice build/xschem/orcgain_cmfb.spice spice/orcgain_core.spice
+	@mkdir -p build/core
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' \
+	  build/xschem/orcgain_ota.spice build/xschem/orcgain_cmfb.spice > $@
+	cat spice/orcgain_core.spice >> $@
 
 #----------------------------------------------------------------------------
 # Sequencer cosimulation library

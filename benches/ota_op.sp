@@ -2,8 +2,6 @@ orcgain ota_op: core operating point, chord gain and current
 *============================================================================
 * ota_op.sp  core operating point, chord gain and current
 *============================================================================
-.include ../spice/orcgain_core.spice
-
 .options reltol=1e-5 vntol=1e-9
 
 *----------------------------------------------------------------------------
@@ -46,7 +44,7 @@ Bin     inn    0   V = 0.8 - v(vid)/2
 *----------------------------------------------------------------------------
 * Core and ADC load
 *----------------------------------------------------------------------------
-xcore vdd vss inp inn outp outn vcmo ibias c1 c1b c2 c2b hold holdb orcgain_core
+xcore vdd vss inp inn outp outn ctrl ctrl vcmo ibias c1 c1b c2 c2b hold holdb orcgain_core
 xloadp outp vss sky130_fd_pr__cap_mim_m3_1 W=22.36 L=22.36 MF=1 m=1
 xloadn outn vss sky130_fd_pr__cap_mim_m3_1 W=22.36 L=22.36 MF=1 m=1
 
@@ -65,7 +63,7 @@ set cmfb_lvt  = ( mq1 )
 set cmfb_pfet = ( mq2 mq3 mq5 )
 set cmfb_nfet = ( mq4 mq6 mq7 )
 
-set vectors = ( v(outp) v(outn) v(inp) v(inn) v(vcmo) v(ibias) v(xcore.ctrl) v(xcore.xcmfb.vbcm) i(vdd) @m.xcore.xota.xmip.m{$lvt}[gm] )
+set vectors = ( v(outp) v(outn) v(inp) v(inn) v(vcmo) v(ibias) v(ctrl) v(xcore.xcmfb.vbcm) i(vdd) @m.xcore.xota.xmip.m{$lvt}[gm] )
 foreach d $ota_lvt
   set vectors = ( $vectors @m.xcore.xota.x{$d}.m{$lvt}[vds] @m.xcore.xota.x{$d}.m{$lvt}[vdsat] )
 end

@@ -1,7 +1,10 @@
 *============================================================================
 * orcgain_core.spice  OTA with its switched-capacitor CMFB
 *============================================================================
-.subckt orcgain_core vdd vss inp inn outp outn vcmo ibias c1 c1b c2 c2b hold holdb
-xota  vdd vss inp inn outp outn ctrl ibias orcgain_ota
-xcmfb vdd vss outp outn ctrl vcmo ibias c1 c1b c2 c2b hold holdb orcgain_cmfb
+* The two control nets are separate ports. The level above joins them, so
+* that a loop probe can break the common-mode loop between them.
+.subckt orcgain_core vdd vss inp inn outp outn ota_ctrl cmfb_ctrl vcmo ibias
++ c1 c1b c2 c2b hold holdb
+xota  vdd vss inp inn outp outn ota_ctrl ibias orcgain_ota
+xcmfb vdd vss outp outn cmfb_ctrl vcmo ibias c1 c1b c2 c2b hold holdb orcgain_cmfb
 .ends orcgain_core
