@@ -53,8 +53,8 @@ xclkgen  vdd 0 clk en run hold gain0 gain1
 xsampler vdd 0 inp inn sump sumn outp outn vcmo
 +        p1e p1eb p1 p1b p2 p2b p1g1 p1g1b p2g1 p2g1b p1g2 p1g2b p2g2 p2g2b
 +        d1 d1b d2 d2b orcgain_sampler
-xota     vdd 0 ota_inp ota_inn outp outn ota_ctrl ibias orcgain_ota
-xcmfb    vdd 0 outp outn cmfb_ctrl vcmo ibias c1 c1b c2 c2b preset presetb orcgain_cmfb
+xota     vdd 0 ota_inp ota_inn outp outn ota_ctrl ibias vbp vbpc vbnc orcgain_ota
+xcmfb    vdd 0 outp outn cmfb_ctrl vcmo vbp vbpc vbnc c1 c1b c2 c2b preset presetb orcgain_cmfb
 xloadp   outp 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xloadn   outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 

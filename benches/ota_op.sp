@@ -56,12 +56,11 @@ set nfet = sky130_fd_pr__nfet_01v8
 set lvt  = sky130_fd_pr__nfet_01v8_lvt
 
 * devices by model, as xcore.<block>.<instance>
-set ota_lvt  = ( mr mt mip min mb1 mb2 )
+set ota_lvt  = ( mr mt mip min mb1 mb1c mb2 )
 set ota_pfet = ( mpsp mpsn mpcp mpcn mpb mpbx mpbc mpb2 )
 set ota_nfet = ( mncp mncn mnsp mnsn mnbc )
-set cmfb_lvt  = ( mq1 )
-set cmfb_pfet = ( mq2 mq3 mq5 )
-set cmfb_nfet = ( mq4 mq6 mq7 )
+set cmfb_pfet = ( mq5 mq5c )
+set cmfb_nfet = ( mq6 mq7 )
 
 set vectors = ( v(outp) v(outn) v(inp) v(inn) v(vcmo) v(ibias) v(ctrl) v(xcore.xcmfb.vbcm) i(vdd) @m.xcore.xota.xmip.m{$lvt}[gm] )
 foreach d $ota_lvt
@@ -72,9 +71,6 @@ foreach d $ota_pfet
 end
 foreach d $ota_nfet
   set vectors = ( $vectors @m.xcore.xota.x{$d}.m{$nfet}[vds] @m.xcore.xota.x{$d}.m{$nfet}[vdsat] )
-end
-foreach d $cmfb_lvt
-  set vectors = ( $vectors @m.xcore.xcmfb.x{$d}.m{$lvt}[vds] @m.xcore.xcmfb.x{$d}.m{$lvt}[vdsat] )
 end
 foreach d $cmfb_pfet
   set vectors = ( $vectors @m.xcore.xcmfb.x{$d}.m{$pfet}[vds] @m.xcore.xcmfb.x{$d}.m{$pfet}[vdsat] )

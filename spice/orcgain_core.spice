@@ -5,6 +5,6 @@
 * that a loop probe can break the common-mode loop between them.
 .subckt orcgain_core vdd vss inp inn outp outn ota_ctrl cmfb_ctrl vcmo ibias
 + c1 c1b c2 c2b hold holdb
-xota  vdd vss inp inn outp outn ota_ctrl ibias orcgain_ota
-xcmfb vdd vss outp outn cmfb_ctrl vcmo ibias c1 c1b c2 c2b hold holdb orcgain_cmfb
+xota  vdd vss inp inn outp outn ota_ctrl ibias vbp vbpc vbnc orcgain_ota
+xcmfb vdd vss outp outn cmfb_ctrl vcmo vbp vbpc vbnc c1 c1b c2 c2b hold holdb orcgain_cmfb
 .ends orcgain_core

@@ -7,31 +7,25 @@ from schematic import NMOS, NMOS_LVT, PMOS, PMOS_LVT, Sheet
 def build():
     sheet = Sheet("orcgain_cmfb", "switched-capacitor CMFB with replica bias")
     for kind, net in (("iopin", "vdd"), ("iopin", "vss"), ("ipin", "outp"), ("ipin", "outn"),
-                      ("opin", "ctrl"), ("ipin", "vcmo"), ("ipin", "ibias"), ("ipin", "c1"),
-                      ("ipin", "c1b"), ("ipin", "c2"), ("ipin", "c2b"), ("ipin", "hold"),
-                      ("ipin", "holdb")):
+                      ("opin", "ctrl"), ("ipin", "vcmo"), ("ipin", "vbp"), ("ipin", "vbpc"),
+                      ("ipin", "vbnc"), ("ipin", "c1"), ("ipin", "c1b"), ("ipin", "c2"), ("ipin", "c2b"),
+                      ("ipin", "hold"), ("ipin", "holdb")):
         sheet.port(kind, net)
 
-    sheet.group("Replica of the controlled branch")
-    sheet.mos("MQ2", PMOS, "pgate", "pgate", "vdd", "vdd", 24.4, 1,
-              "diode at the density of MPB")
-    sheet.mos("MQ3", PMOS, "vbnc", "pgate", "vdd", "vdd", 6.5, 1,
-              "feeds the copy of the vbnc diode")
-    sheet.mos("MQ5", PMOS, "vbcm", "pgate", "vdd", "vdd", 22.3, 1,
-              "replica source, 9% below 1:1, which lowers V_bcm by about 5 mV to offset the charge the switches leave on Cs")
-    sheet.mos("MQ1", NMOS_LVT, "pgate", "ibias", "vss", "vss", 8, 1,
-              "copy of MB1 from ibias, 10 uA")
-    sheet.mos("MQ4", NMOS, "vbnc", "vbnc", "vss", "vss", 0.5, 1.87,
-              "copy of MNBC in the OTA")
+    sheet.group("Replica of one folded branch at 1/8")
+    sheet.mos("MQ5", PMOS, "replica", "vbp", "vdd", "vdd", 24.4, 1,
+              "on the OTA's vbp, same fingers as MPB, so it carries MPSP / 14 with MPSP's errors", fingers=2)
+    sheet.mos("MQ5C", PMOS, "vbcm", "vbpc", "replica", "vdd", 11.25, 0.5,
+              "at the density of MPCP, so MQ5 sees the Vds of MPSP")
     sheet.mos("MQ6", NMOS, "vbcm", "vbnc", "rsink", "vss", 7, 1,
-              "replica of MNCP at 1/8")
+              "one finger of MNCP, 1/8")
     sheet.mos("MQ7", NMOS, "rsink", "vbcm", "vss", "vss", 7, 1,
-              "replica of MNSP at 1/8, its gate is V_bcm")
+              "one finger of MNSP, 1/8, its gate is V_bcm")
 
     sheet.group("Fixed and switched capacitors")
-    sheet.cap("CCP", "ctrl", "outp", 7, 7,
-              "Cc 100 fF, the only CMFB load on the output in phase 2")
-    sheet.cap("CCN", "ctrl", "outn", 7, 7,
+    sheet.cap("CCP", "ctrl", "outp", 12.2, 12.2,
+              "Cc 300 fF, so charge left on ctrl moves the output common mode little")
+    sheet.cap("CCN", "ctrl", "outn", 12.2, 12.2,
               "bottom plate on the output, away from ctrl")
     sheet.cap("CSP", "cs_ctrlp", "cs_outp", 8.6, 8.6,
               "Cs 150 fF")

@@ -7,7 +7,8 @@ from schematic import NMOS, NMOS_LVT, PMOS, Sheet
 def build():
     sheet = Sheet("orcgain_ota", "folded-cascode OTA with cascode bias")
     for kind, net in (("iopin", "vdd"), ("iopin", "vss"), ("ipin", "inp"), ("ipin", "inn"),
-                      ("opin", "outp"), ("opin", "outn"), ("ipin", "ctrl"), ("ipin", "ibias")):
+                      ("opin", "outp"), ("opin", "outn"), ("ipin", "ctrl"), ("ipin", "ibias"),
+                      ("opin", "vbp"), ("opin", "vbpc"), ("opin", "vbnc")):
         sheet.port(kind, net)
 
     sheet.group("Folding sources and PMOS bias")
@@ -17,8 +18,8 @@ def build():
               "Vdsat 0.13 V at ss_hot, Vds - Vdsat 31 mV at ss_cold (ota_op)", fingers=28)
     sheet.mos("MPB", PMOS, "pdiode", "vbp", "vdd", "vdd", 24.4, 1,
               "vbp diode, 1/14 of MPSP", fingers=2)
-    sheet.mos("MPB2", PMOS, "vbnc", "vbp", "vdd", "vdd", 6.1, 1,
-              "vbnc branch, about 2.5 uA")
+    sheet.mos("MPB2", PMOS, "vbnc", "vbpc", "vdd", "vdd", 0.75, 1.2,
+              "1.5 x MPBC into MNBC; on vbpc, not vbp, so vbnc needs no vbp to start")
 
     sheet.group("PMOS cascodes")
     sheet.mos("MPCP", PMOS, "outp", "vbpc", "foldp", "vdd", 90, 0.5,
@@ -35,8 +36,10 @@ def build():
               "cascode, 80 uA, Vds - Vdsat 71 mV with the output at 0.4 V, ss_hot (ota_op)", fingers=8)
     sheet.mos("MNCN", NMOS, "outn", "vbnc", "sinkn", "vss", 56, 1,
               "same size as the sink, replica MQ6 is 1/8 of it", fingers=8)
-    sheet.mos("MB1", NMOS_LVT, "vbp", "ibias", "vss", "vss", 8, 1,
-              "vbp branch, 10 uA, same size as MR", fingers=2)
+    sheet.mos("MB1", NMOS_LVT, "mirror", "ibias", "vss", "vss", 8, 1,
+              "vbp branch, same size as MR", fingers=2)
+    sheet.mos("MB1C", NMOS_LVT, "vbp", "vbnc", "mirror", "vss", 8, 0.5,
+              "holds MB1 near the tail's Vds at every supply, so MPSP and MT track", fingers=2)
     sheet.mos("MB2", NMOS_LVT, "vbpc", "ibias", "vss", "vss", 2, 1,
               "vbpc branch, about 2.5 uA")
 
@@ -55,6 +58,6 @@ def build():
               "input pair, Vgs 0.67 V at ss_cold leaves the tail in saturation", fingers=4)
     sheet.mos("MR", NMOS_LVT, "ibias", "ibias", "vss", "vss", 8, 1,
               "reference diode nfet_01v8_lvt W=8 L=1 on ibias, 10 uA, gate at 0.55 to 0.61 V (ota_op, four corners)", fingers=2)
-    sheet.mos("MT", NMOS_LVT, "tail", "ibias", "vss", "vss", 102, 1,
-              "tail 12 x MR, 120 uA, Vds - Vdsat 78 mV at ss_cold (ota_op)", fingers=24)
+    sheet.mos("MT", NMOS_LVT, "tail", "ibias", "vss", "vss", 96, 1,
+              "tail 12 x MR, so each sink carries 8 x MB1 as the replica assumes", fingers=24)
     return [sheet]
