@@ -4,132 +4,139 @@ K {}
 V {}
 S {}
 E {}
-T {orcgain_ota.sch  folded-cascode OTA with cascode bias} 0 -300 0 0 0.5 0.5 {}
-T {Typed out by xschem/gen/leaves.py from its device tables.} 0 -270 0 0 0.25 0.25 {}
-C {iopin.sym} 0 -240 0 0 {name=p1 lab=vdd}
-C {iopin.sym} 0 -220 0 0 {name=p2 lab=vss}
-C {ipin.sym} 0 -200 0 0 {name=p3 lab=inp}
-C {ipin.sym} 0 -180 0 0 {name=p4 lab=inn}
-C {opin.sym} 0 -160 0 0 {name=p5 lab=outp}
-C {opin.sym} 0 -140 0 0 {name=p6 lab=outn}
-C {ipin.sym} 0 -120 0 0 {name=p7 lab=ctrl}
-C {ipin.sym} 0 -100 0 0 {name=p8 lab=ibias}
-T {Folding sources and PMOS bias} 0 20 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 100 0 0 {name=MPSP L=1 W=341.6 nf=28 mult=1 ad=49.532 as=53.07 pd=349.72 ps=374.7 nrd=0.0008489 nrs=0.0008489 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 70 0 1 {name=l1 lab=vdd}
-C {lab_pin.sym} 280 100 0 0 {name=l2 lab=vbp}
-C {lab_pin.sym} 320 130 0 1 {name=l3 lab=foldp}
-C {lab_pin.sym} 320 100 0 1 {name=l4 lab=vdd}
-T {folding source 14 x MPB, 140 uA, pfet_01v8 for its output resistance} 460 90 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1060 100 0 0 {name=MPSN L=1 W=341.6 nf=28 mult=1 ad=49.532 as=53.07 pd=349.72 ps=374.7 nrd=0.0008489 nrs=0.0008489 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1080 70 0 1 {name=l5 lab=vdd}
-C {lab_pin.sym} 1040 100 0 0 {name=l6 lab=vbp}
-C {lab_pin.sym} 1080 130 0 1 {name=l7 lab=foldn}
-C {lab_pin.sym} 1080 100 0 1 {name=l8 lab=vdd}
-T {Vdsat 0.13 V at ss_hot, Vds - Vdsat 31 mV at ss_cold (ota_op)} 1220 90 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1820 100 0 0 {name=MPB L=1 W=24.4 nf=2 mult=1 ad=3.538 as=7.076 pd=24.98 ps=49.96 nrd=0.01189 nrs=0.01189 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1840 70 0 1 {name=l9 lab=vdd}
-C {lab_pin.sym} 1800 100 0 0 {name=l10 lab=vbp}
-C {lab_pin.sym} 1840 130 0 1 {name=l11 lab=pdiode}
-C {lab_pin.sym} 1840 100 0 1 {name=l12 lab=vdd}
-T {vbp diode, 1/14 of MPSP} 1980 90 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2580 100 0 0 {name=MPB2 L=1 W=6.1 nf=1 mult=1 ad=1.769 as=1.769 pd=12.78 ps=12.78 nrd=0.04754 nrs=0.04754 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2600 70 0 1 {name=l13 lab=vdd}
-C {lab_pin.sym} 2560 100 0 0 {name=l14 lab=vbp}
-C {lab_pin.sym} 2600 130 0 1 {name=l15 lab=vbnc}
-C {lab_pin.sym} 2600 100 0 1 {name=l16 lab=vdd}
-T {vbnc branch, about 2.5 uA} 2740 90 0 0 0.15 0.15 {}
-T {PMOS cascodes} 0 260 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 340 0 0 {name=MPCP L=0.5 W=90 nf=8 mult=1 ad=13.05 as=16.3125 pd=92.32 ps=115.4 nrd=0.003222 nrs=0.003222 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 310 0 1 {name=l17 lab=foldp}
-C {lab_pin.sym} 280 340 0 0 {name=l18 lab=vbpc}
-C {lab_pin.sym} 320 370 0 1 {name=l19 lab=outp}
-C {lab_pin.sym} 320 340 0 1 {name=l20 lab=vdd}
-T {cascode, 80 uA, Vds - Vdsat 79 mV with the output at 1.2 V, ss_hot (ota_op)} 460 330 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1060 340 0 0 {name=MPCN L=0.5 W=90 nf=8 mult=1 ad=13.05 as=16.3125 pd=92.32 ps=115.4 nrd=0.003222 nrs=0.003222 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1080 310 0 1 {name=l21 lab=foldn}
-C {lab_pin.sym} 1040 340 0 0 {name=l22 lab=vbpc}
-C {lab_pin.sym} 1080 370 0 1 {name=l23 lab=outn}
-C {lab_pin.sym} 1080 340 0 1 {name=l24 lab=vdd}
-T {L = 0.5 keeps the folding-node pole far above the loop crossover} 1220 330 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1820 340 0 0 {name=MPBX L=0.5 W=11.25 nf=1 mult=1 ad=3.2625 as=3.2625 pd=23.08 ps=23.08 nrd=0.02578 nrs=0.02578 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1840 310 0 1 {name=l25 lab=pdiode}
-C {lab_pin.sym} 1800 340 0 0 {name=l26 lab=vbpc}
-C {lab_pin.sym} 1840 370 0 1 {name=l27 lab=vbp}
-C {lab_pin.sym} 1840 340 0 1 {name=l28 lab=vdd}
-T {cascode on MPB at the density of MPCP, so MPB sees the Vds of MPSP} 1980 330 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2580 340 0 0 {name=MPBC L=1.2 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2600 310 0 1 {name=l29 lab=vdd}
-C {lab_pin.sym} 2560 340 0 0 {name=l30 lab=vbpc}
-C {lab_pin.sym} 2600 370 0 1 {name=l31 lab=vbpc}
-C {lab_pin.sym} 2600 340 0 1 {name=l32 lab=vdd}
-T {vbpc diode, long so MPSP keeps 79 mV above Vdsat at ss_hot (ota_op)} 2740 330 0 0 0.15 0.15 {}
-T {NMOS cascodes and bias branches} 0 500 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 580 0 0 {name=MNCP L=1 W=56 nf=8 mult=1 ad=8.12 as=10.15 pd=58.32 ps=72.9 nrd=0.005179 nrs=0.005179 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 550 0 1 {name=l33 lab=outp}
-C {lab_pin.sym} 280 580 0 0 {name=l34 lab=vbnc}
-C {lab_pin.sym} 320 610 0 1 {name=l35 lab=sinkp}
-C {lab_pin.sym} 320 580 0 1 {name=l36 lab=vss}
-T {cascode, 80 uA, Vds - Vdsat 71 mV with the output at 0.4 V, ss_hot (ota_op)} 460 570 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1060 580 0 0 {name=MNCN L=1 W=56 nf=8 mult=1 ad=8.12 as=10.15 pd=58.32 ps=72.9 nrd=0.005179 nrs=0.005179 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1080 550 0 1 {name=l37 lab=outn}
-C {lab_pin.sym} 1040 580 0 0 {name=l38 lab=vbnc}
-C {lab_pin.sym} 1080 610 0 1 {name=l39 lab=sinkn}
-C {lab_pin.sym} 1080 580 0 1 {name=l40 lab=vss}
-T {same size as the sink, replica MQ6 is 1/8 of it} 1220 570 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1820 580 0 0 {name=MB1 L=1 W=8 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1840 550 0 1 {name=l41 lab=vbp}
-C {lab_pin.sym} 1800 580 0 0 {name=l42 lab=ibias}
-C {lab_pin.sym} 1840 610 0 1 {name=l43 lab=vss}
-C {lab_pin.sym} 1840 580 0 1 {name=l44 lab=vss}
-T {vbp branch, 10 uA, same size as MR} 1980 570 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2580 580 0 0 {name=MB2 L=1 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2600 550 0 1 {name=l45 lab=vbpc}
-C {lab_pin.sym} 2560 580 0 0 {name=l46 lab=ibias}
-C {lab_pin.sym} 2600 610 0 1 {name=l47 lab=vss}
-C {lab_pin.sym} 2600 580 0 1 {name=l48 lab=vss}
-T {vbpc branch, about 2.5 uA} 2740 570 0 0 0.15 0.15 {}
-T {Sinks on the common-mode control} 0 740 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 820 0 0 {name=MNSP L=1 W=56 nf=8 mult=1 ad=8.12 as=10.15 pd=58.32 ps=72.9 nrd=0.005179 nrs=0.005179 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 790 0 1 {name=l49 lab=sinkp}
-C {lab_pin.sym} 280 820 0 0 {name=l50 lab=ctrl}
-C {lab_pin.sym} 320 850 0 1 {name=l51 lab=vss}
-C {lab_pin.sym} 320 820 0 1 {name=l52 lab=vss}
-T {current sink on ctrl, 80 uA, Vdsat 0.13 V at ss_hot} 460 810 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1060 820 0 0 {name=MNSN L=1 W=56 nf=8 mult=1 ad=8.12 as=10.15 pd=58.32 ps=72.9 nrd=0.005179 nrs=0.005179 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1080 790 0 1 {name=l53 lab=sinkn}
-C {lab_pin.sym} 1040 820 0 0 {name=l54 lab=ctrl}
-C {lab_pin.sym} 1080 850 0 1 {name=l55 lab=vss}
-C {lab_pin.sym} 1080 820 0 1 {name=l56 lab=vss}
-T {replica MQ7 is 1/8 of it, so V_bcm follows its Vgs} 1220 810 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1820 820 0 0 {name=MNBC L=1.87 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1840 790 0 1 {name=l57 lab=vbnc}
-C {lab_pin.sym} 1800 820 0 0 {name=l58 lab=vbnc}
-C {lab_pin.sym} 1840 850 0 1 {name=l59 lab=vss}
-C {lab_pin.sym} 1840 820 0 1 {name=l60 lab=vss}
-T {vbnc diode, long so MNSP keeps 72 mV above Vdsat at ss_hot (ota_op)} 1980 810 0 0 0.15 0.15 {}
-T {Input pair, reference and tail} 0 980 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 1060 0 0 {name=MIP L=0.5 W=30 nf=4 mult=1 ad=4.35 as=6.525 pd=31.16 ps=46.74 nrd=0.009667 nrs=0.009667 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 320 1030 0 1 {name=l61 lab=foldn}
-C {lab_pin.sym} 280 1060 0 0 {name=l62 lab=inp}
-C {lab_pin.sym} 320 1090 0 1 {name=l63 lab=tail}
-C {lab_pin.sym} 320 1060 0 1 {name=l64 lab=vss}
-T {input pair, moderate inversion, gm 1.06 mS at tt, 0.95 mS at ss_hot (ota_op)} 460 1050 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1060 1060 0 0 {name=MIN L=0.5 W=30 nf=4 mult=1 ad=4.35 as=6.525 pd=31.16 ps=46.74 nrd=0.009667 nrs=0.009667 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1080 1030 0 1 {name=l65 lab=foldp}
-C {lab_pin.sym} 1040 1060 0 0 {name=l66 lab=inn}
-C {lab_pin.sym} 1080 1090 0 1 {name=l67 lab=tail}
-C {lab_pin.sym} 1080 1060 0 1 {name=l68 lab=vss}
-T {input pair, Vgs 0.67 V at ss_cold leaves the tail in saturation} 1220 1050 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1820 1060 0 0 {name=MR L=1 W=8 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1840 1030 0 1 {name=l69 lab=ibias}
-C {lab_pin.sym} 1800 1060 0 0 {name=l70 lab=ibias}
-C {lab_pin.sym} 1840 1090 0 1 {name=l71 lab=vss}
-C {lab_pin.sym} 1840 1060 0 1 {name=l72 lab=vss}
-T {reference diode nfet_01v8_lvt W=8 L=1 on ibias, 10 uA, gate at 0.55 to 0.61 V (ota_op, four corners)} 1980 1050 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2580 1060 0 0 {name=MT L=1 W=102 nf=24 mult=1 ad=14.79 as=16.0225 pd=108.96 ps=118.04 nrd=0.002843 nrs=0.002843 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2600 1030 0 1 {name=l73 lab=tail}
-C {lab_pin.sym} 2560 1060 0 0 {name=l74 lab=ibias}
-C {lab_pin.sym} 2600 1090 0 1 {name=l75 lab=vss}
-C {lab_pin.sym} 2600 1060 0 1 {name=l76 lab=vss}
-T {tail 12 x MR, 120 uA, Vds - Vdsat 78 mV at ss_cold (ota_op)} 2740 1050 0 0 0.15 0.15 {}
+T {orcgain_ota.sch  folded-cascode OTA with cascode bias} 100 -220 0 0 0.6 0.6 {}
+T {Cascode bias from ibias} 200 -90 0 0 0.4 0.4 {}
+T {Folded cascode, halves mirrored about the tail} 1700 -90 0 0 0.4 0.4 {}
+C {iopin.sym} 100 0 0 1 {name=p1 lab=vdd}
+C {iopin.sym} 100 900 0 1 {name=p2 lab=vss}
+C {ipin.sym} 140 300 0 0 {name=p3 lab=inp}
+C {ipin.sym} 140 340 0 0 {name=p4 lab=inn}
+C {opin.sym} 3250 400 0 0 {name=p5 lab=outp}
+C {opin.sym} 3250 440 0 0 {name=p6 lab=outn}
+C {ipin.sym} 140 380 0 0 {name=p7 lab=ctrl}
+C {ipin.sym} 140 600 0 0 {name=p8 lab=ibias}
+N 100 0 3150 0 {}
+N 100 900 3150 900 {}
+
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 280 700 0 0 {name=MR L=1 W=8 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=vss}
+T {reference diode, 10 uA,
+gate at 0.55 to 0.62 V (ota_op)} 330 728 0 0 0.2 0.2 {}
+N 140 600 580 600 {}
+N 300 670 300 600 {}
+N 260 700 260 600 {}
+N 300 730 300 900 {}
+N 580 600 580 700 {}
+N 580 700 610 700 {}
+
+C {sky130_fd_pr/pfet3_01v8.sym} 630 100 0 0 {name=MPB L=1 W=24.4 nf=2 mult=1 ad=3.538 as=7.076 pd=24.98 ps=49.96 nrd=0.01189 nrs=0.01189 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=vdd}
+T {vbp diode, 1/14 of MPSP} 680 128 0 0 0.2 0.2 {}
+C {lab_pin.sym} 610 100 0 0 {name=l1 lab=vbp}
+N 650 70 650 0 {}
+N 650 130 650 270 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 630 300 0 0 {name=MPBX L=0.5 W=11.25 nf=1 mult=1 ad=3.2625 as=3.2625 pd=23.08 ps=23.08 nrd=0.02578 nrs=0.02578 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=vdd}
+T {cascode at the density of MPCP,
+so that MPB sees the Vds of MPSP} 680 328 0 0 0.2 0.2 {}
+C {lab_pin.sym} 610 300 0 0 {name=l2 lab=vbpc}
+N 650 330 650 670 {}
+N 650 450 700 450 {}
+C {lab_pin.sym} 700 450 0 1 {name=l3 lab=vbp}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 630 700 0 0 {name=MB1 L=1 W=8 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=vss}
+T {vbp branch, 10 uA, as MR} 680 728 0 0 0.2 0.2 {}
+N 650 730 650 900 {}
+
+C {sky130_fd_pr/pfet3_01v8.sym} 980 100 0 0 {name=MPBC L=1.2 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=vdd}
+T {long, so that MPSP keeps 81 mV
+above Vdsat at ss_hot (ota_op)} 1030 128 0 0 0.2 0.2 {}
+N 1000 70 1000 0 {}
+N 960 100 960 170 {}
+N 960 170 1000 170 {}
+N 1000 130 1000 670 {}
+N 1000 450 1050 450 {}
+C {lab_pin.sym} 1050 450 0 1 {name=l4 lab=vbpc}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 980 700 0 0 {name=MB2 L=1 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=vss}
+T {vbpc branch, about 2.5 uA} 1030 728 0 0 0.2 0.2 {}
+C {lab_pin.sym} 960 700 0 0 {name=l5 lab=ibias}
+N 1000 730 1000 900 {}
+
+C {sky130_fd_pr/pfet3_01v8.sym} 1330 100 0 0 {name=MPB2 L=1 W=6.1 nf=1 mult=1 ad=1.769 as=1.769 pd=12.78 ps=12.78 nrd=0.04754 nrs=0.04754 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=vdd}
+T {vbnc branch, about 2.5 uA} 1380 128 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1310 100 0 0 {name=l6 lab=vbp}
+N 1350 70 1350 0 {}
+N 1350 130 1350 670 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 1330 700 0 0 {name=MNBC L=1.87 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=vss}
+T {long, so that MNSP keeps 61 mV
+above Vdsat at ss_hot (ota_op)} 1380 728 0 0 0.2 0.2 {}
+N 1310 700 1310 630 {}
+N 1310 630 1350 630 {}
+N 1350 730 1350 900 {}
+N 1350 500 1500 500 {}
+N 1500 500 1710 500 {}
+C {lab_pin.sym} 1500 500 0 1 {name=l7 lab=vbnc}
+
+C {sky130_fd_pr/pfet3_01v8.sym} 1730 100 0 0 {name=MPSN L=1 W=341.6 nf=28 mult=1 ad=49.532 as=53.07 pd=349.72 ps=374.7 nrd=0.0008489 nrs=0.0008489 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=vdd}
+T {Vdsat 0.13 V at ss_hot, 44 mV
+above Vdsat at ss_cold (ota_op)} 1780 128 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1710 100 0 0 {name=l8 lab=vbp}
+N 1750 70 1750 0 {}
+N 1750 130 1750 270 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 1730 300 0 0 {name=MPCN L=0.5 W=90 nf=8 mult=1 ad=13.05 as=16.3125 pd=92.32 ps=115.4 nrd=0.003222 nrs=0.003222 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=vdd}
+T {L = 0.5 keeps the folding-node
+pole well above the crossover} 1780 328 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1710 300 0 0 {name=l9 lab=vbpc}
+N 1750 330 1750 470 {}
+N 1690 400 1750 400 {}
+C {lab_pin.sym} 1690 400 0 0 {name=l10 lab=outn}
+C {sky130_fd_pr/nfet3_01v8.sym} 1730 500 0 0 {name=MNCN L=1 W=56 nf=8 mult=1 ad=8.12 as=10.15 pd=58.32 ps=72.9 nrd=0.005179 nrs=0.005179 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=vss}
+T {as MNSN, replica MQ6
+is 1/8 of it} 1780 528 0 0 0.2 0.2 {}
+N 1750 530 1750 670 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 1730 700 0 0 {name=MNSN L=1 W=56 nf=8 mult=1 ad=8.12 as=10.15 pd=58.32 ps=72.9 nrd=0.005179 nrs=0.005179 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=vss}
+T {replica MQ7 is 1/8 of it,
+so V_bcm follows its Vgs} 1780 728 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1710 700 0 0 {name=l11 lab=ctrl}
+N 1750 730 1750 900 {}
+
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 2130 500 0 0 {name=MIP L=0.5 W=30 nf=4 mult=1 ad=4.35 as=6.525 pd=31.16 ps=46.74 nrd=0.009667 nrs=0.009667 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=vss}
+T {moderate inversion, gm 1.04 mS
+at tt, 0.94 mS at ss_hot (ota_op)} 2180 528 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2110 500 0 0 {name=l12 lab=inp}
+N 2150 470 2150 200 {}
+N 1750 200 2150 200 {}
+N 2150 530 2150 580 {}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 2670 500 0 1 {name=MIN L=0.5 W=30 nf=4 mult=1 ad=4.35 as=6.525 pd=31.16 ps=46.74 nrd=0.009667 nrs=0.009667 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=vss}
+T {Vgs 0.67 V at ss_cold leaves
+the tail in saturation} 2620 528 0 1 0.2 0.2 {}
+C {lab_pin.sym} 2690 500 0 1 {name=l13 lab=inn}
+N 2650 470 2650 200 {}
+N 2650 200 3050 200 {}
+N 2650 530 2650 580 {}
+N 2150 580 2650 580 {}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 2380 700 0 0 {name=MT L=1 W=102 nf=24 mult=1 ad=14.79 as=16.0225 pd=108.96 ps=118.04 nrd=0.002843 nrs=0.002843 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=vss}
+T {12 x MR, 120 uA, 76 mV above
+Vdsat at ss_cold (ota_op)} 2430 728 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2360 700 0 0 {name=l14 lab=ibias}
+N 2400 670 2400 580 {}
+N 2400 730 2400 900 {}
+
+C {sky130_fd_pr/pfet3_01v8.sym} 3070 100 0 1 {name=MPSP L=1 W=341.6 nf=28 mult=1 ad=49.532 as=53.07 pd=349.72 ps=374.7 nrd=0.0008489 nrs=0.0008489 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=vdd}
+T {14 x MPB, 140 uA, pfet_01v8
+for its output resistance} 3020 128 0 1 0.2 0.2 {}
+C {lab_pin.sym} 3090 100 0 1 {name=l15 lab=vbp}
+N 3050 70 3050 0 {}
+N 3050 130 3050 270 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 3070 300 0 1 {name=MPCP L=0.5 W=90 nf=8 mult=1 ad=13.05 as=16.3125 pd=92.32 ps=115.4 nrd=0.003222 nrs=0.003222 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=vdd}
+T {80 uA, 67 mV above Vdsat at
+outp = 1.2 V, ss_hot (ota_op)} 3020 328 0 1 0.2 0.2 {}
+C {lab_pin.sym} 3090 300 0 1 {name=l16 lab=vbpc}
+N 3050 330 3050 470 {}
+N 3050 400 3250 400 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 3070 500 0 1 {name=MNCP L=1 W=56 nf=8 mult=1 ad=8.12 as=10.15 pd=58.32 ps=72.9 nrd=0.005179 nrs=0.005179 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=vss}
+T {80 uA, 78 mV above Vdsat at
+outp = 0.4 V, ss_hot (ota_op)} 3020 528 0 1 0.2 0.2 {}
+C {lab_pin.sym} 3090 500 0 1 {name=l17 lab=vbnc}
+N 3050 530 3050 670 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 3070 700 0 1 {name=MNSP L=1 W=56 nf=8 mult=1 ad=8.12 as=10.15 pd=58.32 ps=72.9 nrd=0.005179 nrs=0.005179 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=vss}
+T {sink on ctrl, 80 uA,
+Vdsat 0.13 V at ss_hot} 3020 728 0 1 0.2 0.2 {}
+C {lab_pin.sym} 3090 700 0 1 {name=l18 lab=ctrl}
+N 3050 730 3050 900 {}
