@@ -1,0 +1,78 @@
+.. ==========================================================================
+.. netgen_match.rst  drawn OTA and CMFB against their typed-out netlists
+.. ==========================================================================
+
+===========================================
+orcgain OTA and CMFB schematic redraw match
+===========================================
+
+The OTA and CMFB schematics were first typed out from device tables as a
+grid of labelled symbols, and are now drawn by hand with wires. Run
+redraw-match-1 compared the netlists of the two versions once, in netgen,
+before the typed-out files were replaced. Both are schematic netlists; no
+layout takes part.
+
+1. Compared netlists
+====================
+
+Both sides were netlisted by xschem with the kit's rc file, and the commented
+top .subckt line of each was restored. The typed-out side comes from the
+committed schematics of the commit that gave the core devices their drawn
+fingers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Circuit 1 (typed out)
+     - Circuit 2 (drawn)
+   * - orcgain_ota
+     - grid of labelled kit symbols
+     - wired, 3-terminal kit symbols with body = vdd or vss
+   * - orcgain_cmfb
+     - grid of labelled kit symbols
+     - wired, 3-terminal kit symbols with body = vdd or vss
+
+2. Command
+==========
+
+Netgen 1.5.321 ran once for each cell with the kit's setup file::
+
+   netgen -batch lvs "typed_ota.spice orcgain_ota" "xschem_ota.spice orcgain_ota" \
+     $PDK_ROOT/sky130A/libs.tech/netgen/sky130A_setup.tcl lvs_ota.txt
+   netgen -batch lvs "typed_cmfb.spice orcgain_cmfb" "xschem_cmfb.spice orcgain_cmfb" \
+     $PDK_ROOT/sky130A/libs.tech/netgen/sky130A_setup.tcl lvs_cmfb.txt
+
+3. Results
+==========
+
+Both cells match uniquely, with equivalent pin lists and no property errors.
+The counts below are netgen's. The CMFB holds 43 instances, and netgen
+merges its two pairs of parallel ctrl dummies (MND2P with MND2N, MPD2P with
+MPD2N) on both sides alike.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Result
+     - Property errors
+     - Devices (1 / 2)
+     - Nets (1 / 2)
+   * - orcgain_ota
+     - Circuits match uniquely.
+     - none reported
+     - 19 / 19
+     - 17 / 17
+   * - orcgain_cmfb
+     - Circuits match uniquely.
+     - none reported
+     - 41 / 41
+     - 21 / 21
+
+The kit's setup compares W and L within 1% and drops nf, ad, as, pd, ps,
+nrd and nrs. A copy of the drawn OTA netlist with the W of MT raised from
+102 to 104 made netgen report "Property errors were found", so the sizes
+were compared. The device lines were also compared by instance name in the
+same run, and the model and every parameter of all 19 OTA and 43 CMFB
+devices are identical on both sides.
