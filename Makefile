@@ -19,8 +19,9 @@ all: schematics netlists core cosim
 #----------------------------------------------------------------------------
 # Leaf schematics
 #----------------------------------------------------------------------------
-# The leaves are typed out from device tables. A fresh copy goes to build/gen,
-# and sign-off checks that it equals the committed one.
+# The bias, clock generator and switches are typed out from device tables.
+# A fresh copy goes to build/gen, and sign-off checks that it equals the
+# committed one. The OTA and CMFB are drawn by hand.
 schematics: build/gen/.done
 
 build/gen/.done: $(GENERATOR)

@@ -1,14 +1,12 @@
 #!/usr/bin/env python3
 #============================================================================
-# leaves.py  types out every leaf schematic into a folder
+# leaves.py  types out the bias, clock and switch schematics
 #============================================================================
 import os
 import sys
 
 import bias
 import clkgen
-import cmfb
-import ota
 import switches
 
 
@@ -17,7 +15,7 @@ def main(argv):
         print("usage: leaves.py FOLDER", file=sys.stderr)
         return 2
     os.makedirs(argv[1], exist_ok=True)
-    for block in (ota, cmfb, bias, clkgen, switches):
+    for block in (bias, clkgen, switches):
         for sheet in block.build():
             columns = 6 if block is clkgen else 4
             with open(os.path.join(argv[1], sheet.name + ".sch"), "w") as stream:

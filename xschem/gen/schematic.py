@@ -2,9 +2,9 @@
 # schematic.py  flat xschem leaf schematics from device tables
 #============================================================================
 """A leaf is drawn as a grid of kit devices whose pins carry net labels.
-Every MOSFET gets its junction areas and perimeters from its finger width
-and count, with the drain on the inner diffusions, and its source and drain
-squares (nrs, nrd) from the 0.29 um contact spacing.
+Every MOSFET is one finger and gets its junction areas and perimeters from
+its width, and its source and drain squares (nrs, nrd) from the 0.29 um
+contact spacing.
 """
 
 KIT = "sky130_fd_pr"
@@ -47,9 +47,8 @@ class Sheet:
             self.group("")
         self.groups[-1][1].append(item)
 
-    def mos(self, name, model, drain, gate, source, body, width, length, note="", fingers=1):
-        self._add(("mos", name, model, {"d": drain, "g": gate, "s": source, "b": body},
-                   (width, fingers), length, note))
+    def mos(self, name, model, drain, gate, source, body, width, length, note=""):
+        self._add(("mos", name, model, {"d": drain, "g": gate, "s": source, "b": body}, width, length, note))
 
     def cap(self, name, top, bottom, width, length, note=""):
         self._add(("cap", name, "cap_mim_m3_1", {"c0": top, "c1": bottom}, width, length, note))
@@ -74,15 +73,11 @@ class Sheet:
                 x = 300 + pitch_x * (slot % columns)
                 y = 100 + pitch_y * row
                 if kind == "mos":
-                    width, fingers = width
-                    finger = width / fingers
-                    drains = (fingers + 1) // 2
-                    sources = (fingers + 2) // 2
+                    area = number(width * DIFFUSION)
+                    perimeter = number(2 * (width + DIFFUSION))
                     lines.append(
                         f"C {{{KIT}/{model}.sym}} {x} {y} 0 0 {{name={name} L={number(length)} W={number(width)} "
-                        f"nf={fingers} mult=1 ad={number(drains * finger * DIFFUSION)} "
-                        f"as={number(sources * finger * DIFFUSION)} pd={number(2 * drains * (finger + DIFFUSION))} "
-                        f"ps={number(2 * sources * (finger + DIFFUSION))} "
+                        f"nf=1 mult=1 ad={area} as={area} pd={perimeter} ps={perimeter} "
                         f"nrd={squares(DIFFUSION / width)} nrs={squares(DIFFUSION / width)} sa=0 sb=0 sd=0 "
                         f"model={model} spiceprefix=X}}")
                     offsets = MOS_PINS[model[:4]]

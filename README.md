@@ -99,7 +99,7 @@ amplify_2m simulates 9.26 us of the whole amplifier (about 440 MOSFETs and the s
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf schematics (OTA, CMFB, bias, clock generator, three switch types), typed out by xschem/gen/leaves.py from its device tables |
+| xschem/ | leaf schematics: the OTA and CMFB drawn by hand, the bias, clock generator and three switch types typed out by xschem/gen/leaves.py from its device tables |
 | spice/ | hand-written levels above the leaves: orcgain_core, orcgain_sampler, orcgain |
 | rtl/ | the wake-up sequencer and its cosimulation wrapper |
 | benches/ | ngspice testbenches and measure.py, which computes their figures |
