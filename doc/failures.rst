@@ -135,6 +135,14 @@ brought up, with its cause and the fix that the design now carries.
    point unsolvable. Every MOSFET now gives its source and drain squares
    (0.29 um over W).
 
+4.5 Noise estimate that moved with the device order
+   The first hand-drawn OTA and CMFB listed their devices in another order
+   than the typed-out ones, with the same devices and nets, and the noise
+   estimate at tt moved from 226.85 to 226.88 uVrms because ngspice builds
+   its matrix in that order. The drawn schematics now list their devices in
+   the typed-out order, and the loop, noise and ota_op figures repeat to the
+   last printed digit.
+
 5. Open misses
 ==============
 

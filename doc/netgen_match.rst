@@ -18,7 +18,8 @@ layout takes part.
 Both sides were netlisted by xschem with the kit's rc file, and the commented
 top .subckt line of each was restored. The typed-out side comes from the
 committed schematics of the commit that gave the core devices their drawn
-fingers.
+fingers. The drawn schematics list their devices in the same order, so the
+two netlists differ only in the names of internal nets.
 
 .. list-table::
    :header-rows: 1

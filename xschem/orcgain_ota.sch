@@ -18,21 +18,47 @@ C {ipin.sym} 140 600 0 0 {name=p8 lab=ibias}
 N 100 0 3150 0 {}
 N 100 900 3150 900 {}
 
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 280 700 0 0 {name=MR L=1 W=8 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=vss}
-T {reference diode, 10 uA,
-gate at 0.55 to 0.62 V (ota_op)} 330 728 0 0 0.2 0.2 {}
-N 140 600 580 600 {}
-N 300 670 300 600 {}
-N 260 700 260 600 {}
-N 300 730 300 900 {}
-N 580 600 580 700 {}
-N 580 700 610 700 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 3070 100 0 1 {name=MPSP L=1 W=341.6 nf=28 mult=1 ad=49.532 as=53.07 pd=349.72 ps=374.7 nrd=0.0008489 nrs=0.0008489 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=vdd}
+T {14 x MPB, 140 uA, pfet_01v8
+for its output resistance} 3020 128 0 1 0.2 0.2 {}
+C {lab_pin.sym} 3090 100 0 1 {name=l15 lab=vbp}
+N 3050 70 3050 0 {}
+N 3050 130 3050 270 {}
+
+C {sky130_fd_pr/pfet3_01v8.sym} 1730 100 0 0 {name=MPSN L=1 W=341.6 nf=28 mult=1 ad=49.532 as=53.07 pd=349.72 ps=374.7 nrd=0.0008489 nrs=0.0008489 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=vdd}
+T {Vdsat 0.13 V at ss_hot, 44 mV
+above Vdsat at ss_cold (ota_op)} 1780 128 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1710 100 0 0 {name=l8 lab=vbp}
+N 1750 70 1750 0 {}
+N 1750 130 1750 270 {}
 
 C {sky130_fd_pr/pfet3_01v8.sym} 630 100 0 0 {name=MPB L=1 W=24.4 nf=2 mult=1 ad=3.538 as=7.076 pd=24.98 ps=49.96 nrd=0.01189 nrs=0.01189 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=vdd}
 T {vbp diode, 1/14 of MPSP} 680 128 0 0 0.2 0.2 {}
 C {lab_pin.sym} 610 100 0 0 {name=l1 lab=vbp}
 N 650 70 650 0 {}
 N 650 130 650 270 {}
+
+C {sky130_fd_pr/pfet3_01v8.sym} 1330 100 0 0 {name=MPB2 L=1 W=6.1 nf=1 mult=1 ad=1.769 as=1.769 pd=12.78 ps=12.78 nrd=0.04754 nrs=0.04754 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=vdd}
+T {vbnc branch, about 2.5 uA} 1380 128 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1310 100 0 0 {name=l6 lab=vbp}
+N 1350 70 1350 0 {}
+N 1350 130 1350 670 {}
+
+C {sky130_fd_pr/pfet3_01v8.sym} 3070 300 0 1 {name=MPCP L=0.5 W=90 nf=8 mult=1 ad=13.05 as=16.3125 pd=92.32 ps=115.4 nrd=0.003222 nrs=0.003222 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=vdd}
+T {80 uA, 67 mV above Vdsat at
+outp = 1.2 V, ss_hot (ota_op)} 3020 328 0 1 0.2 0.2 {}
+C {lab_pin.sym} 3090 300 0 1 {name=l16 lab=vbpc}
+N 3050 330 3050 470 {}
+N 3050 400 3250 400 {}
+
+C {sky130_fd_pr/pfet3_01v8.sym} 1730 300 0 0 {name=MPCN L=0.5 W=90 nf=8 mult=1 ad=13.05 as=16.3125 pd=92.32 ps=115.4 nrd=0.003222 nrs=0.003222 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=vdd}
+T {L = 0.5 keeps the folding-node
+pole well above the crossover} 1780 328 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1710 300 0 0 {name=l9 lab=vbpc}
+N 1750 330 1750 470 {}
+N 1690 400 1750 400 {}
+C {lab_pin.sym} 1690 400 0 0 {name=l10 lab=outn}
+
 C {sky130_fd_pr/pfet3_01v8.sym} 630 300 0 0 {name=MPBX L=0.5 W=11.25 nf=1 mult=1 ad=3.2625 as=3.2625 pd=23.08 ps=23.08 nrd=0.02578 nrs=0.02578 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=vdd}
 T {cascode at the density of MPCP,
 so that MPB sees the Vds of MPSP} 680 328 0 0 0.2 0.2 {}
@@ -40,9 +66,6 @@ C {lab_pin.sym} 610 300 0 0 {name=l2 lab=vbpc}
 N 650 330 650 670 {}
 N 650 450 700 450 {}
 C {lab_pin.sym} 700 450 0 1 {name=l3 lab=vbp}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 630 700 0 0 {name=MB1 L=1 W=8 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=vss}
-T {vbp branch, 10 uA, as MR} 680 728 0 0 0.2 0.2 {}
-N 650 730 650 900 {}
 
 C {sky130_fd_pr/pfet3_01v8.sym} 980 100 0 0 {name=MPBC L=1.2 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=vdd}
 T {long, so that MPSP keeps 81 mV
@@ -53,16 +76,39 @@ N 960 170 1000 170 {}
 N 1000 130 1000 670 {}
 N 1000 450 1050 450 {}
 C {lab_pin.sym} 1050 450 0 1 {name=l4 lab=vbpc}
+
+C {sky130_fd_pr/nfet3_01v8.sym} 3070 500 0 1 {name=MNCP L=1 W=56 nf=8 mult=1 ad=8.12 as=10.15 pd=58.32 ps=72.9 nrd=0.005179 nrs=0.005179 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=vss}
+T {80 uA, 78 mV above Vdsat at
+outp = 0.4 V, ss_hot (ota_op)} 3020 528 0 1 0.2 0.2 {}
+C {lab_pin.sym} 3090 500 0 1 {name=l17 lab=vbnc}
+N 3050 530 3050 670 {}
+
+C {sky130_fd_pr/nfet3_01v8.sym} 1730 500 0 0 {name=MNCN L=1 W=56 nf=8 mult=1 ad=8.12 as=10.15 pd=58.32 ps=72.9 nrd=0.005179 nrs=0.005179 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=vss}
+T {as MNSN, replica MQ6
+is 1/8 of it} 1780 528 0 0 0.2 0.2 {}
+N 1750 530 1750 670 {}
+
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 630 700 0 0 {name=MB1 L=1 W=8 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=vss}
+T {vbp branch, 10 uA, as MR} 680 728 0 0 0.2 0.2 {}
+N 650 730 650 900 {}
+
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 980 700 0 0 {name=MB2 L=1 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=vss}
 T {vbpc branch, about 2.5 uA} 1030 728 0 0 0.2 0.2 {}
 C {lab_pin.sym} 960 700 0 0 {name=l5 lab=ibias}
 N 1000 730 1000 900 {}
 
-C {sky130_fd_pr/pfet3_01v8.sym} 1330 100 0 0 {name=MPB2 L=1 W=6.1 nf=1 mult=1 ad=1.769 as=1.769 pd=12.78 ps=12.78 nrd=0.04754 nrs=0.04754 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=vdd}
-T {vbnc branch, about 2.5 uA} 1380 128 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1310 100 0 0 {name=l6 lab=vbp}
-N 1350 70 1350 0 {}
-N 1350 130 1350 670 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 3070 700 0 1 {name=MNSP L=1 W=56 nf=8 mult=1 ad=8.12 as=10.15 pd=58.32 ps=72.9 nrd=0.005179 nrs=0.005179 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=vss}
+T {sink on ctrl, 80 uA,
+Vdsat 0.13 V at ss_hot} 3020 728 0 1 0.2 0.2 {}
+C {lab_pin.sym} 3090 700 0 1 {name=l18 lab=ctrl}
+N 3050 730 3050 900 {}
+
+C {sky130_fd_pr/nfet3_01v8.sym} 1730 700 0 0 {name=MNSN L=1 W=56 nf=8 mult=1 ad=8.12 as=10.15 pd=58.32 ps=72.9 nrd=0.005179 nrs=0.005179 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=vss}
+T {replica MQ7 is 1/8 of it,
+so V_bcm follows its Vgs} 1780 728 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1710 700 0 0 {name=l11 lab=ctrl}
+N 1750 730 1750 900 {}
+
 C {sky130_fd_pr/nfet3_01v8.sym} 1330 700 0 0 {name=MNBC L=1.87 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=vss}
 T {long, so that MNSP keeps 61 mV
 above Vdsat at ss_hot (ota_op)} 1380 728 0 0 0.2 0.2 {}
@@ -73,29 +119,6 @@ N 1350 500 1500 500 {}
 N 1500 500 1710 500 {}
 C {lab_pin.sym} 1500 500 0 1 {name=l7 lab=vbnc}
 
-C {sky130_fd_pr/pfet3_01v8.sym} 1730 100 0 0 {name=MPSN L=1 W=341.6 nf=28 mult=1 ad=49.532 as=53.07 pd=349.72 ps=374.7 nrd=0.0008489 nrs=0.0008489 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=vdd}
-T {Vdsat 0.13 V at ss_hot, 44 mV
-above Vdsat at ss_cold (ota_op)} 1780 128 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1710 100 0 0 {name=l8 lab=vbp}
-N 1750 70 1750 0 {}
-N 1750 130 1750 270 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 1730 300 0 0 {name=MPCN L=0.5 W=90 nf=8 mult=1 ad=13.05 as=16.3125 pd=92.32 ps=115.4 nrd=0.003222 nrs=0.003222 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=vdd}
-T {L = 0.5 keeps the folding-node
-pole well above the crossover} 1780 328 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1710 300 0 0 {name=l9 lab=vbpc}
-N 1750 330 1750 470 {}
-N 1690 400 1750 400 {}
-C {lab_pin.sym} 1690 400 0 0 {name=l10 lab=outn}
-C {sky130_fd_pr/nfet3_01v8.sym} 1730 500 0 0 {name=MNCN L=1 W=56 nf=8 mult=1 ad=8.12 as=10.15 pd=58.32 ps=72.9 nrd=0.005179 nrs=0.005179 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=vss}
-T {as MNSN, replica MQ6
-is 1/8 of it} 1780 528 0 0 0.2 0.2 {}
-N 1750 530 1750 670 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 1730 700 0 0 {name=MNSN L=1 W=56 nf=8 mult=1 ad=8.12 as=10.15 pd=58.32 ps=72.9 nrd=0.005179 nrs=0.005179 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=vss}
-T {replica MQ7 is 1/8 of it,
-so V_bcm follows its Vgs} 1780 728 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1710 700 0 0 {name=l11 lab=ctrl}
-N 1750 730 1750 900 {}
-
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 2130 500 0 0 {name=MIP L=0.5 W=30 nf=4 mult=1 ad=4.35 as=6.525 pd=31.16 ps=46.74 nrd=0.009667 nrs=0.009667 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=vss}
 T {moderate inversion, gm 1.04 mS
 at tt, 0.94 mS at ss_hot (ota_op)} 2180 528 0 0 0.2 0.2 {}
@@ -103,6 +126,7 @@ C {lab_pin.sym} 2110 500 0 0 {name=l12 lab=inp}
 N 2150 470 2150 200 {}
 N 1750 200 2150 200 {}
 N 2150 530 2150 580 {}
+
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 2670 500 0 1 {name=MIN L=0.5 W=30 nf=4 mult=1 ad=4.35 as=6.525 pd=31.16 ps=46.74 nrd=0.009667 nrs=0.009667 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=vss}
 T {Vgs 0.67 V at ss_cold leaves
 the tail in saturation} 2620 528 0 1 0.2 0.2 {}
@@ -111,32 +135,20 @@ N 2650 470 2650 200 {}
 N 2650 200 3050 200 {}
 N 2650 530 2650 580 {}
 N 2150 580 2650 580 {}
+
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 280 700 0 0 {name=MR L=1 W=8 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=vss}
+T {reference diode, 10 uA,
+gate at 0.55 to 0.62 V (ota_op)} 330 728 0 0 0.2 0.2 {}
+N 140 600 580 600 {}
+N 300 670 300 600 {}
+N 260 700 260 600 {}
+N 300 730 300 900 {}
+N 580 600 580 700 {}
+N 580 700 610 700 {}
+
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 2380 700 0 0 {name=MT L=1 W=102 nf=24 mult=1 ad=14.79 as=16.0225 pd=108.96 ps=118.04 nrd=0.002843 nrs=0.002843 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=vss}
 T {12 x MR, 120 uA, 76 mV above
 Vdsat at ss_cold (ota_op)} 2430 728 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2360 700 0 0 {name=l14 lab=ibias}
 N 2400 670 2400 580 {}
 N 2400 730 2400 900 {}
-
-C {sky130_fd_pr/pfet3_01v8.sym} 3070 100 0 1 {name=MPSP L=1 W=341.6 nf=28 mult=1 ad=49.532 as=53.07 pd=349.72 ps=374.7 nrd=0.0008489 nrs=0.0008489 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=vdd}
-T {14 x MPB, 140 uA, pfet_01v8
-for its output resistance} 3020 128 0 1 0.2 0.2 {}
-C {lab_pin.sym} 3090 100 0 1 {name=l15 lab=vbp}
-N 3050 70 3050 0 {}
-N 3050 130 3050 270 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 3070 300 0 1 {name=MPCP L=0.5 W=90 nf=8 mult=1 ad=13.05 as=16.3125 pd=92.32 ps=115.4 nrd=0.003222 nrs=0.003222 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=vdd}
-T {80 uA, 67 mV above Vdsat at
-outp = 1.2 V, ss_hot (ota_op)} 3020 328 0 1 0.2 0.2 {}
-C {lab_pin.sym} 3090 300 0 1 {name=l16 lab=vbpc}
-N 3050 330 3050 470 {}
-N 3050 400 3250 400 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 3070 500 0 1 {name=MNCP L=1 W=56 nf=8 mult=1 ad=8.12 as=10.15 pd=58.32 ps=72.9 nrd=0.005179 nrs=0.005179 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=vss}
-T {80 uA, 78 mV above Vdsat at
-outp = 0.4 V, ss_hot (ota_op)} 3020 528 0 1 0.2 0.2 {}
-C {lab_pin.sym} 3090 500 0 1 {name=l17 lab=vbnc}
-N 3050 530 3050 670 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 3070 700 0 1 {name=MNSP L=1 W=56 nf=8 mult=1 ad=8.12 as=10.15 pd=58.32 ps=72.9 nrd=0.005179 nrs=0.005179 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=vss}
-T {sink on ctrl, 80 uA,
-Vdsat 0.13 V at ss_hot} 3020 728 0 1 0.2 0.2 {}
-C {lab_pin.sym} 3090 700 0 1 {name=l18 lab=ctrl}
-N 3050 730 3050 900 {}
