@@ -1,9 +1,11 @@
 *============================================================================
 * held_stage.spice  gain stage from its blocks, with loop probes
 *============================================================================
-* The gain stage is wired as in orcgain.spice, with probe sources at the OTA
-* inputs and at its common-mode control input, and with elements that act
-* only at DC so that the switches can be held for AC and noise analyses.
+* The gain stage is wired as in orcgain.spice, with probe sources at the
+* core's inputs and between its two control ports, and with elements that
+* act only at DC so that the switches can be held for AC and noise analyses.
+* Every probe sits at a port of the core, so that the extracted core can
+* stand in for its schematic.
 .include ../spice/orcgain_sampler.spice
 
 
@@ -53,8 +55,8 @@ xclkgen  vdd 0 clk en run hold gain0 gain1
 xsampler vdd 0 inp inn sump sumn outp outn vcmo
 +        p1e p1eb p1 p1b p2 p2b p1g1 p1g1b p2g1 p2g1b p1g2 p1g2b p2g2 p2g2b
 +        d1 d1b d2 d2b orcgain_sampler
-xota     vdd 0 ota_inp ota_inn outp outn ota_ctrl ibias orcgain_ota
-xcmfb    vdd 0 outp outn cmfb_ctrl vcmo ibias c1 c1b c2 c2b preset presetb orcgain_cmfb
+xcore    vdd 0 ota_inp ota_inn outp outn ota_ctrl cmfb_ctrl vcmo ibias c1 c1b c2 c2b
++        preset presetb orcgain_core
 xloadp   outp 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xloadn   outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 
@@ -99,6 +101,7 @@ cplateon outn    0 3f
 *----------------------------------------------------------------------------
 * Each probe is a series source from the return side to the forward side
 * and a current source into the forward side. All are zero in the transient.
+* The common-mode probe breaks the loop between ota_ctrl and cmfb_ctrl.
 vprobep  ota_inn  sump      dc 0 ac 0
 vproben  ota_inp  sumn      dc 0 ac 0 180
 iprobep  0        ota_inn   dc 0 ac 0
@@ -112,8 +115,9 @@ iprobec  0        ota_ctrl  dc 0 ac 0
 * An AC analysis needs a DC path into every node that only capacitors reach.
 * Each element is 1 GH in series with a source set to the node's settled
 * value and a resistor that is 1e15 ohm in the transient and 1 mohm for the
-* AC runs. The summing nodes are tied to their outputs and the control node
-* to the output common mode, so that the loops stay closed at DC.
+* AC runs. The summing nodes are tied to their outputs and the core's
+* cmfb_ctrl port to the output common mode, so that the loops stay closed
+* at DC.
 vdcsp    dcsp1    outp   dc 0
 rdcsp    dcsp1    dcsp2  1e15
 ldcsp    dcsp2    sump   1e9
