@@ -407,12 +407,12 @@ def loop(folder, configurations=("p1g1", "p1g4", "p2g1", "p2g4")):
     return figures
 
 
-DEVICE = re.compile(r"@m\.xcore\.x(\w+)\.x(\w+)\.m\w+\[(vds|vdsat)\]")
+DEVICE = re.compile(r"@m\.x(ota|cmfb)\.x(\w+)\.m\w+\[(vds|vdsat)\]")
 OTA_POINTS = {"cm": 2.995e-6, "plus": 4.995e-6, "minus": 6.995e-6}
 
 
 def ota_op(waves, vdd):
-    """The core's saturation margins at V_CMO and at both ends of the swing, its chord gain and current.
+    """The OTA's and CMFB's saturation margins at V_CMO and at both ends of the swing, chord gain and current.
 
     The bench's servo holds V_od at 0, +0.8 and -0.8 V at the three instants
     of OTA_POINTS; the margin of a device is |Vds| - |Vdsat| there.
@@ -449,9 +449,8 @@ def ota_op(waves, vdd):
     figures["idd_ua"] = mean_over(time, -current, 2.0e-6, OTA_POINTS["cm"]) * 1e6
     figures["vocm_offset_mv"] = ((value_at(time, outp, OTA_POINTS["cm"]) + value_at(time, outn, OTA_POINTS["cm"])) / 2
                                  - value_at(time, vcmo, OTA_POINTS["cm"])) * 1e3
-    for name in ("ctrl", "vbcm", "ibias"):
-        if name in waves:
-            figures[f"{name}_v"] = value_at(time, waves[name], OTA_POINTS["cm"])
+    for name, wave in zip(("ctrl", "vbcm", "ibias"), need(waves, "ctrl", "vbcm", "ibias")):
+        figures[f"{name}_v"] = value_at(time, wave, OTA_POINTS["cm"])
     return figures
 
 

@@ -1,7 +1,10 @@
-orcgain ota_op: core operating point, chord gain and current
+orcgain ota_op: OTA and CMFB operating point, chord gain and current (schematic bench)
 *============================================================================
-* ota_op.sp  core operating point, chord gain and current
+* ota_op.sp  OTA and CMFB operating point, chord gain and current
 *============================================================================
+* A schematic bench. It places the core's two leaves and reads their devices
+* by instance name, which extraction renumbers, so it keeps to the schematic
+* when the core is drawn.
 .options reltol=1e-5 vntol=1e-9
 
 *----------------------------------------------------------------------------
@@ -42,9 +45,12 @@ Bip     inp    0   V = 0.8 + v(vid)/2
 Bin     inn    0   V = 0.8 - v(vid)/2
 
 *----------------------------------------------------------------------------
-* Core and ADC load
+* OTA, CMFB and ADC load
 *----------------------------------------------------------------------------
-xcore vdd vss inp inn outp outn ctrl ctrl vcmo ibias c1 c1b c2 c2b hold holdb orcgain_core
+* The two control nets are joined here, as orcgain.spice joins the core's
+* ota_ctrl and cmfb_ctrl ports.
+xota  vdd vss inp inn outp outn ctrl ibias orcgain_ota
+xcmfb vdd vss outp outn ctrl vcmo ibias c1 c1b c2 c2b hold holdb orcgain_cmfb
 xloadp outp vss sky130_fd_pr__cap_mim_m3_1 W=22.36 L=22.36 MF=1 m=1
 xloadn outn vss sky130_fd_pr__cap_mim_m3_1 W=22.36 L=22.36 MF=1 m=1
 
@@ -55,7 +61,7 @@ set pfet = sky130_fd_pr__pfet_01v8
 set nfet = sky130_fd_pr__nfet_01v8
 set lvt  = sky130_fd_pr__nfet_01v8_lvt
 
-* devices by model, as xcore.<block>.<instance>
+* devices by model, as <block>.<instance>
 set ota_lvt  = ( mr mt mip min mb1 mb2 )
 set ota_pfet = ( mpsp mpsn mpcp mpcn mpb mpbx mpbc mpb2 )
 set ota_nfet = ( mncp mncn mnsp mnsn mnbc )
@@ -63,24 +69,24 @@ set cmfb_lvt  = ( mq1 )
 set cmfb_pfet = ( mq2 mq3 mq5 )
 set cmfb_nfet = ( mq4 mq6 mq7 )
 
-set vectors = ( v(outp) v(outn) v(inp) v(inn) v(vcmo) v(ibias) v(ctrl) v(xcore.xcmfb.vbcm) i(vdd) @m.xcore.xota.xmip.m{$lvt}[gm] )
+set vectors = ( v(outp) v(outn) v(inp) v(inn) v(vcmo) v(ibias) v(ctrl) v(xcmfb.vbcm) i(vdd) @m.xota.xmip.m{$lvt}[gm] )
 foreach d $ota_lvt
-  set vectors = ( $vectors @m.xcore.xota.x{$d}.m{$lvt}[vds] @m.xcore.xota.x{$d}.m{$lvt}[vdsat] )
+  set vectors = ( $vectors @m.xota.x{$d}.m{$lvt}[vds] @m.xota.x{$d}.m{$lvt}[vdsat] )
 end
 foreach d $ota_pfet
-  set vectors = ( $vectors @m.xcore.xota.x{$d}.m{$pfet}[vds] @m.xcore.xota.x{$d}.m{$pfet}[vdsat] )
+  set vectors = ( $vectors @m.xota.x{$d}.m{$pfet}[vds] @m.xota.x{$d}.m{$pfet}[vdsat] )
 end
 foreach d $ota_nfet
-  set vectors = ( $vectors @m.xcore.xota.x{$d}.m{$nfet}[vds] @m.xcore.xota.x{$d}.m{$nfet}[vdsat] )
+  set vectors = ( $vectors @m.xota.x{$d}.m{$nfet}[vds] @m.xota.x{$d}.m{$nfet}[vdsat] )
 end
 foreach d $cmfb_lvt
-  set vectors = ( $vectors @m.xcore.xcmfb.x{$d}.m{$lvt}[vds] @m.xcore.xcmfb.x{$d}.m{$lvt}[vdsat] )
+  set vectors = ( $vectors @m.xcmfb.x{$d}.m{$lvt}[vds] @m.xcmfb.x{$d}.m{$lvt}[vdsat] )
 end
 foreach d $cmfb_pfet
-  set vectors = ( $vectors @m.xcore.xcmfb.x{$d}.m{$pfet}[vds] @m.xcore.xcmfb.x{$d}.m{$pfet}[vdsat] )
+  set vectors = ( $vectors @m.xcmfb.x{$d}.m{$pfet}[vds] @m.xcmfb.x{$d}.m{$pfet}[vdsat] )
 end
 foreach d $cmfb_nfet
-  set vectors = ( $vectors @m.xcore.xcmfb.x{$d}.m{$nfet}[vds] @m.xcore.xcmfb.x{$d}.m{$nfet}[vdsat] )
+  set vectors = ( $vectors @m.xcmfb.x{$d}.m{$nfet}[vds] @m.xcmfb.x{$d}.m{$nfet}[vdsat] )
 end
 save $vectors
 tran 5n 7u

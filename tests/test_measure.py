@@ -287,15 +287,17 @@ class Blocks(unittest.TestCase):
         waves = {"time": time, "v(outp)": 0.8 + target / 2, "v(outn)": 0.8 - target / 2,
                  "v(inp)": 0.8 + target / gain / 2, "v(inn)": 0.8 - target / gain / 2,
                  "v(vcmo)": np.full_like(time, 0.8), "i(vdd)": np.full_like(time, -320e-6),
-                 "@m.xcore.xota.xmip.msky130_fd_pr__nfet_01v8_lvt[gm]": np.full_like(time, 1.05e-3)}
+                 "v(ctrl)": np.full_like(time, 0.68), "v(xcmfb.vbcm)": np.full_like(time, 0.67),
+                 "v(ibias)": np.full_like(time, 0.56),
+                 "@m.xota.xmip.msky130_fd_pr__nfet_01v8_lvt[gm]": np.full_like(time, 1.05e-3)}
         for block, device in (("ota", "mpsp"), ("ota", "mnsn"), ("cmfb", "mq7")):
             margin = np.full_like(time, 0.1)
             if (block, device) == tight[:2]:
                 point = {"cm": time < 3e-6, "plus": (time >= 3e-6) & (time < 5e-6), "minus": time >= 5e-6}[tight[2]]
                 margin[point] = tight[3]
             model = "msky130_fd_pr__pfet_01v8" if device.startswith("mp") else "msky130_fd_pr__nfet_01v8"
-            waves[f"@m.xcore.x{block}.x{device}.{model}[vds]"] = -(0.2 + margin) if device.startswith("mp") else 0.2 + margin
-            waves[f"@m.xcore.x{block}.x{device}.{model}[vdsat]"] = np.full_like(time, -0.2 if device.startswith("mp") else 0.2)
+            waves[f"@m.x{block}.x{device}.{model}[vds]"] = -(0.2 + margin) if device.startswith("mp") else 0.2 + margin
+            waves[f"@m.x{block}.x{device}.{model}[vdsat]"] = np.full_like(time, -0.2 if device.startswith("mp") else 0.2)
         return waves
 
     def test_ota_margin_gain_and_current(self):
@@ -305,6 +307,9 @@ class Blocks(unittest.TestCase):
         self.assertAlmostEqual(figures["gain_db"], 20 * math.log10(2000), places=3)
         self.assertAlmostEqual(figures["gm_ms"], 1.05, places=4)
         self.assertAlmostEqual(figures["idd_ua"], 320.0, places=3)
+        self.assertAlmostEqual(figures["ctrl_v"], 0.68, places=6)
+        self.assertAlmostEqual(figures["vbcm_v"], 0.67, places=6)
+        self.assertAlmostEqual(figures["ibias_v"], 0.56, places=6)
 
     def test_ota_margin_finds_any_device_and_point(self):
         figures = self.measured("ota_op", self.ota_waves(tight=("cmfb", "mq7", "cm", -0.02)))
@@ -312,6 +317,16 @@ class Blocks(unittest.TestCase):
 
     def test_ota_without_devices_fails(self):
         waves = {key: value for key, value in self.ota_waves().items() if "vdsat" not in key}
+        with self.assertRaises(measure.MeasureError):
+            self.measured("ota_op", waves)
+
+    def test_ota_devices_probed_through_the_core_fail(self):
+        waves = {key.replace("@m.x", "@m.xcore.x"): value for key, value in self.ota_waves().items()}
+        with self.assertRaises(measure.MeasureError):
+            self.measured("ota_op", waves)
+
+    def test_ota_without_the_replica_level_fails(self):
+        waves = {key: value for key, value in self.ota_waves().items() if key != "v(xcmfb.vbcm)"}
         with self.assertRaises(measure.MeasureError):
             self.measured("ota_op", waves)
 
