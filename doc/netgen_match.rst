@@ -8,9 +8,9 @@ orcgain OTA and CMFB schematic redraw match
 
 The OTA and CMFB schematics were first typed out from device tables as a
 grid of labelled symbols, and are now drawn by hand with wires. Run
-redraw-match-1 compared the netlists of the two versions once, in netgen,
-before the typed-out files were replaced. Both are schematic netlists; no
-layout takes part.
+redraw-match-1 compared, in netgen, the netlists of the drawn schematics
+with those of the typed-out ones, which were kept aside before the files
+were replaced. Both are schematic netlists, and no layout takes part.
 
 1. Compared netlists
 ====================
