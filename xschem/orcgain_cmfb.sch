@@ -4,231 +4,339 @@ K {}
 V {}
 S {}
 E {}
-T {orcgain_cmfb.sch  switched-capacitor CMFB with replica bias} 0 -440 0 0 0.5 0.5 {}
-T {Typed out by xschem/gen/leaves.py from its device tables.} 0 -410 0 0 0.25 0.25 {}
-C {iopin.sym} 0 -380 0 0 {name=p1 lab=vdd}
-C {iopin.sym} 0 -360 0 0 {name=p2 lab=vss}
-C {ipin.sym} 0 -340 0 0 {name=p3 lab=outp}
-C {ipin.sym} 0 -320 0 0 {name=p4 lab=outn}
-C {opin.sym} 0 -300 0 0 {name=p5 lab=ctrl}
-C {ipin.sym} 0 -280 0 0 {name=p6 lab=vcmo}
-C {ipin.sym} 0 -260 0 0 {name=p7 lab=vbp}
-C {ipin.sym} 0 -240 0 0 {name=p8 lab=vbpc}
-C {ipin.sym} 0 -220 0 0 {name=p9 lab=vbnc}
-C {ipin.sym} 0 -200 0 0 {name=p10 lab=c1}
-C {ipin.sym} 0 -180 0 0 {name=p11 lab=c1b}
-C {ipin.sym} 0 -160 0 0 {name=p12 lab=c2}
-C {ipin.sym} 0 -140 0 0 {name=p13 lab=c2b}
-C {ipin.sym} 0 -120 0 0 {name=p14 lab=hold}
-C {ipin.sym} 0 -100 0 0 {name=p15 lab=holdb}
-T {Replica of one folded branch at 1/8} 0 20 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 100 0 0 {name=MQ5 L=1 W=24.4 nf=2 mult=1 ad=3.538 as=7.076 pd=24.98 ps=49.96 nrd=0.01189 nrs=0.01189 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 70 0 1 {name=l1 lab=vdd}
-C {lab_pin.sym} 280 100 0 0 {name=l2 lab=vbp}
-C {lab_pin.sym} 320 130 0 1 {name=l3 lab=replica}
-C {lab_pin.sym} 320 100 0 1 {name=l4 lab=vdd}
-T {on the OTA's vbp, same fingers as MPB, so it carries MPSP / 14 with MPSP's errors} 460 90 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1060 100 0 0 {name=MQ5C L=0.5 W=11.25 nf=1 mult=1 ad=3.2625 as=3.2625 pd=23.08 ps=23.08 nrd=0.02578 nrs=0.02578 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1080 70 0 1 {name=l5 lab=replica}
-C {lab_pin.sym} 1040 100 0 0 {name=l6 lab=vbpc}
-C {lab_pin.sym} 1080 130 0 1 {name=l7 lab=vbcm}
-C {lab_pin.sym} 1080 100 0 1 {name=l8 lab=vdd}
-T {at the density of MPCP, so MQ5 sees the Vds of MPSP} 1220 90 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1820 100 0 0 {name=MQ6 L=1 W=7 nf=1 mult=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 nrd=0.04143 nrs=0.04143 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1840 70 0 1 {name=l9 lab=vbcm}
-C {lab_pin.sym} 1800 100 0 0 {name=l10 lab=vbnc}
-C {lab_pin.sym} 1840 130 0 1 {name=l11 lab=rsink}
-C {lab_pin.sym} 1840 100 0 1 {name=l12 lab=vss}
-T {one finger of MNCP, 1/8} 1980 90 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2580 100 0 0 {name=MQ7 L=1 W=7 nf=1 mult=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 nrd=0.04143 nrs=0.04143 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2600 70 0 1 {name=l13 lab=rsink}
-C {lab_pin.sym} 2560 100 0 0 {name=l14 lab=vbcm}
-C {lab_pin.sym} 2600 130 0 1 {name=l15 lab=vss}
-C {lab_pin.sym} 2600 100 0 1 {name=l16 lab=vss}
-T {one finger of MNSP, 1/8, its gate is V_bcm} 2740 90 0 0 0.15 0.15 {}
-T {Fixed and switched capacitors} 0 260 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 340 0 0 {name=CCP model=cap_mim_m3_1 W=12.2 L=12.2 MF=1 spiceprefix=X}
-C {lab_pin.sym} 300 310 0 1 {name=l17 lab=ctrl}
-C {lab_pin.sym} 300 370 0 1 {name=l18 lab=outp}
-T {Cc 300 fF, so charge left on ctrl moves the output common mode little} 460 330 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 340 0 0 {name=CCN model=cap_mim_m3_1 W=12.2 L=12.2 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1060 310 0 1 {name=l19 lab=ctrl}
-C {lab_pin.sym} 1060 370 0 1 {name=l20 lab=outn}
-T {bottom plate on the output, away from ctrl} 1220 330 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1820 340 0 0 {name=CSP model=cap_mim_m3_1 W=8.6 L=8.6 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1820 310 0 1 {name=l21 lab=cs_ctrlp}
-C {lab_pin.sym} 1820 370 0 1 {name=l22 lab=cs_outp}
-T {Cs 150 fF} 1980 330 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2580 340 0 0 {name=CSN model=cap_mim_m3_1 W=8.6 L=8.6 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2580 310 0 1 {name=l23 lab=cs_ctrln}
-C {lab_pin.sym} 2580 370 0 1 {name=l24 lab=cs_outn}
-T {bottom plate on the output side} 2740 330 0 0 0.15 0.15 {}
-T {Sampling, precharge and preset switches} 0 500 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 580 0 0 {name=MN1P L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 320 550 0 1 {name=l25 lab=outp}
-C {lab_pin.sym} 280 580 0 0 {name=l26 lab=c1}
-C {lab_pin.sym} 320 610 0 1 {name=l27 lab=cs_outp}
-C {lab_pin.sym} 320 580 0 1 {name=l28 lab=vss}
-T {output-side gate, at most 8.3 kohm from 0.3 to 1.3 V at ss_cold (switch sweep)} 460 570 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1060 580 0 0 {name=MP1P L=0.35 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1080 550 0 1 {name=l29 lab=cs_outp}
-C {lab_pin.sym} 1040 580 0 0 {name=l30 lab=c1b}
-C {lab_pin.sym} 1080 610 0 1 {name=l31 lab=outp}
-C {lab_pin.sym} 1080 580 0 1 {name=l32 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1820 580 0 0 {name=MN2P L=0.15 W=1.26 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0.2302 nrs=0.2302 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1840 550 0 1 {name=l33 lab=ctrl}
-C {lab_pin.sym} 1800 580 0 0 {name=l34 lab=c1}
-C {lab_pin.sym} 1840 610 0 1 {name=l35 lab=cs_ctrlp}
-C {lab_pin.sym} 1840 580 0 1 {name=l36 lab=vss}
-T {ctrl-side gate, 4.8 kohm at 0.72 V and 8.1 kohm at 0.76 V, ss_cold (switch sweep)} 1980 570 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2580 580 0 0 {name=MP2P L=0.35 W=1.26 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0.2302 nrs=0.2302 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2600 550 0 1 {name=l37 lab=cs_ctrlp}
-C {lab_pin.sym} 2560 580 0 0 {name=l38 lab=c1b}
-C {lab_pin.sym} 2600 610 0 1 {name=l39 lab=ctrl}
-C {lab_pin.sym} 2600 580 0 1 {name=l40 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 820 0 0 {name=MND2P L=0.15 W=0.63 nf=1 mult=1 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 nrd=0.4603 nrs=0.4603 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 320 790 0 1 {name=l41 lab=ctrl}
-C {lab_pin.sym} 280 820 0 0 {name=l42 lab=c1b}
-C {lab_pin.sym} 320 850 0 1 {name=l43 lab=ctrl}
-C {lab_pin.sym} 320 820 0 1 {name=l44 lab=vss}
-T {half-size dummies take back the channel charge of the gate on ctrl} 460 810 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1060 820 0 0 {name=MPD2P L=0.35 W=0.63 nf=1 mult=1 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 nrd=0.4603 nrs=0.4603 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1080 790 0 1 {name=l45 lab=ctrl}
-C {lab_pin.sym} 1040 820 0 0 {name=l46 lab=c1}
-C {lab_pin.sym} 1080 850 0 1 {name=l47 lab=ctrl}
-C {lab_pin.sym} 1080 820 0 1 {name=l48 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1820 820 0 0 {name=MN3P L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1840 790 0 1 {name=l49 lab=vcmo}
-C {lab_pin.sym} 1800 820 0 0 {name=l50 lab=c2}
-C {lab_pin.sym} 1840 850 0 1 {name=l51 lab=cs_outp}
-C {lab_pin.sym} 1840 820 0 1 {name=l52 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2580 820 0 0 {name=MP3P L=0.35 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2600 790 0 1 {name=l53 lab=cs_outp}
-C {lab_pin.sym} 2560 820 0 0 {name=l54 lab=c2b}
-C {lab_pin.sym} 2600 850 0 1 {name=l55 lab=vcmo}
-C {lab_pin.sym} 2600 820 0 1 {name=l56 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 1060 0 0 {name=MN4P L=0.15 W=1.26 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0.2302 nrs=0.2302 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 320 1030 0 1 {name=l57 lab=vbcm}
-C {lab_pin.sym} 280 1060 0 0 {name=l58 lab=c2}
-C {lab_pin.sym} 320 1090 0 1 {name=l59 lab=cs_ctrlp}
-C {lab_pin.sym} 320 1060 0 1 {name=l60 lab=vss}
-T {ctrl-side gate on the Cs plate that carries charge to ctrl} 460 1050 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1060 1060 0 0 {name=MP4P L=0.35 W=1.26 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0.2302 nrs=0.2302 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1080 1030 0 1 {name=l61 lab=cs_ctrlp}
-C {lab_pin.sym} 1040 1060 0 0 {name=l62 lab=c2b}
-C {lab_pin.sym} 1080 1090 0 1 {name=l63 lab=vbcm}
-C {lab_pin.sym} 1080 1060 0 1 {name=l64 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1820 1060 0 0 {name=MND4P L=0.15 W=0.63 nf=1 mult=1 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 nrd=0.4603 nrs=0.4603 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1840 1030 0 1 {name=l65 lab=cs_ctrlp}
-C {lab_pin.sym} 1800 1060 0 0 {name=l66 lab=c2b}
-C {lab_pin.sym} 1840 1090 0 1 {name=l67 lab=cs_ctrlp}
-C {lab_pin.sym} 1840 1060 0 1 {name=l68 lab=vss}
-T {dummies on the Cs plate, the side whose charge reaches ctrl} 1980 1050 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2580 1060 0 0 {name=MPD4P L=0.35 W=0.63 nf=1 mult=1 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 nrd=0.4603 nrs=0.4603 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2600 1030 0 1 {name=l69 lab=cs_ctrlp}
-C {lab_pin.sym} 2560 1060 0 0 {name=l70 lab=c2}
-C {lab_pin.sym} 2600 1090 0 1 {name=l71 lab=cs_ctrlp}
-C {lab_pin.sym} 2600 1060 0 1 {name=l72 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 1300 0 0 {name=MN1N L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 320 1270 0 1 {name=l73 lab=outn}
-C {lab_pin.sym} 280 1300 0 0 {name=l74 lab=c1}
-C {lab_pin.sym} 320 1330 0 1 {name=l75 lab=cs_outn}
-C {lab_pin.sym} 320 1300 0 1 {name=l76 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1060 1300 0 0 {name=MP1N L=0.35 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1080 1270 0 1 {name=l77 lab=cs_outn}
-C {lab_pin.sym} 1040 1300 0 0 {name=l78 lab=c1b}
-C {lab_pin.sym} 1080 1330 0 1 {name=l79 lab=outn}
-C {lab_pin.sym} 1080 1300 0 1 {name=l80 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1820 1300 0 0 {name=MN2N L=0.15 W=1.26 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0.2302 nrs=0.2302 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1840 1270 0 1 {name=l81 lab=ctrl}
-C {lab_pin.sym} 1800 1300 0 0 {name=l82 lab=c1}
-C {lab_pin.sym} 1840 1330 0 1 {name=l83 lab=cs_ctrln}
-C {lab_pin.sym} 1840 1300 0 1 {name=l84 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2580 1300 0 0 {name=MP2N L=0.35 W=1.26 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0.2302 nrs=0.2302 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2600 1270 0 1 {name=l85 lab=cs_ctrln}
-C {lab_pin.sym} 2560 1300 0 0 {name=l86 lab=c1b}
-C {lab_pin.sym} 2600 1330 0 1 {name=l87 lab=ctrl}
-C {lab_pin.sym} 2600 1300 0 1 {name=l88 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 1540 0 0 {name=MND2N L=0.15 W=0.63 nf=1 mult=1 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 nrd=0.4603 nrs=0.4603 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 320 1510 0 1 {name=l89 lab=ctrl}
-C {lab_pin.sym} 280 1540 0 0 {name=l90 lab=c1b}
-C {lab_pin.sym} 320 1570 0 1 {name=l91 lab=ctrl}
-C {lab_pin.sym} 320 1540 0 1 {name=l92 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1060 1540 0 0 {name=MPD2N L=0.35 W=0.63 nf=1 mult=1 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 nrd=0.4603 nrs=0.4603 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1080 1510 0 1 {name=l93 lab=ctrl}
-C {lab_pin.sym} 1040 1540 0 0 {name=l94 lab=c1}
-C {lab_pin.sym} 1080 1570 0 1 {name=l95 lab=ctrl}
-C {lab_pin.sym} 1080 1540 0 1 {name=l96 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1820 1540 0 0 {name=MN3N L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1840 1510 0 1 {name=l97 lab=vcmo}
-C {lab_pin.sym} 1800 1540 0 0 {name=l98 lab=c2}
-C {lab_pin.sym} 1840 1570 0 1 {name=l99 lab=cs_outn}
-C {lab_pin.sym} 1840 1540 0 1 {name=l100 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2580 1540 0 0 {name=MP3N L=0.35 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2600 1510 0 1 {name=l101 lab=cs_outn}
-C {lab_pin.sym} 2560 1540 0 0 {name=l102 lab=c2b}
-C {lab_pin.sym} 2600 1570 0 1 {name=l103 lab=vcmo}
-C {lab_pin.sym} 2600 1540 0 1 {name=l104 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 1780 0 0 {name=MN4N L=0.15 W=1.26 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0.2302 nrs=0.2302 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 320 1750 0 1 {name=l105 lab=vbcm}
-C {lab_pin.sym} 280 1780 0 0 {name=l106 lab=c2}
-C {lab_pin.sym} 320 1810 0 1 {name=l107 lab=cs_ctrln}
-C {lab_pin.sym} 320 1780 0 1 {name=l108 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1060 1780 0 0 {name=MP4N L=0.35 W=1.26 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0.2302 nrs=0.2302 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1080 1750 0 1 {name=l109 lab=cs_ctrln}
-C {lab_pin.sym} 1040 1780 0 0 {name=l110 lab=c2b}
-C {lab_pin.sym} 1080 1810 0 1 {name=l111 lab=vbcm}
-C {lab_pin.sym} 1080 1780 0 1 {name=l112 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1820 1780 0 0 {name=MND4N L=0.15 W=0.63 nf=1 mult=1 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 nrd=0.4603 nrs=0.4603 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1840 1750 0 1 {name=l113 lab=cs_ctrln}
-C {lab_pin.sym} 1800 1780 0 0 {name=l114 lab=c2b}
-C {lab_pin.sym} 1840 1810 0 1 {name=l115 lab=cs_ctrln}
-C {lab_pin.sym} 1840 1780 0 1 {name=l116 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2580 1780 0 0 {name=MPD4N L=0.35 W=0.63 nf=1 mult=1 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 nrd=0.4603 nrs=0.4603 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2600 1750 0 1 {name=l117 lab=cs_ctrln}
-C {lab_pin.sym} 2560 1780 0 0 {name=l118 lab=c2}
-C {lab_pin.sym} 2600 1810 0 1 {name=l119 lab=cs_ctrln}
-C {lab_pin.sym} 2600 1780 0 1 {name=l120 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 2020 0 0 {name=MN5P L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 320 1990 0 1 {name=l121 lab=outp}
-C {lab_pin.sym} 280 2020 0 0 {name=l122 lab=hold}
-C {lab_pin.sym} 320 2050 0 1 {name=l123 lab=vcmo}
-C {lab_pin.sym} 320 2020 0 1 {name=l124 lab=vss}
-T {preset, output to vcmo while hold is high} 460 2010 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1060 2020 0 0 {name=MP5P L=0.35 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1080 1990 0 1 {name=l125 lab=vcmo}
-C {lab_pin.sym} 1040 2020 0 0 {name=l126 lab=holdb}
-C {lab_pin.sym} 1080 2050 0 1 {name=l127 lab=outp}
-C {lab_pin.sym} 1080 2020 0 1 {name=l128 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1820 2020 0 0 {name=MN5N L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1840 1990 0 1 {name=l129 lab=outn}
-C {lab_pin.sym} 1800 2020 0 0 {name=l130 lab=hold}
-C {lab_pin.sym} 1840 2050 0 1 {name=l131 lab=vcmo}
-C {lab_pin.sym} 1840 2020 0 1 {name=l132 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2580 2020 0 0 {name=MP5N L=0.35 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2600 1990 0 1 {name=l133 lab=vcmo}
-C {lab_pin.sym} 2560 2020 0 0 {name=l134 lab=holdb}
-C {lab_pin.sym} 2600 2050 0 1 {name=l135 lab=outn}
-C {lab_pin.sym} 2600 2020 0 1 {name=l136 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 2260 0 0 {name=MN6 L=0.15 W=1.26 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0.2302 nrs=0.2302 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 320 2230 0 1 {name=l137 lab=ctrl}
-C {lab_pin.sym} 280 2260 0 0 {name=l138 lab=hold}
-C {lab_pin.sym} 320 2290 0 1 {name=l139 lab=vbcm}
-C {lab_pin.sym} 320 2260 0 1 {name=l140 lab=vss}
-T {preset, ctrl to V_bcm while hold is high} 460 2250 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1060 2260 0 0 {name=MP6 L=0.35 W=1.26 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0.2302 nrs=0.2302 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1080 2230 0 1 {name=l141 lab=vbcm}
-C {lab_pin.sym} 1040 2260 0 0 {name=l142 lab=holdb}
-C {lab_pin.sym} 1080 2290 0 1 {name=l143 lab=ctrl}
-C {lab_pin.sym} 1080 2260 0 1 {name=l144 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1820 2260 0 0 {name=MND6 L=0.15 W=0.63 nf=1 mult=1 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 nrd=0.4603 nrs=0.4603 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1840 2230 0 1 {name=l145 lab=ctrl}
-C {lab_pin.sym} 1800 2260 0 0 {name=l146 lab=holdb}
-C {lab_pin.sym} 1840 2290 0 1 {name=l147 lab=ctrl}
-C {lab_pin.sym} 1840 2260 0 1 {name=l148 lab=vss}
-T {dummies on ctrl for the release of hold} 1980 2250 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2580 2260 0 0 {name=MPD6 L=0.35 W=0.63 nf=1 mult=1 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 nrd=0.4603 nrs=0.4603 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2600 2230 0 1 {name=l149 lab=ctrl}
-C {lab_pin.sym} 2560 2260 0 0 {name=l150 lab=hold}
-C {lab_pin.sym} 2600 2290 0 1 {name=l151 lab=ctrl}
-C {lab_pin.sym} 2600 2260 0 1 {name=l152 lab=vdd}
+T {orcgain_cmfb.sch  switched-capacitor CMFB with replica bias} 100 -220 0 0 0.6 0.6 {}
+T {Replica of one folded branch at 1/8} 200 -90 0 0 0.4 0.4 {}
+T {Switched-capacitor network, halves mirrored about the presets} 1450 -90 0 0 0.4 0.4 {}
+C {iopin.sym} 100 0 0 1 {name=p1 lab=vdd}
+C {iopin.sym} 100 900 0 1 {name=p2 lab=vss}
+C {ipin.sym} 140 260 0 0 {name=p3 lab=outp}
+C {ipin.sym} 140 300 0 0 {name=p4 lab=outn}
+C {opin.sym} 5200 240 0 0 {name=p5 lab=ctrl}
+C {ipin.sym} 140 340 0 0 {name=p6 lab=vcmo}
+C {ipin.sym} 140 650 0 0 {name=p7 lab=vbp}
+C {ipin.sym} 140 690 0 0 {name=p14 lab=vbpc}
+C {ipin.sym} 140 730 0 0 {name=p15 lab=vbnc}
+C {ipin.sym} 140 380 0 0 {name=p8 lab=c1}
+C {ipin.sym} 140 420 0 0 {name=p9 lab=c1b}
+C {ipin.sym} 140 460 0 0 {name=p10 lab=c2}
+C {ipin.sym} 140 500 0 0 {name=p11 lab=c2b}
+C {ipin.sym} 140 540 0 0 {name=p12 lab=hold}
+C {ipin.sym} 140 580 0 0 {name=p13 lab=holdb}
+N 100 0 1150 0 {}
+N 100 900 1150 900 {}
+
+N 1450 240 2590 240 {}
+N 2590 240 2630 240 {}
+N 2630 240 2850 240 {}
+N 2850 240 3110 240 {}
+N 3110 240 3250 240 {}
+N 3250 240 3390 240 {}
+N 3390 240 3650 240 {}
+N 3650 240 3870 240 {}
+N 3870 240 3910 240 {}
+N 3910 240 5050 240 {}
+N 5050 240 5200 240 {}
+
+C {lab_pin.sym} 1400 530 0 0 {name=l5 lab=outp}
+N 1400 530 1450 530 {}
+N 1450 530 1620 530 {}
+N 1620 530 1720 530 {}
+N 1720 530 1840 530 {}
+N 1840 530 1960 530 {}
+
+C {sky130_fd_pr/pfet3_01v8.sym} 980 100 0 0 {name=MQ5 L=1 W=24.4 nf=2 mult=1 ad=3.538 as=7.076 pd=24.98 ps=49.96 nrd=0.01189 nrs=0.01189 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=vdd}
+T {on the OTA's vbp with MPB's
+fingers, so it carries MPSP / 14
+with MPSP's own errors} 1030 128 0 0 0.2 0.2 {}
+C {lab_pin.sym} 960 100 0 0 {name=l2 lab=vbp}
+N 1000 70 1000 0 {}
+N 1000 130 1000 270 {}
+
+C {sky130_fd_pr/pfet3_01v8.sym} 980 300 0 0 {name=MQ5C L=0.5 W=11.25 nf=1 mult=1 ad=3.2625 as=3.2625 pd=23.08 ps=23.08 nrd=0.02578 nrs=0.02578 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=vdd}
+T {at the density of MPCP, so
+that MQ5 sees the Vds of MPSP} 1030 328 0 0 0.2 0.2 {}
+C {lab_pin.sym} 960 300 0 0 {name=l1 lab=vbpc}
+N 1000 330 1000 520 {}
+N 1000 400 1050 400 {}
+C {lab_pin.sym} 1050 400 0 1 {name=l3 lab=vbcm}
+
+C {sky130_fd_pr/nfet3_01v8.sym} 980 550 0 0 {name=MQ6 L=1 W=7 nf=1 mult=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 nrd=0.04143 nrs=0.04143 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=vss}
+T {one finger of MNCP, 1/8} 1030 578 0 0 0.2 0.2 {}
+C {lab_pin.sym} 960 550 0 0 {name=l6 lab=vbnc}
+N 1000 580 1000 720 {}
+
+C {sky130_fd_pr/nfet3_01v8.sym} 980 750 0 0 {name=MQ7 L=1 W=7 nf=1 mult=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 nrd=0.04143 nrs=0.04143 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=vss}
+T {one finger of MNSP, 1/8,
+its gate is V_bcm} 1030 778 0 0 0.2 0.2 {}
+C {lab_pin.sym} 960 750 0 0 {name=l4 lab=vbcm}
+N 1000 780 1000 900 {}
+
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1450 480 0 0 {name=CCP model=cap_mim_m3_1 W=12.2 L=12.2 MF=1 spiceprefix=X}
+T {Cc 300 fF, so that charge left on
+ctrl moves the output little} 1465 360 0 0 0.2 0.2 {}
+N 1450 450 1450 240 {}
+N 1450 510 1450 530 {}
+
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5050 480 0 1 {name=CCN model=cap_mim_m3_1 W=12.2 L=12.2 MF=1 spiceprefix=X}
+T {bottom plate on the output,
+away from ctrl} 5035 360 0 1 0.2 0.2 {}
+N 5050 450 5050 240 {}
+N 5050 510 5050 530 {}
+N 4540 530 4660 530 {}
+N 4660 530 4780 530 {}
+N 4780 530 4880 530 {}
+N 4880 530 5050 530 {}
+N 5050 530 5100 530 {}
+C {lab_pin.sym} 5100 530 0 1 {name=l45 lab=outn}
+
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2050 580 0 0 {name=CSP model=cap_mim_m3_1 W=8.6 L=8.6 MF=1 spiceprefix=X}
+T {Cs 150 fF} 2060 650 0 0 0.2 0.2 {}
+N 2050 550 2050 530 {}
+N 2050 610 2050 630 {}
+
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4450 580 0 1 {name=CSN model=cap_mim_m3_1 W=8.6 L=8.6 MF=1 spiceprefix=X}
+T {bottom plate on the output side} 4440 650 0 1 0.2 0.2 {}
+N 4450 550 4450 530 {}
+N 4450 610 4450 630 {}
+
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1600 580 0 0 {name=MN1P L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=vss}
+T {output side, at most 8.3 kohm
+over 0.3 to 1.3 V at ss_cold} 1630 650 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1580 580 0 0 {name=l9 lab=c1}
+
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1820 580 2 1 {name=MP1P L=0.35 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=vdd}
+T {wider PMOS half for the
+upper end of the swing} 1850 650 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1800 580 0 0 {name=l10 lab=c1b}
+N 1620 550 1620 530 {}
+N 1840 550 1840 530 {}
+N 1620 610 1620 630 {}
+N 1840 610 1840 630 {}
+N 1620 630 1840 630 {}
+N 1840 630 2050 630 {}
+
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 2570 480 0 0 {name=MN2P L=0.15 W=1.26 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0.2302 nrs=0.2302 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=vss}
+T {ctrl side, 4.8 kohm at 0.72 V
+and 8.1 kohm at 0.76 V, ss_cold} 2600 360 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2550 480 0 0 {name=l19 lab=c1}
+
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 2790 480 2 1 {name=MP2P L=0.35 W=1.26 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0.2302 nrs=0.2302 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=vdd}
+T {as wide as MN2P, small
+for its charge on ctrl} 2820 360 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2770 480 0 0 {name=l20 lab=c1b}
+N 2590 450 2590 430 {}
+N 2810 450 2810 430 {}
+N 2590 430 2810 430 {}
+N 2590 430 2590 240 {}
+N 2590 510 2590 530 {}
+N 2810 510 2810 530 {}
+
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 2610 140 0 0 {name=MND2P L=0.15 W=0.63 nf=1 mult=1 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 nrd=0.4603 nrs=0.4603 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=vss}
+T {half of MN2P, takes back its
+channel charge on ctrl} 2640 40 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2590 140 0 0 {name=l21 lab=c1b}
+
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 2830 140 2 1 {name=MPD2P L=0.35 W=0.63 nf=1 mult=1 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 nrd=0.4603 nrs=0.4603 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=vdd}
+T {half of MP2P} 2860 40 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2810 140 0 0 {name=l22 lab=c1}
+N 2630 110 2630 170 {}
+N 2630 170 2630 240 {}
+N 2850 110 2850 170 {}
+N 2850 170 2850 240 {}
+
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1600 750 2 1 {name=MN3P L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=vss}
+T {as MN1P, precharges the
+output plate to vcmo} 1630 825 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1580 750 0 0 {name=l11 lab=c2}
+
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1820 750 0 0 {name=MP3P L=0.35 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=vdd}
+T {as MP1P} 1850 825 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1800 750 0 0 {name=l12 lab=c2b}
+N 1620 720 1620 630 {}
+N 1840 720 1840 630 {}
+N 1620 780 1620 800 {}
+N 1840 780 1840 800 {}
+N 1620 800 1840 800 {}
+C {lab_pin.sym} 1620 800 0 0 {name=l13 lab=vcmo}
+
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 2130 480 0 0 {name=MN4P L=0.15 W=1.26 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0.2302 nrs=0.2302 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=vss}
+T {as MN2P, on the Cs plate
+whose charge reaches ctrl} 2160 360 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2110 480 0 0 {name=l14 lab=c2}
+
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 2350 480 2 1 {name=MP4P L=0.35 W=1.26 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0.2302 nrs=0.2302 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=vdd}
+T {as MP2P} 2380 360 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2330 480 0 0 {name=l15 lab=c2b}
+N 2150 450 2150 430 {}
+N 2370 450 2370 430 {}
+N 2150 430 2370 430 {}
+C {lab_pin.sym} 2150 430 0 0 {name=l16 lab=vbcm}
+N 2150 510 2150 530 {}
+N 2370 510 2370 530 {}
+N 2050 530 2150 530 {}
+N 2150 530 2270 530 {}
+N 2270 530 2370 530 {}
+N 2370 530 2490 530 {}
+N 2490 530 2590 530 {}
+N 2590 530 2810 530 {}
+
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 2250 580 0 0 {name=MND4P L=0.15 W=0.63 nf=1 mult=1 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 nrd=0.4603 nrs=0.4603 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=vss}
+T {half of MN4P, dummy on the
+Cs plate that reaches ctrl} 2280 650 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2230 580 0 0 {name=l17 lab=c2b}
+
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 2470 580 2 1 {name=MPD4P L=0.35 W=0.63 nf=1 mult=1 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 nrd=0.4603 nrs=0.4603 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=vdd}
+T {half of MP4P} 2500 650 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2450 580 0 0 {name=l18 lab=c2}
+N 2270 550 2270 530 {}
+N 2270 550 2270 610 {}
+N 2490 550 2490 530 {}
+N 2490 550 2490 610 {}
+
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 4900 580 0 1 {name=MN1N L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=vss}
+T {as MN1P} 4870 650 0 1 0.2 0.2 {}
+C {lab_pin.sym} 4920 580 0 1 {name=l40 lab=c1}
+
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 4680 580 2 0 {name=MP1N L=0.35 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=vdd}
+T {as MP1P} 4650 650 0 1 0.2 0.2 {}
+C {lab_pin.sym} 4700 580 0 1 {name=l41 lab=c1b}
+N 4880 550 4880 530 {}
+N 4660 550 4660 530 {}
+N 4880 610 4880 630 {}
+N 4660 610 4660 630 {}
+
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 3930 480 0 1 {name=MN2N L=0.15 W=1.26 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0.2302 nrs=0.2302 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=vss}
+T {as MN2P} 3900 360 0 1 0.2 0.2 {}
+C {lab_pin.sym} 3950 480 0 1 {name=l30 lab=c1}
+
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 3710 480 2 0 {name=MP2N L=0.35 W=1.26 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0.2302 nrs=0.2302 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=vdd}
+T {as MP2P} 3680 360 0 1 0.2 0.2 {}
+C {lab_pin.sym} 3730 480 0 1 {name=l31 lab=c1b}
+N 3910 450 3910 430 {}
+N 3690 450 3690 430 {}
+N 3690 430 3910 430 {}
+N 3910 430 3910 240 {}
+N 3910 510 3910 530 {}
+N 3690 510 3690 530 {}
+
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 3890 140 0 1 {name=MND2N L=0.15 W=0.63 nf=1 mult=1 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 nrd=0.4603 nrs=0.4603 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=vss}
+T {as MND2P} 3860 40 0 1 0.2 0.2 {}
+C {lab_pin.sym} 3910 140 0 1 {name=l28 lab=c1b}
+
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 3670 140 2 0 {name=MPD2N L=0.35 W=0.63 nf=1 mult=1 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 nrd=0.4603 nrs=0.4603 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=vdd}
+T {as MPD2P} 3640 40 0 1 0.2 0.2 {}
+C {lab_pin.sym} 3690 140 0 1 {name=l29 lab=c1}
+N 3870 110 3870 170 {}
+N 3870 170 3870 240 {}
+N 3650 110 3650 170 {}
+N 3650 170 3650 240 {}
+
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 4900 750 2 0 {name=MN3N L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=vss}
+T {as MN3P} 4870 825 0 1 0.2 0.2 {}
+C {lab_pin.sym} 4920 750 0 1 {name=l37 lab=c2}
+
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 4680 750 0 1 {name=MP3N L=0.35 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=vdd}
+T {as MP3P} 4650 825 0 1 0.2 0.2 {}
+C {lab_pin.sym} 4700 750 0 1 {name=l38 lab=c2b}
+N 4880 720 4880 630 {}
+N 4660 720 4660 630 {}
+N 4880 780 4880 800 {}
+N 4660 780 4660 800 {}
+N 4660 800 4880 800 {}
+C {lab_pin.sym} 4880 800 0 1 {name=l39 lab=vcmo}
+N 4450 630 4660 630 {}
+N 4660 630 4880 630 {}
+
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 4370 480 0 1 {name=MN4N L=0.15 W=1.26 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0.2302 nrs=0.2302 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=vss}
+T {as MN4P} 4340 360 0 1 0.2 0.2 {}
+C {lab_pin.sym} 4390 480 0 1 {name=l34 lab=c2}
+
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 4150 480 2 0 {name=MP4N L=0.35 W=1.26 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0.2302 nrs=0.2302 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=vdd}
+T {as MP4P} 4120 360 0 1 0.2 0.2 {}
+C {lab_pin.sym} 4170 480 0 1 {name=l35 lab=c2b}
+N 4350 450 4350 430 {}
+N 4130 450 4130 430 {}
+N 4130 430 4350 430 {}
+C {lab_pin.sym} 4350 430 0 1 {name=l36 lab=vbcm}
+N 4350 510 4350 530 {}
+N 4130 510 4130 530 {}
+N 3690 530 3910 530 {}
+N 3910 530 4010 530 {}
+N 4010 530 4130 530 {}
+N 4130 530 4230 530 {}
+N 4230 530 4350 530 {}
+N 4350 530 4450 530 {}
+
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 4250 580 0 1 {name=MND4N L=0.15 W=0.63 nf=1 mult=1 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 nrd=0.4603 nrs=0.4603 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=vss}
+T {as MND4P} 4220 650 0 1 0.2 0.2 {}
+C {lab_pin.sym} 4270 580 0 1 {name=l32 lab=c2b}
+
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 4030 580 2 0 {name=MPD4N L=0.35 W=0.63 nf=1 mult=1 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 nrd=0.4603 nrs=0.4603 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=vdd}
+T {as MPD4P} 4000 650 0 1 0.2 0.2 {}
+C {lab_pin.sym} 4050 580 0 1 {name=l33 lab=c2}
+N 4230 550 4230 530 {}
+N 4230 550 4230 610 {}
+N 4010 550 4010 530 {}
+N 4010 550 4010 610 {}
+
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1700 480 2 1 {name=MN5P L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=vss}
+T {preset, outp to vcmo
+while hold is high} 1730 360 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1680 480 0 0 {name=l6 lab=hold}
+
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1940 480 0 0 {name=MP5P L=0.35 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=vdd}
+T {as MP1P} 1970 360 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1920 480 0 0 {name=l7 lab=holdb}
+N 1720 510 1720 530 {}
+N 1960 510 1960 530 {}
+N 1720 450 1720 430 {}
+N 1960 450 1960 430 {}
+N 1720 430 1960 430 {}
+C {lab_pin.sym} 1720 430 0 0 {name=l8 lab=vcmo}
+
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 4800 480 2 0 {name=MN5N L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=vss}
+T {as MN5P} 4770 360 0 1 0.2 0.2 {}
+C {lab_pin.sym} 4820 480 0 1 {name=l42 lab=hold}
+
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 4560 480 0 1 {name=MP5N L=0.35 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=vdd}
+T {as MP5P} 4530 360 0 1 0.2 0.2 {}
+C {lab_pin.sym} 4580 480 0 1 {name=l43 lab=holdb}
+N 4780 510 4780 530 {}
+N 4540 510 4540 530 {}
+N 4780 450 4780 430 {}
+N 4540 450 4540 430 {}
+N 4540 430 4780 430 {}
+C {lab_pin.sym} 4780 430 0 1 {name=l44 lab=vcmo}
+
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 3090 340 0 0 {name=MN6 L=0.15 W=1.26 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0.2302 nrs=0.2302 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=vss}
+T {preset, ctrl to V_bcm while
+hold is high, as MN2P} 3120 445 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3070 340 0 0 {name=l23 lab=hold}
+
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 3370 340 2 1 {name=MP6 L=0.35 W=1.26 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0.2302 nrs=0.2302 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=vdd}
+T {as MP2P} 3400 445 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3350 340 0 0 {name=l24 lab=holdb}
+N 3110 310 3110 290 {}
+N 3390 310 3390 290 {}
+N 3110 290 3250 290 {}
+N 3250 290 3390 290 {}
+N 3250 290 3250 240 {}
+N 3110 370 3110 390 {}
+N 3390 370 3390 390 {}
+N 3110 390 3250 390 {}
+N 3250 390 3390 390 {}
+N 3250 390 3250 420 {}
+C {lab_pin.sym} 3250 420 0 1 {name=l25 lab=vbcm}
+
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 3090 140 0 0 {name=MND6 L=0.15 W=0.63 nf=1 mult=1 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 nrd=0.4603 nrs=0.4603 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=vss}
+T {half of MN6, dummy on ctrl
+for the release of hold} 3120 40 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3070 140 0 0 {name=l26 lab=holdb}
+
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 3370 140 2 1 {name=MPD6 L=0.35 W=0.63 nf=1 mult=1 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 nrd=0.4603 nrs=0.4603 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=vdd}
+T {half of MP6} 3400 40 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3350 140 0 0 {name=l27 lab=hold}
+N 3110 110 3110 170 {}
+N 3110 170 3110 240 {}
+N 3390 110 3390 170 {}
+N 3390 170 3390 240 {}
