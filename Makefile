@@ -11,10 +11,13 @@ CORE       := build/core/orcgain_core.spice
 COSIM      := build/cosim/orcgain_sequencer_cosim.so
 RTL        := rtl/orcgain_sequencer.sv rtl/orcgain_sequencer_cosim.v
 CONFIG     := signoff/orcgain.toml
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT     := build/layout/orcgain_core.gds
+PICTURE    := doc/orcgain_core_layout.png
 
-.PHONY: all schematics netlists core cosim test signoff typical clean
+.PHONY: all schematics netlists core cosim layout picture test signoff typical clean
 
-all: schematics netlists core cosim
+all: schematics netlists core cosim layout
 
 #----------------------------------------------------------------------------
 # Leaf schematics
@@ -51,6 +54,25 @@ $(CORE): build/xschem/orcgain_ota.spice build/xschem/orcgain_cmfb.spice spice/or
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' \
 	  build/xschem/orcgain_ota.spice build/xschem/orcgain_cmfb.spice > $@
 	cat spice/orcgain_core.spice >> $@
+
+#----------------------------------------------------------------------------
+# Drawn core
+#----------------------------------------------------------------------------
+# Magic reads commands from stdin after a script error, hence /dev/null; a
+# failed script leaves no GDS.
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/orcgain_core.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/orcgain_core.tcl \
+	  > build/layout/magic.log 2>&1 < /dev/null
+	@test -f $@ || { tail -20 build/layout/magic.log; echo "no GDS for orcgain_core"; exit 1; }
+	@grep 'Magic DRC' build/layout/magic.log
+
+# The committed picture of the core is made here.
+picture: $(LAYOUT)
+	$(PYTHON_EXE) layout/picture.py $(LAYOUT) $(PICTURE)
 
 #----------------------------------------------------------------------------
 # Sequencer cosimulation library

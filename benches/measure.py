@@ -407,6 +407,18 @@ def loop(folder, configurations=("p1g1", "p1g4", "p2g1", "p2g4")):
     return figures
 
 
+def chord_gain_db(time, outp, outn, inp, inn, plus, minus):
+    """(gain in dB, output swing, input drive): the change of V_od over the change of V_id between two instants."""
+    def differential(positive, negative, when):
+        return value_at(time, positive, when) - value_at(time, negative, when)
+
+    swing = differential(outp, outn, plus) - differential(outp, outn, minus)
+    drive = differential(inp, inn, plus) - differential(inp, inn, minus)
+    if swing <= 0 or drive <= 0:
+        raise MeasureError(f"the output swing ({swing:.3g} V) or its drive ({drive:.3g} V) is not positive")
+    return 20 * math.log10(swing / drive), swing, drive
+
+
 DEVICE = re.compile(r"@m\.xcore\.x(\w+)\.x(\w+)\.m\w+\[(vds|vdsat)\]")
 OTA_POINTS = {"cm": 2.995e-6, "plus": 4.995e-6, "minus": 6.995e-6}
 
@@ -433,15 +445,7 @@ def ota_op(waves, vdd):
             figures[f"{device}_{point}_mv"] = margin
             margins.append(margin)
     figures["margin_min_mv"] = min(margins)
-
-    def differential(plus_wave, minus_wave, point):
-        return value_at(time, plus_wave, OTA_POINTS[point]) - value_at(time, minus_wave, OTA_POINTS[point])
-
-    swing = differential(outp, outn, "plus") - differential(outp, outn, "minus")
-    drive = differential(inp, inn, "plus") - differential(inp, inn, "minus")
-    if swing <= 0 or drive <= 0:
-        raise MeasureError(f"the output swing ({swing:.3g} V) or its drive ({drive:.3g} V) is not positive")
-    figures["gain_db"] = 20 * math.log10(swing / drive)
+    figures["gain_db"], _, _ = chord_gain_db(time, outp, outn, inp, inn, OTA_POINTS["plus"], OTA_POINTS["minus"])
     gm = [values for name, values in waves.items() if name.endswith("[gm]")]
     if len(gm) != 1:
         raise MeasureError(f"the waveforms hold {len(gm)} gm columns, not the input device's one")
@@ -453,6 +457,20 @@ def ota_op(waves, vdd):
         if name in waves:
             figures[f"{name}_v"] = value_at(time, waves[name], OTA_POINTS["cm"])
     return figures
+
+
+CORE_POINTS = {"plus": 3.495e-6, "minus": 5.495e-6}
+
+
+def core_gain(waves, vdd):
+    """gain_db of the core alone, from port voltages at the ends of the servo's +0.8 and -0.8 V plateaus.
+
+    Both instants fall at the same phase of the 2 MHz CMFB clock, so its
+    ripple cancels in the difference.
+    """
+    time, outp, outn, inp, inn = need(waves, "time", "outp", "outn", "inp", "inn")
+    gain, swing, drive = chord_gain_db(time, outp, outn, inp, inn, CORE_POINTS["plus"], CORE_POINTS["minus"])
+    return {"gain_db": gain, "swing_v": swing, "drive_uv": drive * 1e6}
 
 
 SWITCH = re.compile(r"i\(vb_(boot|reset|tg)(\d{3})\)")
@@ -591,6 +609,7 @@ FILES = {
     "startup": ("startup.txt", startup),
     "powerdown": ("powerdown.txt", powerdown),
     "ota_op": ("ota_op.txt", ota_op),
+    "core_gain": ("core_gain.txt", core_gain),
     "switch": ("switch.txt", switch),
     "clkgen": ("clkgen.txt", clkgen),
 }

@@ -315,6 +315,54 @@ class Blocks(unittest.TestCase):
         with self.assertRaises(measure.MeasureError):
             self.measured("ota_op", waves)
 
+    def core_waves(self, gain=2000.0, offset=0.0):
+        time = np.arange(0, 5.6e-6, 5e-9)
+        target = np.select([time < 1.6e-6, time < 3.6e-6], [0.0, 0.8], -0.8)
+        # a clock ripple on the outputs, equal at both instants of the figure
+        ripple = 2e-3 * np.sin(2 * np.pi * 2e6 * time)
+        return {"time": time, "v(outp)": 0.8 + target / 2 + ripple, "v(outn)": 0.8 - target / 2 + ripple,
+                "v(inp)": 0.8 + offset + target / gain / 2, "v(inn)": 0.8 - target / gain / 2}
+
+    def test_core_gain_from_port_voltages(self):
+        figures = self.measured("core_gain", self.core_waves())
+        self.assertAlmostEqual(figures["gain_db"], 20 * math.log10(2000), places=3)
+        self.assertAlmostEqual(figures["swing_v"], 1.6, places=6)
+        self.assertAlmostEqual(figures["drive_uv"], 800.0, places=3)
+
+    def test_core_gain_catches_half_the_gain(self):
+        full = self.measured("core_gain", self.core_waves(gain=2000.0))["gain_db"]
+        half = self.measured("core_gain", self.core_waves(gain=1000.0))["gain_db"]
+        self.assertAlmostEqual(full - half, 20 * math.log10(2), places=3)
+
+    def test_core_gain_ignores_an_input_offset(self):
+        figures = self.measured("core_gain", self.core_waves(offset=3e-3))
+        self.assertAlmostEqual(figures["gain_db"], 20 * math.log10(2000), places=3)
+
+    def test_core_gain_with_a_reversed_input_fails(self):
+        waves = self.core_waves()
+        waves["v(inp)"], waves["v(inn)"] = waves["v(inn)"], waves["v(inp)"]
+        with self.assertRaises(measure.MeasureError):
+            self.measured("core_gain", waves)
+
+    def test_core_gain_without_an_output_fails(self):
+        waves = {key: value for key, value in self.core_waves().items() if key != "v(outn)"}
+        with self.assertRaises(measure.MeasureError):
+            self.measured("core_gain", waves)
+
+    def test_core_gain_of_a_short_run_fails(self):
+        waves = {key: value[:700] for key, value in self.core_waves().items()}
+        with self.assertRaises(measure.MeasureError):
+            self.measured("core_gain", waves)
+
+    def test_core_gain_of_garbled_waves_fails(self):
+        os.environ["SIGNOFF_VDD"] = str(VDD)
+        for name in ("garbled_text.txt", "garbled_columns.txt", "garbled_nan.txt"):
+            with self.subTest(name=name):
+                folder = tempfile.mkdtemp()
+                with open(os.path.join(CASES, name)) as source, open(os.path.join(folder, "core_gain.txt"), "w") as target:
+                    target.write(source.read())
+                self.assertEqual(measure.main(["measure.py", "core_gain", folder]), 1)
+
     def switch_waves(self, worst_input=900.0, worst_tg=4000.0, leak=0.2e-9):
         time = np.arange(0, 2.9e-6, 1e-9)
         waves = {"time": time}

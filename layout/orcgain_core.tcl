@@ -1,0 +1,819 @@
+#============================================================================
+# orcgain_core.tcl  drawn core: OTA and CMFB in rows
+#============================================================================
+# Run from the project root with the kit's rc file. Writes
+# build/layout/orcgain_core.gds.
+#
+# Every device comes from the kit's generators. Devices sit in rows whose gate
+# contacts face one channel and whose source and drain stripes face the next.
+# In a channel, metal1 stubs rise from the stripes to metal2 tracks, one track
+# per net, and metal3 trunks outside the guard rings join a net's tracks.
+
+#----------------------------------------------------------------------------
+# Device sizes
+#----------------------------------------------------------------------------
+# Finger width and length in um; the schematics give W as the total width.
+set devices {
+    MPSP    pfet   12.2    1.0    28
+    MPSN    pfet   12.2    1.0    28
+    MPB     pfet   12.2    1.0    2
+    MPB2    pfet   6.1     1.0    1
+    MPCP    pfet   11.25   0.5    8
+    MPCN    pfet   11.25   0.5    8
+    MPBX    pfet   11.25   0.5    1
+    MPBC    pfet   0.5     1.2    1
+    MNCP    nfet   7.0     1.0    8
+    MNCN    nfet   7.0     1.0    8
+    MNSP    nfet   7.0     1.0    8
+    MNSN    nfet   7.0     1.0    8
+    MNBC    nfet   0.5     1.87   1
+    MIP     nlvt   7.5     0.5    4
+    MIN     nlvt   7.5     0.5    4
+    MT      nlvt   4.25    1.0    24
+    MR      nlvt   4.0     1.0    2
+    MB1     nlvt   4.0     1.0    2
+    MB2     nlvt   2.0     1.0    1
+    MQ1     nlvt   8.0     1.0    1
+    MQ2     pfet   24.4    1.0    1
+    MQ3     pfet   6.5     1.0    1
+    MQ4     nfet   0.5     1.87   1
+    MQ5     pfet   22.3    1.0    1
+    MQ6     nfet   7.0     1.0    1
+    MQ7     nfet   7.0     1.0    1
+    MN1     nlvt   1.5     0.15   1
+    MP1     plvt   4.0     0.35   1
+    MN2     nlvt   1.26    0.15   1
+    MP2     plvt   1.26    0.35   1
+    MND2    nlvt   0.63    0.15   1
+    MPD2    plvt   0.63    0.35   1
+    MN3     nlvt   1.5     0.15   1
+    MP3     plvt   4.0     0.35   1
+    MN4     nlvt   1.26    0.15   1
+    MP4     plvt   1.26    0.35   1
+    MND4    nlvt   0.63    0.15   1
+    MPD4    plvt   0.63    0.35   1
+    MN5     nlvt   1.5     0.15   1
+    MP5     plvt   4.0     0.35   1
+    MN6     nlvt   1.26    0.15   1
+    MP6     plvt   1.26    0.35   1
+    MND6    nlvt   0.63    0.15   1
+    MPD6    plvt   0.63    0.35   1
+}
+
+# MIM sides in um
+set capacitors {
+    CC      7.0    7.0
+    CS      8.6    8.6
+}
+
+foreach {name kind width length fingers} $devices {
+    set device($name) [list $kind $width $length $fingers]
+}
+foreach {name width length} $capacitors {
+    set capacitor($name) [list $width $length]
+}
+
+#----------------------------------------------------------------------------
+# Drawing rules
+#----------------------------------------------------------------------------
+# Generator geometry from the kit's sky130A.tcl: the gate pitch is l + 0.29,
+# and the gate contact centre lies 0.275 (NMOS) or 0.32 (PMOS) off the
+# diffusion edge.
+array set model {
+    nfet    sky130_fd_pr__nfet_01v8
+    nlvt    sky130_fd_pr__nfet_01v8_lvt
+    pfet    sky130_fd_pr__pfet_01v8
+    plvt    sky130_fd_pr__pfet_01v8_lvt
+}
+array set contact_gap {
+    n       0.275
+    p       0.32
+}
+
+set grid          0.005
+set pitch_add     0.29
+set diff_end      0.145
+set poly_end      0.13
+set stub_width    0.23
+set track_width   0.4
+set track_pitch   0.8
+set trunk_width   0.4
+set trunk_pitch   1.0
+set unit_gap      1.0
+set row_clear     0.6
+set ring_width    0.5
+set ring_clear    1.5
+set well_gap      1.0
+set cap_gap       2.0
+set cap_margin    0.93
+set cap_offset    0.73
+
+#----------------------------------------------------------------------------
+# Painting helpers
+#----------------------------------------------------------------------------
+proc on_grid {value} {
+    global grid
+    return [format %.3f [expr {round($value / $grid) * $grid}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    set left [on_grid [expr {min($x1, $x2)}]]
+    set right [on_grid [expr {max($x1, $x2)}]]
+    set bottom [on_grid [expr {min($y1, $y2)}]]
+    set top [on_grid [expr {max($y1, $y2)}]]
+    box ${left}um ${bottom}um ${right}um ${top}um
+    paint $layer
+}
+
+proc square {layer x y side} {
+    set half [expr {$side / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# via1 pads reach 0.085 past the cut in y, where the stubs and tracks run
+proc via1 {x y} {
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    square metal2 $x $y 0.32
+    square via1 $x $y 0.26
+}
+
+proc via2 {x y} {
+    square metal2 $x $y 0.38
+    square metal3 $x $y 0.38
+    square via2 $x $y 0.28
+}
+
+proc via3 {x y} {
+    square metal3 $x $y 0.44
+    square metal4 $x $y 0.44
+    square via3 $x $y 0.32
+}
+
+proc hwire {layer x1 x2 y width} {
+    set half [expr {$width / 2.0}]
+    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+}
+
+proc vwire {layer x y1 y2 width} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+
+proc label_port {name layer x y} {
+    box [on_grid [expr {$x - 0.05}]]um [on_grid [expr {$y - 0.05}]]um [on_grid [expr {$x + 0.05}]]um [on_grid [expr {$y + 0.05}]]um
+    label $name c $layer
+    port make
+}
+
+#----------------------------------------------------------------------------
+# Device placement
+#----------------------------------------------------------------------------
+# The generator is called once for each size. Its instance is then placed
+# again with the cell's own origin at (x, y), because the generator puts the
+# lower-left corner of the bounding box at the cursor, which depends on the
+# well and contact margins.
+#
+# The generator names a cell by a short hash of its parameters, and two sizes
+# can get the same name (w 4 nf 2 and w 8 nf 1 do), which draws both into one
+# cell. Each cell is therefore renamed after its size at once.
+proc generated {kind width length fingers} {
+    global model generated_cell
+    set key "$kind $width $length $fingers"
+    if {![info exists generated_cell($key)]} {
+        set params [sky130::$model($kind)_defaults]
+        set params [dict merge $params [dict create w $width l $length nf $fingers \
+                guard 0 topc 0 botc 1]]
+        set name [string map {. p} "orcgain_${kind}_w${width}_l${length}_f${fingers}"]
+        set generated_cell($key) [generate sky130::$model($kind) $params $name]
+    }
+    return $generated_cell($key)
+}
+
+proc generate {generator params name} {
+    box 0 0 0 0
+    magic::gencell $generator scratch {*}$params
+    cellname rename [instance list celldef scratch] $name
+    select cell scratch
+    delete
+    return $name
+}
+
+proc put_cell {instance cell orientation x y} {
+    getcell $cell $orientation child 0 0 parent [on_grid $x]um [on_grid $y]um
+    identify $instance
+}
+
+proc gate_pitch {length} {
+    global pitch_add
+    return [expr {$length + $pitch_add}]
+}
+
+proc unit_width {name fingers} {
+    global device diff_end
+    lassign $device($name) kind width length
+    return [expr {$fingers * [gate_pitch $length] + 2 * $diff_end}]
+}
+
+proc family {name} {
+    global device
+    return [string index [lindex $device($name) 0] 0]
+}
+
+#----------------------------------------------------------------------------
+# Rows and channels
+#----------------------------------------------------------------------------
+# A row lists its units as {instance device stripe-nets gate-nets}. An "up"
+# row has its gate contacts at the bottom and its stripes towards the channel
+# above; a "down" row is flipped. A channel holds the tracks of the row below
+# (part lo) under those of the row above (part hi), so that stubs from the two
+# sides never pass each other.
+proc row_define {name orientation sd gates units} {
+    global row
+    set row($name,orientation) $orientation
+    set row($name,sd) $sd
+    set row($name,gates) $gates
+    set row($name,units) $units
+}
+
+proc row_height {name} {
+    global row device contact_gap
+    set tallest 0
+    foreach unit $row($name,units) {
+        lassign $unit instance dev
+        set tallest [expr {max($tallest, [lindex $device($dev) 1])}]
+        set kind [family $dev]
+    }
+    return [list $tallest $contact_gap($kind)]
+}
+
+# Returns the top of the row, given the top of the channel below.
+proc row_stack {name y} {
+    global row row_clear poly_end
+    lassign [row_height $name] tallest gap
+    if {$row($name,orientation) eq "up"} {
+        set row($name,gate_y) [expr {$y + $row_clear + 0.2}]
+        return [expr {$row($name,gate_y) + $gap + $tallest + $poly_end + $row_clear}]
+    }
+    set row($name,gate_y) [expr {$y + $row_clear + $poly_end + $tallest + $gap}]
+    return [expr {$row($name,gate_y) + 0.2 + $row_clear}]
+}
+
+# Returns the top of the channel. Between its two parts a boundary channel
+# gets the side of the guard ring below, the well edge and the side of the
+# ring above; another channel may get a tap strip (p or n) in the middle, at
+# the bottom or at the top, which keeps every diffusion within the latch-up
+# distance of a tap. Stubs cross a strip, which has no metal1.
+proc channel_stack {name lower upper y {between {}} {place middle}} {
+    global track track_pitch ring_width well_gap row_clear strips
+    if {$place eq "bottom"} {
+        lappend strips $between $y
+        set y [expr {$y + $ring_width + $row_clear}]
+    }
+    foreach net $lower {
+        set track($name,lo,$net) [expr {$y + $track_pitch / 2.0}]
+        set y [expr {$y + $track_pitch}]
+    }
+    if {[llength $between] == 2} {
+        lassign $between below above
+        set y [expr {$y + $row_clear}]
+        set track($name,$below) $y
+        set y [expr {$y + $ring_width + $well_gap}]
+        set track($name,well) $y
+        set y [expr {$y + $well_gap}]
+        set track($name,$above) $y
+        set y [expr {$y + $ring_width + $row_clear}]
+    } elseif {$between ne {} && $place eq "middle"} {
+        set y [expr {$y + $row_clear}]
+        lappend strips $between $y
+        set y [expr {$y + $ring_width + $row_clear}]
+    }
+    foreach net $upper {
+        set track($name,hi,$net) [expr {$y + $track_pitch / 2.0}]
+        set y [expr {$y + $track_pitch}]
+    }
+    if {$place eq "top"} {
+        set y [expr {$y + $row_clear}]
+        lappend strips $between $y
+        set y [expr {$y + $ring_width}]
+    }
+    return $y
+}
+
+proc track_y {place net} {
+    global track
+    lassign $place name part
+    if {![info exists track($name,$part,$net)]} {
+        error "channel $name ($part) has no track for $net"
+    }
+    return $track($name,$part,$net)
+}
+
+proc reach {place net x} {
+    global reached
+    lassign $place name part
+    lappend reached($name,$part,$net) $x
+}
+
+proc stub {x from to} {
+    global stub_width
+    vwire metal1 $x $from $to $stub_width
+    via1 $x $to
+}
+
+# Places a row's units side by side, centred on x = 0, each slot at least
+# slot wide, and draws the stubs of every stripe and gate group.
+proc row_draw {name {slot 0}} {
+    global row device unit_gap contact_gap stub_width
+    set units $row($name,units)
+    set widths {}
+    foreach unit $units {
+        lassign $unit instance dev stripes gates
+        lappend widths [expr {max($slot, [unit_width $dev [llength $gates]])}]
+    }
+    set total [expr {[tcl::mathop::+ {*}$widths] + $unit_gap * ([llength $widths] - 1)}]
+    set x [expr {-$total / 2.0}]
+    set up [expr {$row($name,orientation) eq "up" ? 1 : -1}]
+    set gate_y $row($name,gate_y)
+
+    foreach unit $units unit_w $widths {
+        lassign $unit instance dev stripes gates
+        lassign $device($dev) kind width length
+        set fingers [llength $gates]
+        if {[llength $stripes] != $fingers + 1} {
+            error "$instance: $fingers gates need [expr {$fingers + 1}] stripes"
+        }
+        set centre [expr {$x + $unit_w / 2.0}]
+        set x [expr {$x + $unit_w + $unit_gap}]
+        set gap $contact_gap([family $dev])
+        set pitch [gate_pitch $length]
+
+        # device, with its origin set from the gate contact line
+        set lift [expr {($gap + 0.035) / 2.0}]
+        set origin [expr {$gate_y + $up * ($gap + $width / 2.0 - $lift)}]
+        set cell [generated $kind $width $length $fingers]
+        put_cell $instance $cell [expr {$up > 0 ? 0 : "v"}] $centre $origin
+
+        # source and drain stubs
+        set edge [expr {$gate_y + $up * ($gap + $width)}]
+        set inside [expr {$edge - $up * min(0.3, $width / 2.0)}]
+        for {set k 0} {$k <= $fingers} {incr k} {
+            set stripe_x [expr {$centre + ($k - $fingers / 2.0) * $pitch}]
+            set net [lindex $stripes $k]
+            stub $stripe_x $inside [track_y $row($name,sd) $net]
+            reach $row($name,sd) $net $stripe_x
+        }
+
+        # gate groups: one bar over each run of equal nets, one stub
+        set first 0
+        for {set k 1} {$k <= $fingers} {incr k} {
+            if {$k < $fingers && [lindex $gates $k] eq [lindex $gates $first]} {
+                continue
+            }
+            set net [lindex $gates $first]
+            set left [expr {$centre + ($first + 0.5 - $fingers / 2.0) * $pitch}]
+            set right [expr {$centre + ($k - 0.5 - $fingers / 2.0) * $pitch}]
+            hwire metal1 [expr {$left - $stub_width / 2.0}] [expr {$right + $stub_width / 2.0}] \
+                $gate_y $stub_width
+            set middle [expr {$centre + (($first + $k - 1) / 2 + 0.5 - $fingers / 2.0) * $pitch}]
+            stub $middle $gate_y [track_y $row($name,gates) $net]
+            reach $row($name,gates) $net $middle
+            set first $k
+        }
+    }
+    return [expr {$total / 2.0}]
+}
+
+# Stripe nets of a row of shared diffusion: the source between drains.
+proc shared_stripes {source drains} {
+    set stripes [list $source]
+    foreach drain $drains {
+        lappend stripes $drain $source
+    }
+    return $stripes
+}
+
+# Stripe nets of one cascode unit, its sources outside: foldp outp foldp.
+proc cascode_unit {instance dev side fingers source drain} {
+    set stripes [shared_stripes ${source}$side [repeat ${drain}$side [expr {$fingers / 2}]]]
+    return [list $instance $dev $stripes]
+}
+
+proc repeat {net count} {
+    return [lrepeat $count $net]
+}
+
+proc fingers {name} {
+    global device
+    return [lindex $device($name) 3]
+}
+
+proc require {condition message} {
+    if {![uplevel 1 [list expr $condition]]} {
+        error $message
+    }
+}
+
+#----------------------------------------------------------------------------
+# Guard rings and well
+#----------------------------------------------------------------------------
+# Taps and local interconnect run all round; contacts to metal1 and metal1
+# only on the left and right sides, so that stubs cross the top and bottom.
+proc ring {kind x1 y1 x2 y2} {
+    global ring_width
+    set tap [expr {$kind eq "p" ? "psd" : "nsd"}]
+    set contact [expr {$kind eq "p" ? "psc" : "nsc"}]
+    set half [expr {$ring_width / 2.0}]
+    foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + $ring_width}] \
+                           $x1 [expr {$y2 - $ring_width}] $x2 $y2 \
+                           $x1 $y1 [expr {$x1 + $ring_width}] $y2 \
+                           [expr {$x2 - $ring_width}] $y1 $x2 $y2] {
+        rect $tap $a $b $c $d
+    }
+    set left [expr {$x1 + $half}]
+    set right [expr {$x2 - $half}]
+    set bottom [expr {$y1 + $half}]
+    set top [expr {$y2 - $half}]
+    foreach {layer width} [list $contact 0.17 locali 0.33] {
+        set extra [expr {$width / 2.0}]
+        hwire $layer [expr {$left - $extra}] [expr {$right + $extra}] $bottom $width
+        hwire $layer [expr {$left - $extra}] [expr {$right + $extra}] $top $width
+        vwire $layer $left [expr {$bottom - $extra}] [expr {$top + $extra}] $width
+        vwire $layer $right [expr {$bottom - $extra}] [expr {$top + $extra}] $width
+    }
+    foreach x [list $left $right] {
+        vwire mcon $x [expr {$bottom + 0.3}] [expr {$top - 0.3}] 0.17
+        vwire metal1 $x [expr {$bottom + 0.2}] [expr {$top - 0.2}] 0.4
+    }
+}
+
+# A tap strip across a ring, joined to its sides in local interconnect.
+proc strip {kind x1 x2 y} {
+    global ring_width
+    set tap [expr {$kind eq "p" ? "psd" : "nsd"}]
+    set contact [expr {$kind eq "p" ? "psc" : "nsc"}]
+    set middle [expr {$y + $ring_width / 2.0}]
+    rect $tap $x1 $y $x2 [expr {$y + $ring_width}]
+    set left [expr {$x1 + $ring_width / 2.0}]
+    set right [expr {$x2 - $ring_width / 2.0}]
+    hwire $contact $left $right $middle 0.17
+    hwire locali $left $right $middle 0.33
+}
+
+#----------------------------------------------------------------------------
+# Start
+#----------------------------------------------------------------------------
+set strips {}
+set ports {vdd vss inp inn outp outn ota_ctrl cmfb_ctrl vcmo ibias c1 c1b c2 c2b hold holdb}
+set output build/layout/orcgain_core.gds
+file mkdir [file dirname $output]
+drc off
+load orcgain_core -silent
+
+#----------------------------------------------------------------------------
+# Input pair and tail (row na)
+#----------------------------------------------------------------------------
+# Common-centroid quad A B B A of two-finger units, one dummy finger at each
+# end with its gate, source and drain on tail.
+require {[fingers MIP] == 4 && [fingers MIN] == 4} "the quad draws 4 fingers per input device"
+require {$device(MIP) eq $device(MIN)} "MIP and MIN share one diffusion"
+set quad_stripes {tail tail foldn tail foldp tail foldp tail foldn tail tail}
+set quad_gates   {tail inp inp inn inn inn inn inp inp tail}
+set device(MIPD) $device(MIP)
+
+# MT in two halves, one on each side of the quad.
+set half [expr {[fingers MT] / 2}]
+require {$half % 2 == 0} "each half of MT needs an even finger count"
+set tail_stripes [shared_stripes vss [repeat tail [expr {$half / 2}]]]
+
+row_define na up {b lo} {a hi} [list \
+    [list xmt_left  MT   $tail_stripes [repeat ibias $half]] \
+    [list xquad     MIPD $quad_stripes $quad_gates] \
+    [list xmt_right MT   $tail_stripes [repeat ibias $half]] ]
+
+#----------------------------------------------------------------------------
+# Sinks and bias mirror (row nb)
+#----------------------------------------------------------------------------
+# MNSP and MNSN interdigitated as P N N P P N N P on drain stripes.
+require {$device(MNSP) eq $device(MNSN) && [fingers MNSP] == 8} "the sink row draws MNSP and MNSN alike, 8 fingers"
+set sink_drains {}
+foreach letter {P N N P P N N P} {
+    lappend sink_drains [expr {$letter eq "P" ? "sinkp" : "sinkn"}]
+}
+set device(MNS) [lreplace $device(MNSP) 3 3 16]
+
+row_define nb down {b hi} {c lo} [list \
+    [list xmb2   MB2 {vss vbpc}                                      {ibias}] \
+    [list xmr    MR  [shared_stripes vss [repeat ibias [expr {[fingers MR] / 2}]]]  [repeat ibias [fingers MR]]] \
+    [list xsinks MNS [shared_stripes vss $sink_drains]               [repeat ota_ctrl 16]] \
+    [list xmb1   MB1 [shared_stripes vss [repeat vbp [expr {[fingers MB1] / 2}]]]   [repeat ibias [fingers MB1]]] \
+    [list xmq1   MQ1 {vss pgate}                                     {ibias}] ]
+
+#----------------------------------------------------------------------------
+# NMOS cascodes and replica (row nc)
+#----------------------------------------------------------------------------
+# MNCP and MNCN as units P2 N4 P4 N4 P2, each unit with its sources outside.
+require {$device(MNCP) eq $device(MNCN) && [fingers MNCP] == 8} "the cascode units draw MNCP and MNCN alike, 8 fingers"
+set nc_units {}
+foreach {instance side count} {xncp1 p 2 xncn1 n 4 xncp2 p 4 xncn2 n 4 xncp3 p 2} {
+    set unit [cascode_unit $instance MNCP $side $count sink out]
+    lappend nc_units [list {*}$unit [repeat vbnc $count]]
+}
+row_define nc up {d lo} {c hi} [list \
+    [list xmnbc MNBC {vss vbnc}   {vbnc}] \
+    [list xmq6  MQ6  {vbcm rsink} {vbnr}] \
+    {*}$nc_units \
+    [list xmq7  MQ7  {rsink vss}  {vbcm}] \
+    [list xmq4  MQ4  {vbnr vss}   {vbnr}] ]
+
+#----------------------------------------------------------------------------
+# PMOS cascodes (row pb)
+#----------------------------------------------------------------------------
+# MPCP and MPCN as P2 N4 P2 around MPBX, then P2 N4 P2.
+require {$device(MPCP) eq $device(MPCN) && [fingers MPCP] == 8} "the cascode units draw MPCP and MPCN alike, 8 fingers"
+set pb_units {}
+foreach {instance side count} {xpcp1 p 2 xpcn1 n 4 xpcp2 p 2 - - - xpcp3 p 2 xpcn2 n 4 xpcp4 p 2} {
+    if {$instance eq "-"} {
+        lappend pb_units [list xmpbx MPBX {pdiode vbp} {vbpc}]
+        continue
+    }
+    set unit [cascode_unit $instance MPCP $side $count fold out]
+    lappend pb_units [list {*}$unit [repeat vbpc $count]]
+}
+row_define pb down {d hi} {e lo} $pb_units
+
+#----------------------------------------------------------------------------
+# Folding sources (rows pa1 and pa2)
+#----------------------------------------------------------------------------
+# MPSP (P), MPSN (N) and MPB (B) share one diffusion in two rows; the second
+# row is the first one turned end for end, so both halves share a centroid.
+# The centre of the second row is a dummy pair (D) with every terminal on vdd.
+set pa1_drains {P N P N P N P B N P N P N P N}
+set pa2_drains [lreverse [string map {B D} $pa1_drains]]
+set count_p [llength [lsearch -all [concat $pa1_drains $pa2_drains] P]]
+set count_n [llength [lsearch -all [concat $pa1_drains $pa2_drains] N]]
+require {2 * $count_p == [fingers MPSP] && 2 * $count_n == [fingers MPSN] && [fingers MPB] == 2} \
+    "the source rows draw 28, 28 and 2 fingers"
+require {[lrange $device(MPSP) 0 2] eq [lrange $device(MPB) 0 2] && $device(MPSP) eq $device(MPSN)} \
+    "MPSP, MPSN and MPB share one finger size"
+set letters {P foldp N foldn B pdiode D vdd}
+set pa_fingers [expr {2 * [llength $pa1_drains]}]
+set device(MPS) [lreplace $device(MPSP) 3 3 $pa_fingers]
+
+set pa2_gates {}
+foreach letter $pa2_drains {
+    lappend pa2_gates {*}[repeat [expr {$letter eq "D" ? "vdd" : "vbp"}] 2]
+}
+row_define pa1 up {f lo} {e hi} [list \
+    [list xsources1 MPS [shared_stripes vdd [string map $letters $pa1_drains]] [repeat vbp $pa_fingers]] ]
+row_define pa2 down {f hi} {g lo} [list \
+    [list xsources2 MPS [shared_stripes vdd [string map $letters $pa2_drains]] $pa2_gates] ]
+
+#----------------------------------------------------------------------------
+# PMOS bias and replica sources (row pc)
+#----------------------------------------------------------------------------
+row_define pc up {h lo} {g hi} [list \
+    [list xmq5  MQ5  {vdd vbcm}  {pgate}] \
+    [list xmq2  MQ2  {vdd pgate} {pgate}] \
+    [list xmq3  MQ3  {vdd vbnr}  {pgate}] \
+    [list xmpb2 MPB2 {vdd vbnc}  {vbp}] \
+    [list xmpbc MPBC {vdd vbpc}  {vbpc}] ]
+
+#----------------------------------------------------------------------------
+# CMFB switches (rows pd and nd)
+#----------------------------------------------------------------------------
+# One slot per transmission gate, the PMOS half above the NMOS half. The
+# right half of each row mirrors the left one with the n-side nets.
+#   slot    nmos   pmos   stripes                  nmos gate  pmos gate
+set switches {
+    5p      MN5    MP5    {outp vcmo}              hold       holdb
+    1p      MN1    MP1    {outp cs_outp}           c1         c1b
+    3p      MN3    MP3    {vcmo cs_outp}           c2         c2b
+    2p      MN2    MP2    {cmfb_ctrl cs_ctrlp}     c1         c1b
+    d2p     MND2   MPD2   {cmfb_ctrl cmfb_ctrl}    c1b        c1
+    4p      MN4    MP4    {vbcm cs_ctrlp}          c2         c2b
+    d4p     MND4   MPD4   {cs_ctrlp cs_ctrlp}      c2b        c2
+    6       MN6    MP6    {cmfb_ctrl vbcm}         hold       holdb
+    d6      MND6   MPD6   {cmfb_ctrl cmfb_ctrl}    holdb      hold
+}
+set nd_units {}
+set pd_units {}
+set mirrored {}
+set slot 0
+foreach {name nmos pmos stripes ngate pgate} $switches {
+    lappend nd_units [list xmn$name $nmos $stripes [list $ngate]]
+    lappend pd_units [list xmp$name $pmos $stripes [list $pgate]]
+    set slot [expr {max($slot, [unit_width $nmos 1], [unit_width $pmos 1])}]
+    if {[string index $name end] eq "p"} {
+        set twin [string replace $name end end n]
+        set nets [string map {outp outn cs_outp cs_outn cs_ctrlp cs_ctrln} [lreverse $stripes]]
+        set mirrored [linsert $mirrored 0 [list $twin $nmos $pmos $nets $ngate $pgate]]
+    }
+}
+foreach entry $mirrored {
+    lassign $entry name nmos pmos stripes ngate pgate
+    lappend nd_units [list xmn$name $nmos $stripes [list $ngate]]
+    lappend pd_units [list xmp$name $pmos $stripes [list $pgate]]
+}
+
+row_define pd down {h hi} {i lo} $pd_units
+row_define nd up   {j lo} {i hi} $nd_units
+
+#----------------------------------------------------------------------------
+# Vertical stack
+#----------------------------------------------------------------------------
+set gates_i {c1 c1b c2 c2b hold holdb}
+set y 0
+set ring_bottom $y
+set y [expr {$y + $ring_width + $row_clear}]
+set y [channel_stack a {} {tail inp inn ibias} $y]
+set y [row_stack na $y]
+set y [channel_stack b {vss tail foldp foldn} {vss sinkp sinkn ibias vbp vbpc pgate} $y p]
+set y [row_stack nb $y]
+set y [channel_stack c {ibias ota_ctrl} {vbnc vbnr vbcm} $y p]
+set y [row_stack nc $y]
+set y [channel_stack d {vss sinkp sinkn outp outn vbnc vbnr vbcm rsink} \
+                       {foldp foldn outp outn pdiode vbp} $y {ring_top ring_bottom}]
+set y [row_stack pb $y]
+set y [channel_stack e {vbpc} {vbp} $y n]
+set y [row_stack pa1 $y]
+set y [channel_stack f {vdd foldp foldn pdiode} {vdd foldp foldn} $y n]
+set y [row_stack pa2 $y]
+set y [channel_stack g {vbp vdd} {vbp vbpc pgate} $y n top]
+set y [row_stack pc $y]
+set y [channel_stack h {vdd vbnc vbnr vbpc pgate vbcm} \
+                       {outp outn vcmo cs_outp cs_outn cmfb_ctrl cs_ctrlp cs_ctrln vbcm} $y n bottom]
+set y [row_stack pd $y]
+set y [channel_stack i $gates_i $gates_i $y {ring_top ring_bottom}]
+set y [row_stack nd $y]
+set y [channel_stack j {vss outp outn vcmo cs_outp cs_outn cmfb_ctrl cs_ctrlp cs_ctrln vbcm} {} $y]
+set y [expr {$y + $row_clear}]
+set ring_top $y
+set caps_bottom [expr {$y + $ring_width + $cap_gap}]
+
+#----------------------------------------------------------------------------
+# Rows
+#----------------------------------------------------------------------------
+set widest 0
+foreach name {na nb nc pb pa1 pa2 pc} {
+    set widest [expr {max($widest, [row_draw $name])}]
+}
+foreach name {pd nd} {
+    set widest [expr {max($widest, [row_draw $name $slot])}]
+}
+
+#----------------------------------------------------------------------------
+# Guard rings and n-well
+#----------------------------------------------------------------------------
+set ring_in [expr {$widest + $ring_clear}]
+set ring_out [expr {$ring_in + $ring_width}]
+set ring_x [expr {$ring_in + $ring_width / 2.0}]
+
+ring p -$ring_out $ring_bottom $ring_out [expr {$track(d,ring_top) + $ring_width}]
+ring n -$ring_out $track(d,ring_bottom) $ring_out [expr {$track(i,ring_top) + $ring_width}]
+ring p -$ring_out $track(i,ring_bottom) $ring_out [expr {$ring_top + $ring_width}]
+rect nwell [expr {-$ring_out - 0.5}] $track(d,well) [expr {$ring_out + 0.5}] $track(i,well)
+foreach {kind y} $strips {
+    strip $kind -$ring_out $ring_out $y
+}
+
+#----------------------------------------------------------------------------
+# CMFB capacitors
+#----------------------------------------------------------------------------
+# Cs and Cc per side, the n side mirrored: CSP CCP | CCN CSN. Bottom plates
+# drop in metal3 and top plates in metal4 to the tracks of channel j.
+lassign $capacitor(CC) cc_w cc_l
+lassign $capacitor(CS) cs_w cs_l
+set cc_x [expr {$cap_gap / 2.0 + $cc_w / 2.0 + $cap_margin}]
+set cs_x [expr {$cap_gap + $cap_gap / 2.0 + $cc_w + 2 * $cap_margin + $cs_w / 2.0 + $cap_margin}]
+#   instance  size  x         side  top         bottom
+set caps [list \
+    xcsp      CS    -$cs_x    1     cs_ctrlp    cs_outp \
+    xccp      CC    -$cc_x    1     cmfb_ctrl   outp \
+    xccn      CC    $cc_x     -1    cmfb_ctrl   outn \
+    xcsn      CS    $cs_x     -1    cs_ctrln    cs_outn ]
+set cap_cells {}
+foreach {instance size x side top bottom} $caps {
+    lassign $capacitor($size) width length
+    set params [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] \
+                    [dict create w $width l $length]]
+    set cell [generate sky130::sky130_fd_pr__cap_mim_m3_1 $params \
+                  [string map {. p} "orcgain_mim_w${width}_l${length}"]]
+    set centre_y [expr {$caps_bottom + $length / 2.0 + 0.2}]
+    put_cell $instance $cell [expr {$side > 0 ? 0 : "h"}] $x $centre_y
+
+    set plate_x [expr {$x - $side * $cap_offset}]
+    set plate_bottom [expr {$centre_y - $length / 2.0 - 0.2}]
+    set bottom_x [expr {$plate_x - $side * $width / 4.0}]
+    set top_x [expr {$plate_x + $side * $width / 4.0}]
+    set drop [expr {$plate_bottom - 1.8}]
+
+    set to [track_y {j lo} $bottom]
+    vwire metal3 $bottom_x [expr {$to - 0.2}] [expr {$plate_bottom + 0.5}] 0.4
+    via2 $bottom_x $to
+    reach {j lo} $bottom $bottom_x
+
+    set to [track_y {j lo} $top]
+    vwire metal4 $top_x [expr {$drop - 0.22}] $centre_y 0.4
+    via3 $top_x $drop
+    vwire metal3 $top_x [expr {$to - 0.2}] [expr {$drop + 0.22}] 0.4
+    via2 $top_x $to
+    reach {j lo} $top $top_x
+}
+
+#----------------------------------------------------------------------------
+# Trunks
+#----------------------------------------------------------------------------
+# Metal3 outside the rings; nets that never share a channel range share an x.
+#   side   position  nets
+set trunk_plan {
+    -1     1         {outp}
+    -1     2         {sinkp cs_outp}
+    -1     3         {foldp cs_ctrlp}
+    -1     4         {vss}
+    -1     5         {ibias pdiode c1}
+    -1     6         {vbp c2}
+    -1     7         {pgate hold}
+    -1     8         {tail holdb}
+     1     1         {outn}
+     1     2         {sinkn cs_outn}
+     1     3         {foldn cs_ctrln}
+     1     4         {vbcm}
+     1     5         {vbnc c1b}
+     1     6         {vbpc c2b}
+     1     7         {cmfb_ctrl}
+     1     8         {vcmo}
+     1     9         {vbnr}
+}
+foreach {side position nets} $trunk_plan {
+    foreach net $nets {
+        set trunk($net) [expr {$side * ($ring_out + $trunk_pitch * ($position + 0.5))}]
+    }
+}
+
+#----------------------------------------------------------------------------
+# Tracks
+#----------------------------------------------------------------------------
+# Each track runs from its farthest stub to its trunk. Supply tracks also
+# reach both sides of their guard ring.
+foreach key [lsort [array names reached]] {
+    lassign [split $key ,] name part net
+    set y $track($name,$part,$net)
+    set xs $reached($key)
+    if {[info exists trunk($net)]} {
+        lappend xs $trunk($net)
+        lappend trunk_y($net) $y
+    }
+    if {$net in {vdd vss}} {
+        lappend xs -$ring_x $ring_x
+        via1 -$ring_x $y
+        via1 $ring_x $y
+    }
+    hwire metal2 [expr {min(0, [tcl::mathfunc::min {*}$xs]) - 0.35}] \
+        [expr {max(0, [tcl::mathfunc::max {*}$xs]) + 0.35}] $y $track_width
+}
+foreach key [lsort [array names reached]] {
+    lassign [split $key ,] name part net
+    if {$net ni $ports && [llength [lsort -unique $reached($key)]] < 2 && ![info exists trunk($net)]} {
+        error "track $key reaches one point and no trunk"
+    }
+}
+
+# vss joins the lowest and highest guard rings through its trunk.
+foreach net [lsort [array names trunk_y]] {
+    set ys $trunk_y($net)
+    set x $trunk($net)
+    vwire metal3 $x [expr {[tcl::mathfunc::min {*}$ys] - 0.35}] \
+        [expr {[tcl::mathfunc::max {*}$ys] + 0.35}] $trunk_width
+    foreach y $ys {
+        via2 $x $y
+    }
+}
+
+#----------------------------------------------------------------------------
+# Ports
+#----------------------------------------------------------------------------
+set middle_d [expr {($track(d,ring_top) + $ring_bottom) / 2.0}]
+set middle_p [expr {($track(d,ring_bottom) + $track(i,ring_top)) / 2.0}]
+label_port vdd metal1 -$ring_x $middle_p
+label_port vss metal1 -$ring_x $middle_d
+label_port inp metal2 0 $track(a,hi,inp)
+label_port inn metal2 0 $track(a,hi,inn)
+label_port ota_ctrl metal2 0 $track(c,lo,ota_ctrl)
+foreach net $gates_i {
+    label_port $net metal2 0 $track(i,lo,$net)
+}
+foreach net {outp outn cmfb_ctrl vcmo ibias} {
+    label_port $net metal3 $trunk($net) [tcl::mathfunc::max {*}$trunk_y($net)]
+}
+
+#----------------------------------------------------------------------------
+# Check and write
+#----------------------------------------------------------------------------
+select top cell
+drc on
+drc catchup
+puts "orcgain_core: Magic DRC errors [drc list count total]"
+box values 0 0 0 0
+gds write $output
+puts "orcgain_core: wrote $output"
+quit -noprompt
