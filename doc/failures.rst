@@ -135,10 +135,41 @@ brought up, with its cause and the fix that the design now carries.
    point unsolvable. Every MOSFET now gives its source and drain squares
    (0.29 um over W).
 
-5. Open misses
+5. Layout
+=========
+
+5.1 Two device sizes drawn into one cell
+   Magic's generator names a cell by a short hash of its parameters, and
+   MR (w 4, nf 2) and MQ1 (w 8, nf 1) got the same name, so both drawings
+   landed in one cell. The layout script renames every generated cell after
+   its size as soon as it is made.
+
+5.2 LVS counted dummies as devices
+   Sign-off drops a dummy only when its gate, source and drain share one net.
+   The input quad's end dummies had their gates on vss and the dummy pair of
+   the source rows on vbp. Both now have every terminal on one net (tail and
+   vdd).
+
+5.3 One vbnc net for two blocks
+   The OTA and the CMFB each have an internal net named vbnc, and the first
+   layout joined them. The CMFB's copy is drawn as its own net (vbnr in the
+   script) with its own trunk.
+
+5.4 Latch-up distance in the tall rows
+   Magic's LU.2 and LU.3 rules want every diffusion within 15 um of a tap,
+   and the guard rings alone left the middle of the PMOS region and of the
+   24.4 um replica sources too far. Channels now carry tap strips in local
+   interconnect, which the metal1 stubs cross.
+
+5.5 Top-plate drop too close to a MIM capacitor
+   The via3 that takes a top plate down to metal3 sat 0.8 um below the
+   bottom plate, inside the 1.34 um that capm.11 asks between a capacitor
+   and unrelated metal3. The drop is now 1.8 um below the plate.
+
+6. Open misses
 ==============
 
-5.1 Noise estimate above the stretch limit
+6.1 Noise estimate above the stretch limit
    The estimate is 191 to 262 uVrms against 200 uVrms (ss_hot worst). Of
    the 262 uVrms, 247 come from the noise held on the summing nodes when the
    reset switch opens, which reaches the input (G + 1)/G times. That noise is
@@ -149,7 +180,7 @@ brought up, with its cause and the fix that the design now carries.
    bandwidth with the reset switch's resistance, while settling keeps its
    margin. The row is a stretch row and gates nothing.
 
-5.2 Output common mode close to its limit at ff_cold
+6.2 Output common mode close to its limit at ff_cold
    The output common mode is 19.1 mV from V_CMO at ff_cold and 0.7 V input
    common mode, against 20 mV, and 4 to 11 mV at the other corners. The
    error grows with the charge that the CMFB switches leave on ctrl, which

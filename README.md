@@ -17,7 +17,7 @@ The gain stage, its OTA and CMFB, the bias and the clock generator are transisto
 
 ## 2. Results
 
-The table below gives every figure of the specification at every corner, from the sign-off run that .ci/run makes of signoff/orcgain.toml, on the schematic netlists (no layout is drawn yet). The offset row is the mean plus and minus three sigma of 30 fixed-seed mismatch samples at tt. Rows whose parts are not built yet are listed in section 5.
+The table below gives every figure of the specification at every corner, from the sign-off run that .ci/run makes of signoff/orcgain.toml, on the schematic netlists (the drawn core is judged on its own, in section 4). The offset row is the mean plus and minus three sigma of 30 fixed-seed mismatch samples at tt. Rows whose parts are not built yet are listed in section 5.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|---|
@@ -68,9 +68,17 @@ The continuous integration script .ci/run runs `make test`, then the whole sign-
 
 The project needs the `signoff` command of this machine. It is the project's sign-off: `signoff run signoff/orcgain.toml` simulates every testbench at the four corners of signoff/orcgain.limits.toml (tt; ss at 1.62 V, -40 and 85 C; ff at 1.98 V, -40 C) and holds each figure to its row. Only its last line SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands in signoff/pending. `signoff sim signoff/orcgain.toml BENCH --corner tt` runs one testbench at one corner while designing.
 
+The core (OTA and CMFB) is drawn by layout/orcgain_core.tcl with the kit's Magic device generators, and `make layout` writes build/layout/orcgain_core.gds. Its own configuration, signoff/orcgain_core.toml, checks the layout in KLayout's and Magic's sky130 rules, matches it to build/core/orcgain_core.spice in LVS, extracts its wiring capacitance and simulates the extracted core at tt, ss_hot and ff_cold. The table below is from one `signoff run signoff/orcgain_core.toml`, on the extracted layout.
+
+| Figure | Limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| Core chord gain over +-0.8 V differential, from port voltages (dB) | 60 min | 63.2 | 63.0 | 61.8 |
+
+Both rule decks find no violation, and the 62 devices and 16 ports match. The extracted wiring adds 1491 fF in all. Of that, each folding node carries about 105 fF and each output 68 fF, counted with their coupling to other nets. The core measures 13147 um^2. doc/orcgain_core_layout.png is its picture, made by `make picture`.
+
 ## 5. Status
 
-The first transistor-level design is complete and meets every binding row at every corner on the schematic. signoff/pending lists what is not built yet: the real-number model and its comparison, the sequencer's self-checking bench, Icarus reset test and OpenROAD flow, the drawn and extracted core with its own configuration, the planted faults, the crossing-corner runs and the datasheet. The settling row of the specification is to be judged on the extracted core; until the core is drawn it is judged on the schematic.
+The first transistor-level design is complete and meets every binding row at every corner on the schematic. signoff/pending lists what is not built yet: the real-number model and its comparison, the sequencer's self-checking bench, Icarus reset test and OpenROAD flow, the core's layout key in signoff/orcgain.toml, the planted circuit and logic faults, the crossing-corner runs and the datasheet. The settling row of the specification is to be judged on the extracted core; until the core's layout key is in signoff/orcgain.toml it is judged on the schematic.
 
 ## 6. Ports
 
@@ -102,9 +110,10 @@ amplify_2m simulates 9.26 us of the whole amplifier (about 440 MOSFETs and the s
 | xschem/ | leaf schematics (OTA, CMFB, bias, clock generator, three switch types), typed out by xschem/gen/leaves.py from its device tables |
 | spice/ | hand-written levels above the leaves: orcgain_core, orcgain_sampler, orcgain |
 | rtl/ | the wake-up sequencer and its cosimulation wrapper |
+| layout/ | the Magic script that draws the core, and the script that pictures a layout |
 | benches/ | ngspice testbenches and measure.py, which computes their figures |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| tests/ | tests of the measurements and of the sequencer |
+| signoff/ | sign-off configurations of the amplifier and of the drawn core, the locked limits and the pending list |
+| tests/ | tests of the measurements and of the sequencer, and planted faults |
 | doc/ | design review findings and design failure notes |
 
-The Makefile builds the schematics, netlists and cosimulation library into build/ (`make all`) and names the targets `typical`, `test` and `signoff`. The cosimulation wrapper is plain Verilog because ngspice's vlnggen script takes .v files only. The project uses ngspice 45, xschem, Verilator, Icarus Verilog, Yosys, the sky130A PDK under $PDK_ROOT and Python 3 with NumPy.
+The Makefile builds the schematics, netlists, cosimulation library and core layout into build/ (`make all`) and names the targets `layout`, `picture`, `typical`, `test` and `signoff`. The cosimulation wrapper is plain Verilog because ngspice's vlnggen script takes .v files only. The project uses ngspice 45, xschem, Verilator, Icarus Verilog, Yosys, Magic, netgen, KLayout (and its Python module in $PYTHON_EXE), the sky130A PDK under $PDK_ROOT and Python 3 with NumPy.
