@@ -1,18 +1,12 @@
 #============================================================================
 # orcgain_core.tcl  drawn core: OTA and CMFB in rows
 #============================================================================
-# Run from the project root with the kit's rc file. Writes
-# build/layout/orcgain_core.gds.
-#
-# Every device comes from the kit's generators. Devices sit in rows whose gate
-# contacts face one channel and whose source and drain stripes face the next.
-# In a channel, metal1 stubs rise from the stripes to metal2 tracks, one track
-# per net, and metal3 trunks outside the guard rings join a net's tracks.
 
 #----------------------------------------------------------------------------
 # Device sizes
 #----------------------------------------------------------------------------
-# Finger width and length in um; the schematics give W as the total width.
+# Finger width and length in um (the schematics give W as the total width);
+# for a MIM capacitor, its two sides.
 set devices {
     MPSP    pfet   12.2    1.0    28
     MPSN    pfet   12.2    1.0    28
@@ -58,19 +52,12 @@ set devices {
     MP6     plvt   1.26    0.35   1
     MND6    nlvt   0.63    0.15   1
     MPD6    plvt   0.63    0.35   1
-}
-
-# MIM sides in um
-set capacitors {
-    CC      7.0    7.0
-    CS      8.6    8.6
+    CC      mim    7.0     7.0    1
+    CS      mim    8.6     8.6    1
 }
 
 foreach {name kind width length fingers} $devices {
     set device($name) [list $kind $width $length $fingers]
-}
-foreach {name width length} $capacitors {
-    set capacitor($name) [list $width $length]
 }
 
 #----------------------------------------------------------------------------
@@ -90,23 +77,23 @@ array set contact_gap {
     p       0.32
 }
 
-set grid          0.005
-set pitch_add     0.29
-set diff_end      0.145
-set poly_end      0.13
-set stub_width    0.23
-set track_width   0.4
+set grid          0.005   ;# manufacturing grid
+set pitch_add     0.29    ;# gate pitch beyond l
+set diff_end      0.145   ;# diffusion past the outer stripe
+set poly_end      0.13    ;# poly past the diffusion
+set stub_width    0.23    ;# metal1 stubs and gate bars
+set track_width   0.4     ;# metal2 tracks
 set track_pitch   0.8
-set trunk_width   0.4
+set trunk_width   0.4     ;# metal3 trunks
 set trunk_pitch   1.0
-set unit_gap      1.0
-set row_clear     0.6
-set ring_width    0.5
-set ring_clear    1.5
-set well_gap      1.0
-set cap_gap       2.0
-set cap_margin    0.93
-set cap_offset    0.73
+set unit_gap      1.0     ;# diffusion to diffusion in a row
+set row_clear     0.6     ;# row edge to the nearest track
+set ring_width    0.5     ;# guard rings and tap strips
+set ring_clear    1.5     ;# widest row to a ring
+set well_gap      1.0     ;# ring to the n-well edge
+set cap_gap       2.0     ;# between MIM bottom plates
+set cap_margin    0.93    ;# bottom plate past the MIM side
+set cap_offset    0.73    ;# MIM centre off the cell origin
 
 #----------------------------------------------------------------------------
 # Painting helpers
@@ -222,6 +209,11 @@ proc family {name} {
 #----------------------------------------------------------------------------
 # Rows and channels
 #----------------------------------------------------------------------------
+# Devices sit in rows whose gate contacts face one channel and whose source
+# and drain stripes face the next. In a channel, metal1 stubs run from the
+# stripes and gate bars to metal2 tracks, one track per net, and metal3 trunks
+# outside the guard rings join a net's tracks.
+#
 # A row lists its units as {instance device stripe-nets gate-nets}. An "up"
 # row has its gate contacts at the bottom and its stripes towards the channel
 # above; a "down" row is flipped. A channel holds the tracks of the row below
@@ -398,6 +390,16 @@ proc cascode_unit {instance dev side fingers source drain} {
     return [list $instance $dev $stripes]
 }
 
+# A device of its own diffusion: stripes alternate first and second.
+proc simple {instance name first second gate} {
+    set count [fingers $name]
+    set stripes {}
+    for {set k 0} {$k <= $count} {incr k} {
+        lappend stripes [expr {$k % 2 ? $second : $first}]
+    }
+    return [list $instance $name $stripes [repeat $gate $count]]
+}
+
 proc repeat {net count} {
     return [lrepeat $count $net]
 }
@@ -502,11 +504,11 @@ foreach letter {P N N P P N N P} {
 set device(MNS) [lreplace $device(MNSP) 3 3 16]
 
 row_define nb down {b hi} {c lo} [list \
-    [list xmb2   MB2 {vss vbpc}                                      {ibias}] \
+    [simple xmb2 MB2 vss vbpc ibias] \
     [list xmr    MR  [shared_stripes vss [repeat ibias [expr {[fingers MR] / 2}]]]  [repeat ibias [fingers MR]]] \
     [list xsinks MNS [shared_stripes vss $sink_drains]               [repeat ota_ctrl 16]] \
     [list xmb1   MB1 [shared_stripes vss [repeat vbp [expr {[fingers MB1] / 2}]]]   [repeat ibias [fingers MB1]]] \
-    [list xmq1   MQ1 {vss pgate}                                     {ibias}] ]
+    [simple xmq1 MQ1 vss pgate ibias] ]
 
 #----------------------------------------------------------------------------
 # NMOS cascodes and replica (row nc)
@@ -519,11 +521,11 @@ foreach {instance side count} {xncp1 p 2 xncn1 n 4 xncp2 p 4 xncn2 n 4 xncp3 p 2
     lappend nc_units [list {*}$unit [repeat vbnc $count]]
 }
 row_define nc up {d lo} {c hi} [list \
-    [list xmnbc MNBC {vss vbnc}   {vbnc}] \
-    [list xmq6  MQ6  {vbcm rsink} {vbnr}] \
+    [simple xmnbc MNBC vss vbnc vbnc] \
+    [simple xmq6  MQ6  vbcm rsink vbnr] \
     {*}$nc_units \
-    [list xmq7  MQ7  {rsink vss}  {vbcm}] \
-    [list xmq4  MQ4  {vbnr vss}   {vbnr}] ]
+    [simple xmq7  MQ7  rsink vss vbcm] \
+    [simple xmq4  MQ4  vbnr vss vbnr] ]
 
 #----------------------------------------------------------------------------
 # PMOS cascodes (row pb)
@@ -533,7 +535,7 @@ require {$device(MPCP) eq $device(MPCN) && [fingers MPCP] == 8} "the cascode uni
 set pb_units {}
 foreach {instance side count} {xpcp1 p 2 xpcn1 n 4 xpcp2 p 2 - - - xpcp3 p 2 xpcn2 n 4 xpcp4 p 2} {
     if {$instance eq "-"} {
-        lappend pb_units [list xmpbx MPBX {pdiode vbp} {vbpc}]
+        lappend pb_units [simple xmpbx MPBX pdiode vbp vbpc]
         continue
     }
     set unit [cascode_unit $instance MPCP $side $count fold out]
@@ -572,11 +574,11 @@ row_define pa2 down {f hi} {g lo} [list \
 # PMOS bias and replica sources (row pc)
 #----------------------------------------------------------------------------
 row_define pc up {h lo} {g hi} [list \
-    [list xmq5  MQ5  {vdd vbcm}  {pgate}] \
-    [list xmq2  MQ2  {vdd pgate} {pgate}] \
-    [list xmq3  MQ3  {vdd vbnr}  {pgate}] \
-    [list xmpb2 MPB2 {vdd vbnc}  {vbp}] \
-    [list xmpbc MPBC {vdd vbpc}  {vbpc}] ]
+    [simple xmq5  MQ5  vdd vbcm  pgate] \
+    [simple xmq2  MQ2  vdd pgate pgate] \
+    [simple xmq3  MQ3  vdd vbnr  pgate] \
+    [simple xmpb2 MPB2 vdd vbnc  vbp] \
+    [simple xmpbc MPBC vdd vbpc  vbpc] ]
 
 #----------------------------------------------------------------------------
 # CMFB switches (rows pd and nd)
@@ -600,9 +602,9 @@ set pd_units {}
 set mirrored {}
 set slot 0
 foreach {name nmos pmos stripes ngate pgate} $switches {
-    lappend nd_units [list xmn$name $nmos $stripes [list $ngate]]
-    lappend pd_units [list xmp$name $pmos $stripes [list $pgate]]
-    set slot [expr {max($slot, [unit_width $nmos 1], [unit_width $pmos 1])}]
+    lappend nd_units [simple xmn$name $nmos {*}$stripes $ngate]
+    lappend pd_units [simple xmp$name $pmos {*}$stripes $pgate]
+    set slot [expr {max($slot, [unit_width $nmos [fingers $nmos]], [unit_width $pmos [fingers $pmos]])}]
     if {[string index $name end] eq "p"} {
         set twin [string replace $name end end n]
         set nets [string map {outp outn cs_outp cs_outn cs_ctrlp cs_ctrln} [lreverse $stripes]]
@@ -611,8 +613,8 @@ foreach {name nmos pmos stripes ngate pgate} $switches {
 }
 foreach entry $mirrored {
     lassign $entry name nmos pmos stripes ngate pgate
-    lappend nd_units [list xmn$name $nmos $stripes [list $ngate]]
-    lappend pd_units [list xmp$name $pmos $stripes [list $pgate]]
+    lappend nd_units [simple xmn$name $nmos {*}$stripes $ngate]
+    lappend pd_units [simple xmp$name $pmos {*}$stripes $pgate]
 }
 
 row_define pd down {h hi} {i lo} $pd_units
@@ -681,8 +683,8 @@ foreach {kind y} $strips {
 #----------------------------------------------------------------------------
 # Cs and Cc per side, the n side mirrored: CSP CCP | CCN CSN. Bottom plates
 # drop in metal3 and top plates in metal4 to the tracks of channel j.
-lassign $capacitor(CC) cc_w cc_l
-lassign $capacitor(CS) cs_w cs_l
+lassign $device(CC) kind cc_w cc_l
+lassign $device(CS) kind cs_w cs_l
 set cc_x [expr {$cap_gap / 2.0 + $cc_w / 2.0 + $cap_margin}]
 set cs_x [expr {$cap_gap + $cap_gap / 2.0 + $cc_w + 2 * $cap_margin + $cs_w / 2.0 + $cap_margin}]
 #   instance  size  x         side  top         bottom
@@ -693,7 +695,7 @@ set caps [list \
     xcsn      CS    $cs_x     -1    cs_ctrln    cs_outn ]
 set cap_cells {}
 foreach {instance size x side top bottom} $caps {
-    lassign $capacitor($size) width length
+    lassign $device($size) kind width length
     set params [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] \
                     [dict create w $width l $length]]
     set cell [generate sky130::sky130_fd_pr__cap_mim_m3_1 $params \
