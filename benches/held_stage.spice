@@ -93,8 +93,6 @@ cwc2     c2      0 15f
 cwc2b    c2b     0 15f
 cwpre    preset  0 15f
 cwpreb   presetb 0 15f
-cplateop outp    0 3f
-cplateon outn    0 3f
 
 *----------------------------------------------------------------------------
 * Loop probes

@@ -44,6 +44,31 @@ brought up, with its cause and the fix that the design now carries.
    replica trim was halved and Cs raised to 150 fF, which leaves 2.6 mV four
    cycles after release at ff_cold.
 
+1.7 Output common mode 26 mV off after the fingers were drawn
+   With the core's devices split into the fingers of the layout, outcm gave
+   25.7 mV at ff_cold and 21.6 mV at tt, against 19.1 and 10.6 before. The
+   9% replica trim had made up for a model-bin difference between the wide
+   one-finger sinks and the replica, and the fingers removed it. A DC run of
+   the OTA with its outputs held at V_CMO then showed three causes of
+   ctrl - V_bcm: the replica's copies of ibias used other fingers than the
+   OTA's, MB1 took its Vds from vbp and so from the supply while the tail
+   did not, and the tail at 12.75 x MR left each sink 7.6 x MB1 where the
+   replica assumed 8. The replica is now one folded branch at 1/8, drawn
+   from the OTA's own vbp, vbpc and vbnc (MQ5 as MPB, MQ5C as MPBX), MB1
+   has a cascode (MB1C) that holds it near the tail's Vds, and the tail is
+   12 x MR. MPB2 moved from vbp to vbpc so that vbnc, which now biases MB1C,
+   does not wait for vbp, which would have left a state with no current.
+   ctrl - V_bcm is now -0.4 to +0.7 mV over the four corners and the
+   crossings (DC runs of the leaves), and the trim is gone.
+
+1.8 Common-mode step after hold falls
+   The step is the preset error multiplied by 1 + C_ctrl / 2 Cc, plus the
+   charge that the ctrl-side switches leave, divided by 2 Cc. Cc is now
+   300 fF (was 100 fF), which cut the first-cycle error at ff_cold from
+   18 to 12 mV with the old replica and to 6 mV with the new one. Cc adds
+   0.2 pF to the phase-2 load, and settle_2m rose from 90 to 102 ns at
+   ss_cold on the schematic.
+
 2. Bias
 =======
 
@@ -187,10 +212,3 @@ brought up, with its cause and the fix that the design now carries.
    gm/Id (longer devices at the same current), and to narrow the phase-1
    bandwidth with the reset switch's resistance, while settling keeps its
    margin. The row is a stretch row and gates nothing.
-
-6.2 Output common mode close to its limit at ff_cold
-   The output common mode is 19.1 mV from V_CMO at ff_cold and 0.7 V input
-   common mode, against 20 mV, and 4 to 11 mV at the other corners. The
-   error grows with the charge that the CMFB switches leave on ctrl, which
-   is largest at the fast corner. The next step is to trim the replica
-   against the ff_cold error and to check it at the crossings.

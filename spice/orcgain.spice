@@ -26,8 +26,9 @@ xcore    vdd vss sumn sump outp outn ctrl ctrl vcmo ibias c1 c1b c2 c2b preset p
 *----------------------------------------------------------------------------
 * Estimated wire loads
 *----------------------------------------------------------------------------
-* Summing nodes and outputs are short runs inside the core's floorplan. The
-* phase lines cross from the clock generator to the capacitor array.
+* The core's own wiring comes from its extracted layout. These are the runs
+* between the blocks: summing nodes and outputs from the core's edge to the
+* capacitor array, and the phase lines from the clock generator.
 cwsump   sump    vss 15f
 cwsumn   sumn    vss 15f
 cwoutp   outp    vss 25f
@@ -60,10 +61,5 @@ cwc2     c2      vss 15f
 cwc2b    c2b     vss 15f
 cwpre    preset  vss 15f
 cwpreb   presetb vss 15f
-
-* Bottom plates of the CMFB's fixed capacitors sit on the outputs. The
-* sampler carries the bottom-plate capacitance of its own units.
-cplateop outp    vss 3f
-cplateon outn    vss 3f
 
 .ends orcgain
