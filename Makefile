@@ -104,6 +104,7 @@ typical: all
 
 signoff: all
 	signoff run $(CONFIG)
+	signoff run signoff/orcgain_core.toml
 
 clean:
 	rm -rf build
