@@ -167,18 +167,19 @@ def first_edge(waves, name, vdd, direction="rise", after=-math.inf):
     return float(found[0])
 
 
-def samples(waves, vdd):
-    """One record for each whole phase 2 after ready: its window, V_id, V_od and gain.
+def samples(waves, vdd, after=None):
+    """One record for each whole phase 2 after ready (or the given time): its window, V_id, V_od and gain.
 
     V_id is read as p1 falls in the preceding phase 1, V_od at the clk edge
     that ends phase 2 (the ADC's sampling instant), and the gain from gain_q.
     """
     time, outp, outn, inp, inn, p1, gain0, gain1 = need(
         waves, "time", "outp", "outn", "inp", "inn", "p1", "gain0", "gain1")
-    ready = first_edge(waves, "ready", vdd)
+    if after is None:
+        after = first_edge(waves, "ready", vdd)
     opens = crossings(time, p1, vdd / 2, "fall")
     records = []
-    for start, stop in phase_two_windows(waves, vdd, after=ready):
+    for start, stop in phase_two_windows(waves, vdd, after=after):
         before = opens[(opens < start + 20e-9) & (opens > start - 100e-9)]
         if before.size == 0:
             raise MeasureError(f"no p1 falling edge at the phase 2 that starts at {start:.4g} s")
@@ -194,7 +195,7 @@ def samples(waves, vdd):
             "gain": {0: 1, 1: 2}.get(code, 4),
         })
     if not records:
-        raise MeasureError("no whole phase 2 follows ready")
+        raise MeasureError(f"no whole phase 2 follows {after:.4g} s")
     return records
 
 
@@ -259,6 +260,15 @@ def amplify(waves, vdd):
     return figures
 
 
+def held_gain(waves, vdd):
+    """gain4_error_pct of a bench that drives run and hold: the signed error of larger magnitude after hold falls."""
+    released = first_edge(waves, "hold", vdd, "fall")
+    errors = [gain_error_pct(record) for record in samples(waves, vdd, after=released) if record["gain"] == 4]
+    if not errors:
+        raise MeasureError("no sample at gain 4 after hold falls")
+    return {"gain4_error_pct": larger_magnitude(errors)}
+
+
 def slow_settle(waves, vdd):
     """settle_ns of the quarter-bias run: worst of the plain phases against the stretched ones."""
     time, outp, outn = need(waves, "time", "outp", "outn")
@@ -319,8 +329,8 @@ def offset(waves, vdd, gain=4):
     return {"offset_mv": output / gain * 1e3, "ota_offset_mv": -phase_one * 1e3}
 
 
-def outcm(waves, vdd):
-    """vocm_error_mv: largest |(outp + outn)/2 - V_CMO| over the phase-2 ends after hold."""
+def common_mode_errors(waves, vdd):
+    """(outp + outn)/2 - V_CMO at each phase-2 end after hold, signed, V."""
     time, outp, outn, vcmo, clk, hold = need(waves, "time", "outp", "outn", "vcmo", "clk", "hold")
     released = crossings(time, hold, vdd / 2, "fall")
     if released.size == 0:
@@ -328,8 +338,17 @@ def outcm(waves, vdd):
     ends = [stop for _, stop in phase_two_windows(waves, vdd, after=float(released[0]))]
     if len(ends) < 2:
         raise MeasureError("fewer than two whole phases 2 after hold")
-    errors = [abs((value_at(time, outp, when) + value_at(time, outn, when)) / 2 - value_at(time, vcmo, when)) for when in ends]
-    return {"vocm_error_mv": max(errors) * 1e3}
+    return [(value_at(time, outp, when) + value_at(time, outn, when)) / 2 - value_at(time, vcmo, when) for when in ends]
+
+
+def outcm(waves, vdd):
+    """vocm_error_mv: largest |(outp + outn)/2 - V_CMO| over the phase-2 ends after hold."""
+    return {"vocm_error_mv": max(abs(error) for error in common_mode_errors(waves, vdd)) * 1e3}
+
+
+def outcm_signed(waves, vdd):
+    """vocm_signed_mv: the common-mode error of largest magnitude, with its sign."""
+    return {"vocm_signed_mv": larger_magnitude(common_mode_errors(waves, vdd)) * 1e3}
 
 
 def startup(waves, vdd, band=0.02):
@@ -588,6 +607,9 @@ FILES = {
     "amplify_500k": ("amplify_500k.txt", slow_settle),
     "offset": ("offset.txt", offset),
     "outcm": ("outcm.txt", outcm),
+    "outcm_mc": ("outcm_mc.txt", outcm_signed),
+    "outcm_500k": ("outcm_500k.txt", outcm),
+    "gain_mc": ("gain_mc.txt", held_gain),
     "startup": ("startup.txt", startup),
     "powerdown": ("powerdown.txt", powerdown),
     "ota_op": ("ota_op.txt", ota_op),

@@ -252,6 +252,64 @@ class Figures(unittest.TestCase):
             figures = self.measured("outcm", "outcm.txt", waves)
             self.assertAlmostEqual(figures["vocm_error_mv"], 15.0, places=2)
 
+    def test_signed_output_common_mode_keeps_the_sign_of_the_largest_either_way(self):
+        for errors, expected in (((12e-3, -15e-3, 3e-3, 5e-3), -15.0), ((5e-3, 3e-3, -15e-3, 12e-3), -15.0),
+                                 ((-12e-3, 15e-3, 3e-3, -5e-3), 15.0)):
+            time = np.arange(0, 2.8e-6, 0.5e-9)
+            rises = [0.25e-6 + 0.5e-6 * k for k in range(6)]
+            falls = [rise + 0.25e-6 for rise in rises]
+            common = np.full_like(time, 0.8)
+            for end, error in zip(rises[2:], errors):
+                common[(time > end - 0.25e-6) & (time < end + 10e-9)] = 0.8 + error
+            # an error before hold falls does not count
+            common[(time > 0.5e-6) & (time < 0.76e-6)] = 0.9
+            waves = {"time": time, "v(clk)": square(time, rises, falls), "v(hold)": square(time, [0], [0.752e-6]),
+                     "v(vcmo)": np.full_like(time, 0.8), "v(outp)": common + 0.4, "v(outn)": common - 0.4}
+            figures = self.measured("outcm_mc", "outcm_mc.txt", waves)
+            self.assertAlmostEqual(figures["vocm_signed_mv"], expected, places=2)
+
+    def test_output_common_mode_at_500_khz(self):
+        time = np.arange(0, 10.3e-6, 1e-9)
+        rises = [0.25e-6 + 2e-6 * k for k in range(6)]
+        falls = [rise + 1e-6 for rise in rises]
+        common = np.full_like(time, 0.8)
+        for end, error in zip(rises[2:], (4e-3, -18e-3, 7e-3, 2e-3)):
+            common[(time > end - 1e-6) & (time < end + 10e-9)] = 0.8 + error
+        waves = {"time": time, "v(clk)": square(time, rises, falls), "v(hold)": square(time, [0], [2.252e-6]),
+                 "v(vcmo)": np.full_like(time, 0.8), "v(outp)": common + 0.4, "v(outn)": common - 0.4}
+        figures = self.measured("outcm_500k", "outcm_500k.txt", waves)
+        self.assertAlmostEqual(figures["vocm_error_mv"], 18.0, places=2)
+
+    def held_gain_waves(self, plus, minus):
+        def cycle(sign, error):
+            return (250e-9, 250e-9, 4, sign * 0.2, sign * 0.8 * (1 + error / 100), 20e-9)
+        run = Run([cycle(+1, plus), cycle(-1, minus), cycle(+1, plus)])
+        waves = run.waves(kick=5e-3)
+        del waves["v(ready)"]
+        waves["v(hold)"] = square(run.time, [0], [run.start + 2e-9])
+        return waves
+
+    def test_held_gain_error_keeps_the_sign_of_the_larger_either_way(self):
+        figures = self.measured("gain_mc", "gain_mc.txt", self.held_gain_waves(0.5, -0.2))
+        self.assertAlmostEqual(figures["gain4_error_pct"], 0.5, delta=0.01)
+        figures = self.measured("gain_mc", "gain_mc.txt", self.held_gain_waves(0.2, -0.5))
+        self.assertAlmostEqual(figures["gain4_error_pct"], -0.5, delta=0.01)
+
+    def test_held_gain_without_hold_fails(self):
+        waves = self.held_gain_waves(0.5, -0.2)
+        del waves["v(hold)"]
+        with self.assertRaises(measure.MeasureError):
+            self.measured("gain_mc", "gain_mc.txt", waves)
+
+    def test_signed_output_common_mode_without_hold_fails(self):
+        time = np.arange(0, 2.8e-6, 0.5e-9)
+        rises = [0.25e-6 + 0.5e-6 * k for k in range(6)]
+        waves = {"time": time, "v(clk)": square(time, rises, [rise + 0.25e-6 for rise in rises]),
+                 "v(hold)": np.full_like(time, VDD), "v(vcmo)": np.full_like(time, 0.8),
+                 "v(outp)": np.full_like(time, 1.2), "v(outn)": np.full_like(time, 0.4)}
+        with self.assertRaises(measure.MeasureError):
+            self.measured("outcm_mc", "outcm_mc.txt", waves)
+
     def test_startup_time(self):
         time = np.arange(0, 2e-6, 0.5e-9)
         enable = 0.2e-6
