@@ -12,7 +12,7 @@ COSIM      := build/cosim/orcgain_sequencer_cosim.so
 RTL        := rtl/orcgain_sequencer.sv rtl/orcgain_sequencer_cosim.v
 CONFIG     := signoff/orcgain.toml
 
-.PHONY: all schematics netlists core cosim test signoff typical clean
+.PHONY: all schematics netlists core cosim test signoff typical crossings clean
 
 all: schematics netlists core cosim
 
@@ -81,6 +81,22 @@ typical: all
 
 signoff: all
 	signoff run $(CONFIG)
+
+#----------------------------------------------------------------------------
+# Crossings
+#----------------------------------------------------------------------------
+# Each block's shortest testbench at the corners of benches/crossings.toml,
+# one corner at a time so that every row prints its own figure there.
+CROSSINGS        := ff_hot_1v62 ff_hot_1v98 ss_cold_rclow ff_cold_rchigh
+CROSSING_BENCHES := startup clkgen switch ota_op outcm loop
+JOBS             ?= 2
+
+crossings: all
+	@status=0; for corner in $(CROSSINGS); do \
+	  echo "== $$corner =="; \
+	  signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$corner -j $(JOBS) \
+	    --out build/crossings/$$corner || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build
