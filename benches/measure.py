@@ -351,6 +351,48 @@ def outcm_signed(waves, vdd):
     return {"vocm_signed_mv": larger_magnitude(common_mode_errors(waves, vdd)) * 1e3}
 
 
+def fast_change(waves, vdd, slow_period=2e-6):
+    """fast falling, then rising, in one run: when ready falls and rises again, the common-mode error at
+    each phase-2 end after the rerun hold, and the first sample within 1 mV of its settled value.
+
+    Times are from the fast pin's edge. The settled value of each sign is the
+    last sample of that sign before ready falls again or the run ends.
+    """
+    time, clk, ready, outp, outn, vcmo = need(waves, "time", "clk", "ready", "outp", "outn", "vcmo")
+    rises = crossings(time, clk, vdd / 2, "rise")
+    figures = {}
+    change = -math.inf
+    for name in ("fall", "rise"):
+        change = first_edge(waves, "fast_pin", vdd, name, after=change)
+        dropped = first_edge(waves, "ready", vdd, "fall", after=change)
+        restored = first_edge(waves, "ready", vdd, "rise", after=dropped)
+        before = rises[rises <= change]
+        periods = np.diff(rises[(rises >= (before[-1] if before.size else change)) & (rises < dropped)])
+        if periods.size == 0 or np.any(periods < 0.95 * slow_period):
+            raise MeasureError(f"clk is not at 500 kHz from fast's {name} to ready falling")
+        later = crossings(time, ready, vdd / 2, "fall")
+        later = later[later > restored]
+        end = float(later[0]) if later.size else math.inf
+        records = [record for record in samples(waves, vdd, after=restored) if record["stop"] < end]
+        settled = {}
+        for record in records:
+            settled[record["vid"] > 0] = record["vod"]
+        if any(sum(1 for record in records if (record["vid"] > 0) == sign) < 2 for sign in (True, False)):
+            raise MeasureError(f"fewer than two samples of each sign after fast's {name}")
+        errors = [abs(record["vod"] - settled[record["vid"] > 0]) for record in records]
+        first = next(index for index, error in enumerate(errors) if error <= BAND)
+        common = [value_at(time, (outp + outn) / 2 - vcmo, record["stop"]) for record in records]
+        figures[f"{name}_ready_low_us"] = (dropped - change) * 1e6
+        figures[f"{name}_ready_high_us"] = (restored - change) * 1e6
+        figures[f"{name}_first_valid"] = first + 1
+        figures[f"{name}_first_valid_us"] = (records[first]["stop"] - change) * 1e6
+        figures[f"{name}_first_error_mv"] = errors[0] * 1e3
+        figures[f"{name}_vocm_worst_mv"] = larger_magnitude(common) * 1e3
+        for index, error in enumerate(common, start=1):
+            figures[f"{name}_vocm_{index}_mv"] = error * 1e3
+    return figures
+
+
 def startup(waves, vdd, band=0.02):
     """startup_us: en rising to the instant after which the output current stays within 2% of its final value."""
     time, current = need(waves, "time", "i(vsense)")
@@ -610,6 +652,7 @@ FILES = {
     "outcm_mc": ("outcm_mc.txt", outcm_signed),
     "outcm_500k": ("outcm_500k.txt", outcm),
     "gain_mc": ("gain_mc.txt", held_gain),
+    "fast_change": ("fast_change.txt", fast_change),
     "startup": ("startup.txt", startup),
     "powerdown": ("powerdown.txt", powerdown),
     "ota_op": ("ota_op.txt", ota_op),

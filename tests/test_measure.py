@@ -310,6 +310,60 @@ class Figures(unittest.TestCase):
         with self.assertRaises(measure.MeasureError):
             self.measured("outcm_mc", "outcm_mc.txt", waves)
 
+    def fast_change_waves(self, fast_falls=3.25e-6):
+        time = np.arange(0, 29.8e-6, 1e-9)
+        rises = [0.25e-6 + 0.5e-6 * k for k in range(5)] + [2.75e-6 + 2e-6 * k for k in range(12)]
+        rises += [26.25e-6 + 0.5e-6 * k for k in range(8)]
+        falls = [rise + (next_rise - rise) / 2 if next_rise - rise < 1e-6 else rise + 1e-6
+                 for rise, next_rise in zip(rises, rises[1:])]
+        ready = square(time, [1.752e-6, 12.752e-6, 26.752e-6], [8.752e-6, 24.76e-6])
+        # deltas from the settled value and common-mode errors of the samples after each release
+        after_fall = {14.75e-6: (3e-3, 5e-3), 16.75e-6: (0.2e-3, -12e-3), 18.75e-6: (0.5e-3, 3e-3)}
+        after_rise = {27.25e-6: (0.3e-3, 8e-3), 27.75e-6: (0.0, 2e-3)}
+        od = np.zeros_like(time)
+        common = np.full_like(time, 0.8)
+        inp = np.zeros_like(time)
+        inn = np.zeros_like(time)
+        for index, (rise, fall) in enumerate(zip(rises, falls)):
+            sign = 1 if index % 2 == 0 else -1
+            stop = rises[index + 1]
+            delta, error = (after_fall | after_rise).get(stop, (0.0, 0.0))
+            cycle = (time >= rise - 100e-9) & (time < stop)
+            inp[cycle] = 0.9 + sign * 0.1
+            inn[cycle] = 0.9 - sign * 0.1
+            phase_two = (time >= fall) & (time < stop + LAG)
+            od[phase_two] = sign * 0.8 + delta
+            common[phase_two] = 0.8 + error
+        return {"time": time, "v(clk)": square(time, rises, falls),
+                "v(fast_pin)": square(time, [-1e-6, 19.25e-6], [fast_falls]), "v(ready)": ready,
+                "v(xdut.p1)": square(time, rises, [fall + 3e-9 for fall in falls]),
+                "v(gain0)": np.zeros_like(time), "v(gain1)": np.full_like(time, VDD),
+                "v(inp)": inp, "v(inn)": inn, "v(vcmo)": np.full_like(time, 0.8),
+                "v(outp)": common + od / 2, "v(outn)": common - od / 2}
+
+    def test_fast_change_in_both_directions(self):
+        figures = self.measured("fast_change", "fast_change.txt", self.fast_change_waves())
+        self.assertAlmostEqual(figures["fall_ready_low_us"], 5.502, places=3)
+        self.assertAlmostEqual(figures["fall_ready_high_us"], 9.502, places=3)
+        self.assertAlmostEqual(figures["rise_ready_low_us"], 5.51, places=3)
+        self.assertAlmostEqual(figures["rise_ready_high_us"], 7.502, places=3)
+        self.assertEqual(figures["fall_first_valid"], 2)
+        self.assertAlmostEqual(figures["fall_first_valid_us"], 16.75 - 3.25, places=3)
+        self.assertAlmostEqual(figures["fall_first_error_mv"], 3.0, places=2)
+        self.assertEqual(figures["rise_first_valid"], 1)
+        self.assertAlmostEqual(figures["rise_first_valid_us"], 27.25 - 19.25, places=3)
+        self.assertAlmostEqual(figures["fall_vocm_worst_mv"], -12.0, places=2)
+        self.assertAlmostEqual(figures["fall_vocm_1_mv"], 5.0, places=2)
+        self.assertAlmostEqual(figures["rise_vocm_worst_mv"], 8.0, places=2)
+        # six samples at quarter bias before ready falls again, six at 2 MHz to the end
+        self.assertIn("fall_vocm_6_mv", figures)
+        self.assertNotIn("fall_vocm_7_mv", figures)
+        self.assertIn("rise_vocm_6_mv", figures)
+
+    def test_fast_change_needs_500_khz_at_the_change(self):
+        with self.assertRaises(measure.MeasureError):
+            self.measured("fast_change", "fast_change.txt", self.fast_change_waves(fast_falls=2.4e-6))
+
     def test_startup_time(self):
         time = np.arange(0, 2e-6, 0.5e-9)
         enable = 0.2e-6
