@@ -11,8 +11,9 @@ CORE       := build/core/orcgain_core.spice
 COSIM      := build/cosim/orcgain_sequencer_cosim.so
 RTL        := rtl/orcgain_sequencer.sv rtl/orcgain_sequencer_cosim.v
 CONFIG     := signoff/orcgain.toml
+comma      := ,
 
-.PHONY: all schematics netlists core cosim test signoff typical crossings clean
+.PHONY: all schematics netlists core cosim test signoff typical crossings fast-change clean
 
 all: schematics netlists core cosim
 
@@ -86,7 +87,8 @@ signoff: all
 # Crossings
 #----------------------------------------------------------------------------
 # Each block's shortest testbench at the corners of benches/crossings.toml,
-# one corner at a time so that every row prints its own figure there.
+# one corner at a time so that every row prints its own figure there. The
+# record in doc/ is typed out again from the run, misses included.
 CROSSINGS        := ff_hot_1v62 ff_hot_1v98 ss_cold_rclow ff_cold_rchigh
 CROSSING_BENCHES := startup clkgen switch ota_op outcm loop
 JOBS             ?= 2
@@ -96,7 +98,20 @@ crossings: all
 	  echo "== $$corner =="; \
 	  signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$corner -j $(JOBS) \
 	    --out build/crossings/$$corner || status=1; \
-	done; exit $$status
+	done; python3 benches/record.py crossings && exit $$status
+
+#----------------------------------------------------------------------------
+# Fast-change run
+#----------------------------------------------------------------------------
+FAST_CORNERS := tt,ss_hot,ff_cold
+
+fast-change: all
+	signoff sim benches/fast_change.toml fast_change --corner $(FAST_CORNERS) -j $(JOBS) \
+	  --out build/fast_change
+	@for corner in $(subst $(comma), ,$(FAST_CORNERS)); do \
+	  echo "== $$corner =="; cat build/fast_change/spec/fast_change/$$corner/post.log; \
+	done
+	python3 benches/record.py fast-change
 
 clean:
 	rm -rf build

@@ -1,0 +1,296 @@
+#!/usr/bin/env python3
+#============================================================================
+# record.py  types out the crossing and fast-change records
+#============================================================================
+"""Writes doc/crossings.rst or doc/fast_change.rst from the run folders that
+`make crossings` and `make fast-change` leave in build/.
+
+    python3 benches/record.py crossings|fast-change
+"""
+
+import csv
+import os
+import re
+import sys
+import tomllib
+
+CROSSINGS = "build/crossings"
+FAST_CHANGE = "build/fast_change/spec/fast_change"
+CROSSING_CONFIG = "benches/crossings.toml"
+
+# block, testbench and why it is the block's shortest
+BLOCKS = [
+    ("Bias", "startup", "2 us from en, loaded by the core"),
+    ("Clock generator", "clkgen", "2.05 us under its switch loads"),
+    ("Switches", "switch", "2.9 us, every switch type in one run"),
+    ("OTA and CMFB", "ota_op", "7 us of the core alone around a servo"),
+    ("Gain stage, common mode", "outcm", "2.26 us of the analog top at each input common mode"),
+    ("Gain stage, stability", "loop", "four held states, each 1.7 to 1.9 us of transient and an AC run"),
+]
+CORNER_WORDS = {"res": "resistors", "cap": "capacitors"}
+
+
+class RecordError(Exception):
+    """A run folder does not hold what the record needs."""
+
+
+#----------------------------------------------------------------------------
+# Reading
+#----------------------------------------------------------------------------
+def configuration(path):
+    """The merged corners, benches and rows of a configuration and its includes."""
+    with open(path, "rb") as stream:
+        data = tomllib.load(stream)
+    merged = {"corner": [], "bench": [], "spec": []}
+    if "include" in data:
+        for key, items in configuration(data["include"]).items():
+            merged[key] += items
+    for key in merged:
+        merged[key] += data.get(key, [])
+    return merged
+
+
+def read_table(path):
+    """{about: (limit, status)} from a table.md that signoff sim left."""
+    if not os.path.isfile(path):
+        raise RecordError(f"no table {path}")
+    rows = {}
+    with open(path) as stream:
+        for line in stream.readlines()[2:]:
+            cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+            if len(cells) != 8:
+                raise RecordError(f"{path}: a row of {len(cells)} cells")
+            rows[cells[0]] = (cells[1], cells[7])
+    return rows
+
+
+def read_values(path):
+    """{row: [(where, value, unit)]} from a values.csv that signoff sim left."""
+    if not os.path.isfile(path):
+        raise RecordError(f"no values {path}")
+    values = {}
+    with open(path) as stream:
+        for record in csv.DictReader(stream):
+            values.setdefault(record["row"], []).append((record["where"], float(record["value"]), record["unit"]))
+    return values
+
+
+def read_figures(path):
+    """{name: value} from a post.log of 'name = value' lines."""
+    if not os.path.isfile(path):
+        raise RecordError(f"no figures {path}")
+    figures = {}
+    with open(path) as stream:
+        for line in stream:
+            match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
+            if match:
+                figures[match[1]] = float(match[2])
+    if not figures:
+        raise RecordError(f"{path} holds no figure")
+    return figures
+
+
+#----------------------------------------------------------------------------
+# Writing
+#----------------------------------------------------------------------------
+def table(header, rows):
+    """An RST simple table."""
+    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
+    rule = "  ".join("=" * width for width in widths)
+    lines = [rule, "  ".join(str(cell).ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
+    lines += ["  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
+    return lines + [rule, ""]
+
+
+def title(text, mark):
+    return [text, mark * len(text), ""]
+
+
+def banner(name, description):
+    rule = ".. " + "=" * 74
+    return [rule, f".. {name}  {description}", rule, ""]
+
+
+def stopped(corner, bench):
+    """Why a testbench gave no value: the first error line of its ngspice log."""
+    path = os.path.join(CROSSINGS, corner, "spec", bench, corner, "run.log")
+    if os.path.isfile(path):
+        with open(path) as stream:
+            for line in stream:
+                if re.search(r"error|too small|aborted", line, re.IGNORECASE):
+                    return f"ngspice stopped with '{' '.join(line.split())}'"
+    return "the testbench printed no figure"
+
+
+def number(value):
+    return f"{value:.4g}"
+
+
+def crossings():
+    config = configuration(CROSSING_CONFIG)
+    locked = {corner["name"] for corner in configuration("signoff/orcgain.toml")["corner"]}
+    corners = [corner for corner in config["corner"] if corner["name"] not in locked]
+    rows_of = {}
+    for row in config["spec"]:
+        rows_of.setdefault(row["figure"].split(".")[0], []).append(row)
+
+    results = {}
+    for corner in corners:
+        folder = os.path.join(CROSSINGS, corner["name"], "spec")
+        results[corner["name"]] = (read_table(os.path.join(folder, "table.md")),
+                                   read_values(os.path.join(folder, "values.csv")))
+
+    out = banner("crossings.rst", "block testbenches at the crossing corners")
+    out += ["=" * 24, "orcgain crossing corners", "=" * 24, ""]
+    out += ["Typed out by benches/record.py from the folders that ``make crossings`` leaves",
+            "in build/crossings. Every figure comes from the schematic netlists: the leaf",
+            "netlists that xschem writes from xschem/, and the core's schematic",
+            "(build/core/orcgain_core.spice). No layout is drawn.", ""]
+
+    out += title("1. Run", "=")
+    out += ["The sign-off corners join each process to its own passives and to one end of",
+            "the supply. The crossings below join the ends of the ranges that those corners",
+            "leave apart: the fast process hot at either supply, and each process against",
+            "the opposite passives. ``make crossings`` runs ``signoff sim`` on",
+            "benches/crossings.toml, which includes the sign-off configuration and adds",
+            "these corners, once for each corner, so that every row prints its own figure",
+            "and verdict there.", ""]
+    out += ["The crossings are these.", ""]
+    out += table(["Corner", "Process", "vdd (V)", "Temperature (C)", "Passives"],
+                 [[corner["name"], corner["process"], f"{corner['vdd']:.2f}", str(corner["temp"]),
+                   f"res and cap {corner['res']}"] for corner in corners])
+    out += ["Each block runs its shortest testbench.", ""]
+    out += table(["Block", "Testbench", "Length"], [[block, f"``{bench}``", why] for block, bench, why in BLOCKS])
+
+    out += title("2. Results", "=")
+    misses = []
+    for number_, (block, bench, _) in enumerate(BLOCKS, start=1):
+        out += title(f"2.{number_} {block} (``{bench}``)", "-")
+        out += [f"The rows of ``{bench}`` at each crossing are given below.", ""]
+        body = []
+        for row in rows_of.get(bench, []):
+            cells = [row["name"]]
+            limit = None
+            for corner in corners:
+                statuses, values = results[corner["name"]]
+                if row["about"] not in statuses:
+                    raise RecordError(f"the run at {corner['name']} has no row {row['name']}")
+                limit, status = statuses[row["about"]]
+                found = values.get(row["name"], [])
+                text = " / ".join(number(value) for _, value, _ in found) if found else "no value"
+                if status.startswith("missed"):
+                    misses.append(f"{row['name']} at {corner['name']}: {text} {found[0][2]} against {limit} "
+                                  f"{row.get('unit', '')}".rstrip())
+                    text += " (missed)"
+                elif not status.startswith("met"):
+                    misses.append(f"{row['name']} at {corner['name']}: no value, because "
+                                  f"{stopped(corner['name'], bench)}")
+                cells.append(text)
+            cells.insert(1, f"{limit} {row.get('unit', '')}".strip())
+            body.append(cells)
+        if not body:
+            raise RecordError(f"no row reads {bench}")
+        out += table(["Row", "Limit"] + [corner["name"] for corner in corners], body)
+        if bench == "outcm":
+            out += ["The two figures are at 0.7 and 1.1 V input common mode.", ""]
+
+    out += title("3. Misses", "=")
+    if misses:
+        out += ["Every row that was missed or gave no value at a crossing is listed below.", ""]
+        out += [f"- {miss}" for miss in misses]
+        out += [""]
+    else:
+        out += ["Every row was met at every crossing.", ""]
+    return out
+
+
+def fast_change():
+    corners = sorted(os.listdir(FAST_CHANGE)) if os.path.isdir(FAST_CHANGE) else []
+    if not corners:
+        raise RecordError(f"no run under {FAST_CHANGE}")
+    order = {"tt": 0, "ss_hot": 1, "ff_cold": 2}
+    corners.sort(key=lambda name: order.get(name, len(order)))
+    figures = {corner: read_figures(os.path.join(FAST_CHANGE, corner, "post.log")) for corner in corners}
+
+    def get(corner, name):
+        if name not in figures[corner]:
+            raise RecordError(f"the run at {corner} has no figure {name}")
+        return figures[corner][name]
+
+    out = banner("fast_change.rst", "the amplifier through both changes of fast")
+    out += ["=" * 25, "orcgain fast-change run", "=" * 25, ""]
+    out += ["Typed out by benches/record.py from the folders that ``make fast-change``",
+            "leaves in build/fast_change. Every figure comes from the schematic netlists",
+            "(transistors, no layout), with the sequencer in cosimulation.", ""]
+
+    out += title("1. Run", "=")
+    out += ["The testbench benches/fast_change.sp runs the whole amplifier at gain 4 with",
+            "+ and - full scale in turn (+ at 1.1 V input common mode, - at 0.7 V), and the",
+            "sequencer in d_cosim. It wakes at 2 MHz with fast high and takes two samples.",
+            "clk then goes to 500 kHz, and fast falls 0.5 us later. After the rerun hold",
+            "six samples are taken at quarter bias, fast rises, and clk stays at 500 kHz",
+            "until ready has fallen, then returns to 2 MHz for six more samples.",
+            "``make fast-change`` runs it with ``signoff sim`` on benches/fast_change.toml",
+            "at " + ", ".join(corners) + ".", ""]
+
+    out += title("2. Ready and the first valid sample", "=")
+    out += ["The table below gives, for each direction, the times from the fast pin's edge",
+            "at which ready falls and rises again, and the first phase 2 after ready whose",
+            "end lies within 1 mV of the settled value (the last sample of the same sign",
+            "in that mode). The error of the first sample is given beside it.", ""]
+    body = []
+    for corner in corners:
+        for name, words in (("fall", "falling"), ("rise", "rising")):
+            body.append([corner, f"fast {words}", number(get(corner, f"{name}_ready_low_us")),
+                         number(get(corner, f"{name}_ready_high_us")),
+                         f"{int(get(corner, f'{name}_first_valid'))} at {number(get(corner, f'{name}_first_valid_us'))}",
+                         number(get(corner, f"{name}_first_error_mv"))])
+    out += table(["Corner", "Change", "ready low (us)", "ready high (us)", "First valid (n at us)",
+                  "First error (mV)"], body)
+
+    out += title("3. Output common mode after the rerun hold", "=")
+    out += ["The table below gives (outp + outn)/2 - V_CMO at each phase-2 end after ready",
+            "rises again, in mV, against the 20 mV of the specification.", ""]
+    body = []
+    misses = []
+    for corner in corners:
+        for name, words in (("fall", "falling"), ("rise", "rising")):
+            count = 0
+            while f"{name}_vocm_{count + 1}_mv" in figures[corner]:
+                count += 1
+            if count == 0:
+                raise RecordError(f"the run at {corner} has no common-mode figure after fast {words}")
+            errors = [get(corner, f"{name}_vocm_{index}_mv") for index in range(1, count + 1)]
+            body.append([corner, f"fast {words}"] + [number(error) for error in errors])
+            misses += [(corner, words, index, error) for index, error in enumerate(errors, start=1) if abs(error) > 20]
+    width = max(len(row) for row in body)
+    body = [row + [""] * (width - len(row)) for row in body]
+    out += table(["Corner", "Change"] + [str(index) for index in range(1, width - 1)], body)
+    if misses:
+        out += ["These phase-2 ends lie more than 20 mV from V_CMO.", ""]
+        out += [f"- {corner}, fast {words}, sample {index}: {number(error)} mV" for corner, words, index, error in misses]
+        out += [""]
+    else:
+        out += ["Every phase-2 end lies within 20 mV of V_CMO.", ""]
+    return out
+
+
+def main(argv):
+    writers = {"crossings": (crossings, "doc/crossings.rst"), "fast-change": (fast_change, "doc/fast_change.rst")}
+    if len(argv) != 2 or argv[1] not in writers:
+        print(f"usage: record.py {{{'|'.join(writers)}}}", file=sys.stderr)
+        return 2
+    writer, path = writers[argv[1]]
+    try:
+        lines = writer()
+    except RecordError as error:
+        print(f"record.py {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    with open(path, "w") as stream:
+        stream.write("\n".join(lines).rstrip() + "\n")
+    print(f"wrote {path}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
