@@ -135,6 +135,12 @@ brought up, with its cause and the fix that the design now carries.
    point unsolvable. Every MOSFET now gives its source and drain squares
    (0.29 um over W).
 
+4.5 Start-up testbench on the old core ports
+   After the core brought its two control nets out as ports, the start-up
+   testbench still placed the core with 14 nodes, and ngspice stopped with
+   "Too few parameters for subcircuit type orcgain_core". The testbench now
+   joins both control ports on one net, as the analog top does.
+
 5. Open misses
 ==============
 
@@ -155,3 +161,29 @@ brought up, with its cause and the fix that the design now carries.
    error grows with the charge that the CMFB switches leave on ctrl, which
    is largest at the fast corner. The next step is to trim the replica
    against the ff_cold error and to check it at the crossings.
+
+5.3 Output common mode at quarter bias, under mismatch and at the crossings
+   The quarter-bias row gives 23.1 mV at ff_cold, the 30-sample row -12.9 to
+   59.0 mV at tt (mean 23.1 mV, sigma 12.0 mV), and the outcm testbench
+   32.3 and 39.3 mV at ff, 85 C and 20.3 mV at ff, -40 C with high passives,
+   all against 20 mV. In each of these runs, and in every mismatch sample,
+   the error is largest at the first phase-2 end after hold falls and
+   shrinks over the following cycles. It is the post-release error of 5.2,
+   so the mend belongs to the CMFB.
+
+5.4 Switch leakage at ff, 85 C, 1.62 V
+   With 1.5 V on one terminal the open V_CMO transmission gate leaks 44 nA
+   and the open bootstrapped switch 16 nA, against 1 nA, while the same case
+   at 1.98 V leaks 7 pA. The pfet_01v8_lvt of each switch has its gate and
+   body at vdd, so at 1.62 V it is held off by only 0.12 V. With pfet_01v8
+   in both switches the worst leakage there falls to 0.06 nA, and every
+   switch row still holds at the four sign-off corners (V_CMO gate 6.5 kohm
+   at ss_cold, input switch 1.51 kohm at ss_hot). The change is not in the
+   design yet, because the gain stage's own testbenches have not been run
+   with it.
+
+5.5 Loop testbench without a figure at ff_cold
+   At ff_cold and at ff, -40 C with high passives, the loop testbench stops
+   in the first picoseconds of its first transient ("Timestep too small",
+   at node dcsp2 of the held stage's DC-hold elements), so stability_diff
+   and stability_cm have no value there. The cause has not been found.

@@ -70,7 +70,7 @@ The project needs the `signoff` command of this machine. It is the project's sig
 
 ## 5. Status
 
-The first transistor-level design is complete and meets every binding row at every corner on the schematic. signoff/pending lists what is not built yet: the real-number model and its comparison, the sequencer's self-checking bench, Icarus reset test and OpenROAD flow, the drawn and extracted core with its own configuration, the planted faults, the crossing-corner runs and the datasheet. The settling row of the specification is to be judged on the extracted core; until the core is drawn it is judged on the schematic.
+The first transistor-level design is complete. Since the core's devices were given their drawn fingers, the output common-mode row misses at tt, ss_hot and ff_cold (21.6, 20.6 and 25.7 mV on the schematic), and the loop testbench gives no figure at ff_cold. signoff/pending lists what is not met or not built yet: the real-number model and its comparison, the sequencer's self-checking bench, Icarus reset test and OpenROAD flow, the drawn and extracted core with its own configuration, three of the planted faults and the datasheet. The crossing corners and the fast-change run are recorded outside CI by `make crossings` and `make fast-change`, in doc/crossings.rst and doc/fast_change.rst. The settling row of the specification is to be judged on the extracted core; until the core is drawn it is judged on the schematic.
 
 ## 6. Ports
 
@@ -105,6 +105,6 @@ amplify_2m simulates 9.26 us of the whole amplifier (about 440 MOSFETs and the s
 | benches/ | ngspice testbenches and measure.py, which computes their figures |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | tests of the measurements and of the sequencer |
-| doc/ | design review findings and design failure notes |
+| doc/ | design review findings, design failure notes, and the crossings and fast-change records |
 
-The Makefile builds the schematics, netlists and cosimulation library into build/ (`make all`) and names the targets `typical`, `test` and `signoff`. The cosimulation wrapper is plain Verilog because ngspice's vlnggen script takes .v files only. The project uses ngspice 45, xschem, Verilator, Icarus Verilog, Yosys, the sky130A PDK under $PDK_ROOT and Python 3 with NumPy.
+The Makefile builds the schematics, netlists and cosimulation library into build/ (`make all`) and names the targets `typical`, `test` and `signoff`, and `crossings` and `fast-change` for the records outside CI. The cosimulation wrapper is plain Verilog because ngspice's vlnggen script takes .v files only. The project uses ngspice 45, xschem, Verilator, Icarus Verilog, Yosys, the sky130A PDK under $PDK_ROOT and Python 3 with NumPy.
