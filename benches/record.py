@@ -227,9 +227,10 @@ def fast_change():
     out += ["The testbench benches/fast_change.sp runs the whole amplifier at gain 4 with",
             "+ and - full scale in turn (+ at 1.1 V input common mode, - at 0.7 V), and the",
             "sequencer in d_cosim. It wakes at 2 MHz with fast high and takes two samples.",
-            "clk then goes to 500 kHz, and fast falls 0.5 us later. After the rerun hold",
-            "six samples are taken at quarter bias, fast rises, and clk stays at 500 kHz",
-            "until ready has fallen, then returns to 2 MHz for six more samples.",
+            "The clock then goes to 500 kHz, and fast falls 0.5 us later. Fast rises again",
+            "6.5 us after ready has returned, and the clock stays at 500 kHz until ready",
+            "has fallen, so six samples are taken at quarter bias. The clock then returns",
+            "to 2 MHz for six more samples.",
             "``make fast-change`` runs it with ``signoff sim`` on benches/fast_change.toml",
             "at " + ", ".join(corners) + ".", ""]
 
@@ -245,7 +246,7 @@ def fast_change():
                          number(get(corner, f"{name}_ready_high_us")),
                          f"{int(get(corner, f'{name}_first_valid'))} at {number(get(corner, f'{name}_first_valid_us'))}",
                          number(get(corner, f"{name}_first_error_mv"))])
-    out += table(["Corner", "Change", "ready low (us)", "ready high (us)", "First valid (n at us)",
+    out += table(["Corner", "Change", "ready falls (us)", "ready rises (us)", "First valid (n at us)",
                   "First error (mV)"], body)
 
     out += title("3. Output common mode after the rerun hold", "=")

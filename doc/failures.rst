@@ -162,14 +162,15 @@ brought up, with its cause and the fix that the design now carries.
    is largest at the fast corner. The next step is to trim the replica
    against the ff_cold error and to check it at the crossings.
 
-5.3 Output common mode at quarter bias, under mismatch and at the crossings
+5.3 Output common mode after every release of hold
    The quarter-bias row gives 23.1 mV at ff_cold, the 30-sample row -12.9 to
-   59.0 mV at tt (mean 23.1 mV, sigma 12.0 mV), and the outcm testbench
-   32.3 and 39.3 mV at ff, 85 C and 20.3 mV at ff, -40 C with high passives,
-   all against 20 mV. In each of these runs, and in every mismatch sample,
-   the error is largest at the first phase-2 end after hold falls and
-   shrinks over the following cycles. It is the post-release error of 5.2,
-   so the mend belongs to the CMFB.
+   59.0 mV at tt (mean 23.1 mV, sigma 12.0 mV), the outcm testbench 32.3 and
+   39.3 mV at ff, 85 C and 20.3 mV at ff, -40 C with high passives, and the
+   fast-change run up to 34.5 mV after the rerun hold, all against 20 mV. In
+   each of these runs, and in every mismatch sample, the error is largest at
+   the first phase-2 end after hold falls and shrinks over the following
+   cycles. It is the post-release error of 5.2, so the mend belongs to the
+   CMFB.
 
 5.4 Switch leakage at ff, 85 C, 1.62 V
    With 1.5 V on one terminal the open V_CMO transmission gate leaks 44 nA
