@@ -218,21 +218,22 @@ def fast_change():
         return figures[corner][name]
 
     out = banner("fast_change.rst", "the amplifier through both changes of fast")
-    out += ["=" * 25, "orcgain fast-change run", "=" * 25, ""]
+    out += ["=" * 23, "orcgain fast-change run", "=" * 23, ""]
     out += ["Typed out by benches/record.py from the folders that ``make fast-change``",
             "leaves in build/fast_change. Every figure comes from the schematic netlists",
             "(transistors, no layout), with the sequencer in cosimulation.", ""]
 
     out += title("1. Run", "=")
-    out += ["The testbench benches/fast_change.sp runs the whole amplifier at gain 4 with",
-            "+ and - full scale in turn (+ at 1.1 V input common mode, - at 0.7 V), and the",
-            "sequencer in d_cosim. It wakes at 2 MHz with fast high and takes two samples.",
+    out += ["The testbench benches/fast_change.sp runs the whole amplifier at gain 4, with",
+            "the sequencer in d_cosim and a full-scale input whose sign changes every cycle",
+            "(positive at 1.1 V input common mode, negative at 0.7 V). It wakes at 2 MHz",
+            "with fast high and takes two samples.",
             "The clock then goes to 500 kHz, and fast falls 0.5 us later. Fast rises again",
             "6.5 us after ready has returned, and the clock stays at 500 kHz until ready",
             "has fallen, so six samples are taken at quarter bias. The clock then returns",
             "to 2 MHz for six more samples.",
             "``make fast-change`` runs it with ``signoff sim`` on benches/fast_change.toml",
-            "at " + ", ".join(corners) + ".", ""]
+            "at " + ", ".join(corners[:-1]) + " and " + corners[-1] + ".", ""]
 
     out += title("2. Ready and the first valid sample", "=")
     out += ["The table below gives, for each direction, the times from the fast pin's edge",
