@@ -15,7 +15,8 @@ MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT     := build/layout/orcgain_core.gds
 PICTURE    := doc/orcgain_core_layout.png
 
-.PHONY: all schematics netlists core cosim layout picture test signoff typical clean
+.PHONY: all schematics netlists core cosim layout picture test signoff typical crossings fast-change clean
+comma      := ,
 
 all: schematics netlists core cosim layout
 
@@ -105,6 +106,36 @@ typical: all
 signoff: all
 	signoff run $(CONFIG)
 	signoff run signoff/orcgain_core.toml
+
+#----------------------------------------------------------------------------
+# Crossings
+#----------------------------------------------------------------------------
+# Each block's shortest testbench at the corners of benches/crossings.toml,
+# one corner at a time so that every row prints its own figure there. The
+# record in doc/ is typed out again from the run, misses included.
+CROSSINGS        := ff_hot_1v62 ff_hot_1v98 ss_cold_rclow ff_cold_rchigh
+CROSSING_BENCHES := startup clkgen switch ota_op outcm loop
+JOBS             ?= 2
+
+crossings: all
+	@status=0; for corner in $(CROSSINGS); do \
+	  echo "== $$corner =="; \
+	  signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$corner -j $(JOBS) \
+	    --out build/crossings/$$corner || status=1; \
+	done; python3 benches/record.py crossings && exit $$status
+
+#----------------------------------------------------------------------------
+# Fast-change run
+#----------------------------------------------------------------------------
+FAST_CORNERS := tt,ss_hot,ff_cold
+
+fast-change: all
+	signoff sim benches/fast_change.toml fast_change --corner $(FAST_CORNERS) -j $(JOBS) \
+	  --out build/fast_change
+	@for corner in $(subst $(comma), ,$(FAST_CORNERS)); do \
+	  echo "== $$corner =="; cat build/fast_change/spec/fast_change/$$corner/post.log; \
+	done
+	python3 benches/record.py fast-change
 
 clean:
 	rm -rf build

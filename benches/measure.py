@@ -167,18 +167,19 @@ def first_edge(waves, name, vdd, direction="rise", after=-math.inf):
     return float(found[0])
 
 
-def samples(waves, vdd):
-    """One record for each whole phase 2 after ready: its window, V_id, V_od and gain.
+def samples(waves, vdd, after=None):
+    """One record for each whole phase 2 after ready (or the given time): its window, V_id, V_od and gain.
 
     V_id is read as p1 falls in the preceding phase 1, V_od at the clk edge
     that ends phase 2 (the ADC's sampling instant), and the gain from gain_q.
     """
     time, outp, outn, inp, inn, p1, gain0, gain1 = need(
         waves, "time", "outp", "outn", "inp", "inn", "p1", "gain0", "gain1")
-    ready = first_edge(waves, "ready", vdd)
+    if after is None:
+        after = first_edge(waves, "ready", vdd)
     opens = crossings(time, p1, vdd / 2, "fall")
     records = []
-    for start, stop in phase_two_windows(waves, vdd, after=ready):
+    for start, stop in phase_two_windows(waves, vdd, after=after):
         before = opens[(opens < start + 20e-9) & (opens > start - 100e-9)]
         if before.size == 0:
             raise MeasureError(f"no p1 falling edge at the phase 2 that starts at {start:.4g} s")
@@ -194,7 +195,7 @@ def samples(waves, vdd):
             "gain": {0: 1, 1: 2}.get(code, 4),
         })
     if not records:
-        raise MeasureError("no whole phase 2 follows ready")
+        raise MeasureError(f"no whole phase 2 follows {after:.4g} s")
     return records
 
 
@@ -259,6 +260,15 @@ def amplify(waves, vdd):
     return figures
 
 
+def held_gain(waves, vdd):
+    """gain4_error_pct of a bench that drives run and hold: the signed error of larger magnitude after hold falls."""
+    released = first_edge(waves, "hold", vdd, "fall")
+    errors = [gain_error_pct(record) for record in samples(waves, vdd, after=released) if record["gain"] == 4]
+    if not errors:
+        raise MeasureError("no sample at gain 4 after hold falls")
+    return {"gain4_error_pct": larger_magnitude(errors)}
+
+
 def slow_settle(waves, vdd):
     """settle_ns of the quarter-bias run: worst of the plain phases against the stretched ones."""
     time, outp, outn = need(waves, "time", "outp", "outn")
@@ -319,8 +329,8 @@ def offset(waves, vdd, gain=4):
     return {"offset_mv": output / gain * 1e3, "ota_offset_mv": -phase_one * 1e3}
 
 
-def outcm(waves, vdd):
-    """vocm_error_mv: largest |(outp + outn)/2 - V_CMO| over the phase-2 ends after hold."""
+def common_mode_errors(waves, vdd):
+    """(outp + outn)/2 - V_CMO at each phase-2 end after hold, signed, V."""
     time, outp, outn, vcmo, clk, hold = need(waves, "time", "outp", "outn", "vcmo", "clk", "hold")
     released = crossings(time, hold, vdd / 2, "fall")
     if released.size == 0:
@@ -328,8 +338,59 @@ def outcm(waves, vdd):
     ends = [stop for _, stop in phase_two_windows(waves, vdd, after=float(released[0]))]
     if len(ends) < 2:
         raise MeasureError("fewer than two whole phases 2 after hold")
-    errors = [abs((value_at(time, outp, when) + value_at(time, outn, when)) / 2 - value_at(time, vcmo, when)) for when in ends]
-    return {"vocm_error_mv": max(errors) * 1e3}
+    return [(value_at(time, outp, when) + value_at(time, outn, when)) / 2 - value_at(time, vcmo, when) for when in ends]
+
+
+def outcm(waves, vdd):
+    """vocm_error_mv: largest |(outp + outn)/2 - V_CMO| over the phase-2 ends after hold."""
+    return {"vocm_error_mv": max(abs(error) for error in common_mode_errors(waves, vdd)) * 1e3}
+
+
+def outcm_signed(waves, vdd):
+    """vocm_signed_mv: the common-mode error of largest magnitude, with its sign."""
+    return {"vocm_signed_mv": larger_magnitude(common_mode_errors(waves, vdd)) * 1e3}
+
+
+def fast_change(waves, vdd, slow_period=2e-6):
+    """fast falling, then rising, in one run: when ready falls and rises again, the common-mode error at
+    each phase-2 end after the rerun hold, and the first sample within 1 mV of its settled value.
+
+    Times are from the fast pin's edge. The settled value of each sign is the
+    last sample of that sign before ready falls again or the run ends.
+    """
+    time, clk, ready, outp, outn, vcmo = need(waves, "time", "clk", "ready", "outp", "outn", "vcmo")
+    rises = crossings(time, clk, vdd / 2, "rise")
+    figures = {}
+    change = -math.inf
+    for name in ("fall", "rise"):
+        change = first_edge(waves, "fast_pin", vdd, name, after=change)
+        dropped = first_edge(waves, "ready", vdd, "fall", after=change)
+        restored = first_edge(waves, "ready", vdd, "rise", after=dropped)
+        before = rises[rises <= change]
+        periods = np.diff(rises[(rises >= (before[-1] if before.size else change)) & (rises < dropped)])
+        if periods.size == 0 or np.any(periods < 0.95 * slow_period):
+            raise MeasureError(f"clk is not at 500 kHz from fast's {name} to ready falling")
+        later = crossings(time, ready, vdd / 2, "fall")
+        later = later[later > restored]
+        end = float(later[0]) if later.size else math.inf
+        records = [record for record in samples(waves, vdd, after=restored) if record["stop"] < end]
+        settled = {}
+        for record in records:
+            settled[record["vid"] > 0] = record["vod"]
+        if any(sum(1 for record in records if (record["vid"] > 0) == sign) < 2 for sign in (True, False)):
+            raise MeasureError(f"fewer than two samples of each sign after fast's {name}")
+        errors = [abs(record["vod"] - settled[record["vid"] > 0]) for record in records]
+        first = next(index for index, error in enumerate(errors) if error <= BAND)
+        common = [value_at(time, (outp + outn) / 2 - vcmo, record["stop"]) for record in records]
+        figures[f"{name}_ready_low_us"] = (dropped - change) * 1e6
+        figures[f"{name}_ready_high_us"] = (restored - change) * 1e6
+        figures[f"{name}_first_valid"] = first + 1
+        figures[f"{name}_first_valid_us"] = (records[first]["stop"] - change) * 1e6
+        figures[f"{name}_first_error_mv"] = errors[0] * 1e3
+        figures[f"{name}_vocm_worst_mv"] = larger_magnitude(common) * 1e3
+        for index, error in enumerate(common, start=1):
+            figures[f"{name}_vocm_{index}_mv"] = error * 1e3
+    return figures
 
 
 def startup(waves, vdd, band=0.02):
@@ -605,6 +666,10 @@ FILES = {
     "amplify_500k": ("amplify_500k.txt", slow_settle),
     "offset": ("offset.txt", offset),
     "outcm": ("outcm.txt", outcm),
+    "outcm_mc": ("outcm_mc.txt", outcm_signed),
+    "outcm_500k": ("outcm_500k.txt", outcm),
+    "gain_mc": ("gain_mc.txt", held_gain),
+    "fast_change": ("fast_change.txt", fast_change),
     "startup": ("startup.txt", startup),
     "powerdown": ("powerdown.txt", powerdown),
     "ota_op": ("ota_op.txt", ota_op),

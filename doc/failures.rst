@@ -168,6 +168,12 @@ brought up, with its cause and the fix that the design now carries.
    the typed-out order, and the loop, noise and ota_op figures repeat to the
    last printed digit.
 
+4.6 Start-up testbench on the old core ports
+   After the core brought its two control nets out as ports, the start-up
+   testbench still placed the core with 14 nodes, and ngspice stopped with
+   "Too few parameters for subcircuit type orcgain_core". The testbench now
+   joins both control ports on one net, as the analog top does.
+
 5. Layout
 =========
 

@@ -114,6 +114,6 @@ amplify_2m simulates 9.26 us of the whole amplifier (about 440 MOSFETs and the s
 | benches/ | ngspice testbenches and measure.py, which computes their figures |
 | signoff/ | sign-off configurations of the amplifier and of the drawn core, the locked limits and the pending list |
 | tests/ | tests of the measurements and of the sequencer, and planted faults |
-| doc/ | design review findings and design failure notes |
+| doc/ | design review findings, design failure notes, the netgen match of the drawn schematics, and the crossings and fast-change records |
 
-The Makefile builds the schematics, netlists, cosimulation library and core layout into build/ (`make all`) and names the targets `layout`, `picture`, `typical`, `test` and `signoff`. The cosimulation wrapper is plain Verilog because ngspice's vlnggen script takes .v files only. The project uses ngspice 45, xschem, Verilator, Icarus Verilog, Yosys, Magic, netgen, KLayout (and its Python module in $PYTHON_EXE), the sky130A PDK under $PDK_ROOT and Python 3 with NumPy.
+The Makefile builds the schematics, netlists, cosimulation library and core layout into build/ (`make all`) and names the targets `layout`, `picture`, `typical`, `test` and `signoff`, and `crossings` and `fast-change` for the records outside CI. The cosimulation wrapper is plain Verilog because ngspice's vlnggen script takes .v files only. The project uses ngspice 45, xschem, Verilator, Icarus Verilog, Yosys, Magic, netgen, KLayout (and its Python module in $PYTHON_EXE), the sky130A PDK under $PDK_ROOT and Python 3 with NumPy.
