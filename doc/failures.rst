@@ -134,6 +134,14 @@ brought up, with its cause and the fix that the design now carries.
    The p1 delay line was too short. A longer line now delays only p1's
    falling edge.
 
+3.7 Switch leakage of 44 nA at ff, 85 C, 1.62 V
+   The crossings run found the open V_CMO gate leaking 44 nA and the open
+   bootstrapped switch 16 nA with 1.5 V on one terminal, against 1 nA. Their
+   pfet_01v8_lvt had gate and body at vdd, which at 1.62 V holds it off by
+   only 0.12 V. Both PMOS are now pfet_01v8, for 0.06 nA there, and the
+   switch rows still hold at the four corners (V_CMO gate 6.5 kohm at
+   ss_cold, input switch 1.51 kohm at ss_hot).
+
 4. Integration and testbenches
 ==============================
 

@@ -22,11 +22,11 @@ def reset():
 
 
 def transmission_gate():
-    sheet = switch_sheet("orcgain_swtg", "LVT transmission gate to V_CMO")
+    sheet = switch_sheet("orcgain_swtg", "transmission gate to V_CMO")
     sheet.mos("Mn", NMOS_LVT, "b", "on", "a", "vss", 3, 0.15,
               "with Mp, Ron 4.8 kohm at 0.8 V, ss_cold (switch bench)")
-    sheet.mos("Mp", PMOS_LVT, "b", "onb", "a", "vdd", 3, 0.35,
-              "carries the upper end of the range")
+    sheet.mos("Mp", PMOS, "b", "onb", "a", "vdd", 3, 0.35,
+              "not LVT: held off by vdd alone, an LVT leaks 44 nA at ff, 85 C, 1.62 V")
     return sheet
 
 
@@ -35,8 +35,8 @@ def bootstrapped():
     sheet.group("Switch")
     sheet.mos("Mn", NMOS_LVT, "b", "gate", "a", "vss", 1, 0.15,
               "Vgs near vdd, Ron 1.16 kohm worst at ss_hot (switch bench)")
-    sheet.mos("Mp", PMOS_LVT, "b", "onb", "a", "vdd", 1, 0.35,
-              "helps above 1.2 V, where body effect weakens Mn")
+    sheet.mos("Mp", PMOS, "b", "onb", "a", "vdd", 1, 0.35,
+              "helps above 1.2 V, where body effect weakens Mn; not LVT, for leakage")
     sheet.group("Bootstrap")
     sheet.cap("Cboot", "boost", "base", 8, 8, "gate reaches 95% of a + vdd at ss_cold")
     sheet.mos("Mbase", NMOS, "base", "onb", "vss", "vss", 0.42, 0.15,
