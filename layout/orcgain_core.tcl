@@ -11,7 +11,7 @@ set devices {
     MPSP    pfet   12.2    1.0    28
     MPSN    pfet   12.2    1.0    28
     MPB     pfet   12.2    1.0    2
-    MPB2    pfet   6.1     1.0    1
+    MPB2    pfet   0.75    1.2    1
     MPCP    pfet   11.25   0.5    8
     MPCN    pfet   11.25   0.5    8
     MPBX    pfet   11.25   0.5    1
@@ -23,15 +23,13 @@ set devices {
     MNBC    nfet   0.5     1.87   1
     MIP     nlvt   7.5     0.5    4
     MIN     nlvt   7.5     0.5    4
-    MT      nlvt   4.25    1.0    24
+    MT      nlvt   4.0     1.0    24
     MR      nlvt   4.0     1.0    2
     MB1     nlvt   4.0     1.0    2
+    MB1C    nlvt   4.0     0.5    2
     MB2     nlvt   2.0     1.0    1
-    MQ1     nlvt   8.0     1.0    1
-    MQ2     pfet   24.4    1.0    1
-    MQ3     pfet   6.5     1.0    1
-    MQ4     nfet   0.5     1.87   1
-    MQ5     pfet   22.3    1.0    1
+    MQ5     pfet   12.2    1.0    2
+    MQ5C    pfet   11.25   0.5    1
     MQ6     nfet   7.0     1.0    1
     MQ7     nfet   7.0     1.0    1
     MN1     nlvt   1.5     0.15   1
@@ -52,7 +50,7 @@ set devices {
     MP6     plvt   1.26    0.35   1
     MND6    nlvt   0.63    0.15   1
     MPD6    plvt   0.63    0.35   1
-    CC      mim    7.0     7.0    1
+    CC      mim    12.2    12.2   1
     CS      mim    8.6     8.6    1
 }
 
@@ -85,8 +83,8 @@ set stub_width    0.23    ;# metal1 stubs and gate bars
 set track_width   0.4     ;# metal2 tracks
 set track_pitch   0.8
 set trunk_width   0.4     ;# metal3 trunks
-set trunk_pitch   1.0
-set unit_gap      1.0     ;# diffusion to diffusion in a row
+set trunk_pitch   0.8
+set unit_gap      0.6     ;# diffusion to diffusion in a row
 set row_clear     0.6     ;# row edge to the nearest track
 set ring_width    0.5     ;# guard rings and tap strips
 set ring_clear    1.5     ;# widest row to a ring
@@ -94,6 +92,8 @@ set well_gap      1.0     ;# ring to the n-well edge
 set cap_gap       2.0     ;# between MIM bottom plates
 set cap_margin    0.93    ;# bottom plate past the MIM side
 set cap_offset    0.73    ;# MIM centre off the cell origin
+set cap_drop      1.0     ;# plate drops off the MIM centre
+set gate_shift    0.5     ;# NMOS switch row against the PMOS one
 
 #----------------------------------------------------------------------------
 # Painting helpers
@@ -252,18 +252,24 @@ proc row_stack {name y} {
 
 # Returns the top of the channel. Between its two parts a boundary channel
 # gets the side of the guard ring below, the well edge and the side of the
-# ring above; another channel may get a tap strip (p or n) in the middle, at
-# the bottom or at the top, which keeps every diffusion within the latch-up
-# distance of a tap. Stubs cross a strip, which has no metal1.
-proc channel_stack {name lower upper y {between {}} {place middle}} {
-    global track track_pitch ring_width well_gap row_clear strips
-    if {$place eq "bottom"} {
-        lappend strips $between $y
-        set y [expr {$y + $ring_width + $row_clear}]
-    }
+# ring above; another channel may get a tap strip (p or n), which keeps every
+# diffusion within the latch-up distance of a tap. Stubs cross a strip and a
+# ring side, which have no metal1.
+#
+# When the last lower net is also the first upper one, the two parts share
+# that track. Stubs from the two rows can't meet on it, because no other
+# track lies between their ends.
+proc channel_stack {name lower upper y {between {}}} {
+    global track track_pitch ring_width well_gap row_clear strips merged
     foreach net $lower {
         set track($name,lo,$net) [expr {$y + $track_pitch / 2.0}]
         set y [expr {$y + $track_pitch}]
+    }
+    if {[llength $lower] > 0 && [lindex $lower end] eq [lindex $upper 0]} {
+        set net [lindex $upper 0]
+        set track($name,hi,$net) $track($name,lo,$net)
+        set merged($name,$net) 1
+        set upper [lrange $upper 1 end]
     }
     if {[llength $between] == 2} {
         lassign $between below above
@@ -274,7 +280,7 @@ proc channel_stack {name lower upper y {between {}} {place middle}} {
         set y [expr {$y + $well_gap}]
         set track($name,$above) $y
         set y [expr {$y + $ring_width + $row_clear}]
-    } elseif {$between ne {} && $place eq "middle"} {
+    } elseif {$between ne {}} {
         set y [expr {$y + $row_clear}]
         lappend strips $between $y
         set y [expr {$y + $ring_width + $row_clear}]
@@ -282,11 +288,6 @@ proc channel_stack {name lower upper y {between {}} {place middle}} {
     foreach net $upper {
         set track($name,hi,$net) [expr {$y + $track_pitch / 2.0}]
         set y [expr {$y + $track_pitch}]
-    }
-    if {$place eq "top"} {
-        set y [expr {$y + $row_clear}]
-        lappend strips $between $y
-        set y [expr {$y + $ring_width}]
     }
     return $y
 }
@@ -301,8 +302,11 @@ proc track_y {place net} {
 }
 
 proc reach {place net x} {
-    global reached
+    global reached merged
     lassign $place name part
+    if {[info exists merged($name,$net)]} {
+        set part lo
+    }
     lappend reached($name,$part,$net) $x
 }
 
@@ -312,9 +316,9 @@ proc stub {x from to} {
     via1 $x $to
 }
 
-# Places a row's units side by side, centred on x = 0, each slot at least
-# slot wide, and draws the stubs of every stripe and gate group.
-proc row_draw {name {slot 0}} {
+# Places a row's units side by side, centred on x = shift, each slot at
+# least slot wide, and draws the stubs of every stripe and gate group.
+proc row_draw {name {slot 0} {shift 0}} {
     global row device unit_gap contact_gap stub_width
     set units $row($name,units)
     set widths {}
@@ -323,7 +327,7 @@ proc row_draw {name {slot 0}} {
         lappend widths [expr {max($slot, [unit_width $dev [llength $gates]])}]
     }
     set total [expr {[tcl::mathop::+ {*}$widths] + $unit_gap * ([llength $widths] - 1)}]
-    set x [expr {-$total / 2.0}]
+    set x [expr {$shift - $total / 2.0}]
     set up [expr {$row($name,orientation) eq "up" ? 1 : -1}]
     set gate_y $row($name,gate_y)
 
@@ -372,7 +376,7 @@ proc row_draw {name {slot 0}} {
             set first $k
         }
     }
-    return [expr {$total / 2.0}]
+    return [expr {$total / 2.0 + abs($shift)}]
 }
 
 # Stripe nets of a row of shared diffusion: the source between drains.
@@ -482,20 +486,26 @@ set quad_stripes {tail tail foldn tail foldp tail foldp tail foldn tail tail}
 set quad_gates   {tail inp inp inn inn inn inn inp inp tail}
 set device(MIPD) $device(MIP)
 
-# MT in two halves, one on each side of the quad.
+# MT in two halves, one on each side of the quad. Each half carries one
+# finger of MR at its outer end, in the same diffusion, so the mirror's
+# two sides see the same gradient.
 set half [expr {[fingers MT] / 2}]
 require {$half % 2 == 0} "each half of MT needs an even finger count"
+require {[lrange $device(MT) 0 2] eq [lrange $device(MR) 0 2] && [fingers MR] == 2} \
+    "MT and MR share one finger size, and MR has one finger per half"
 set tail_stripes [shared_stripes vss [repeat tail [expr {$half / 2}]]]
+set device(MTR) [lreplace $device(MT) 3 3 [expr {$half + 1}]]
 
 row_define na up {b lo} {a hi} [list \
-    [list xmt_left  MT   $tail_stripes [repeat ibias $half]] \
+    [list xmt_left  MTR  [linsert $tail_stripes 0 ibias] [repeat ibias [expr {$half + 1}]]] \
     [list xquad     MIPD $quad_stripes $quad_gates] \
-    [list xmt_right MT   $tail_stripes [repeat ibias $half]] ]
+    [list xmt_right MTR  [linsert $tail_stripes end ibias] [repeat ibias [expr {$half + 1}]]] ]
 
 #----------------------------------------------------------------------------
-# Sinks and bias mirror (row nb)
+# Sinks, their replica and the bias mirror (row nb)
 #----------------------------------------------------------------------------
-# MNSP and MNSN interdigitated as P N N P P N N P on drain stripes.
+# MNSP and MNSN interdigitated as P N N P P N N P on drain stripes, with
+# MQ7 beside them and MB1C beside MB1.
 require {$device(MNSP) eq $device(MNSN) && [fingers MNSP] == 8} "the sink row draws MNSP and MNSN alike, 8 fingers"
 set sink_drains {}
 foreach letter {P N N P P N N P} {
@@ -504,16 +514,17 @@ foreach letter {P N N P P N N P} {
 set device(MNS) [lreplace $device(MNSP) 3 3 16]
 
 row_define nb down {b hi} {c lo} [list \
-    [simple xmb2 MB2 vss vbpc ibias] \
-    [list xmr    MR  [shared_stripes vss [repeat ibias [expr {[fingers MR] / 2}]]]  [repeat ibias [fingers MR]]] \
-    [list xsinks MNS [shared_stripes vss $sink_drains]               [repeat ota_ctrl 16]] \
-    [list xmb1   MB1 [shared_stripes vss [repeat vbp [expr {[fingers MB1] / 2}]]]   [repeat ibias [fingers MB1]]] \
-    [simple xmq1 MQ1 vss pgate ibias] ]
+    [simple xmq7 MQ7 rsink vss vbcm] \
+    [list xsinks MNS  [shared_stripes vss $sink_drains]                         [repeat ota_ctrl 16]] \
+    [list xmb1   MB1  [shared_stripes vss [repeat mirror [expr {[fingers MB1] / 2}]]] [repeat ibias [fingers MB1]]] \
+    [list xmb1c  MB1C [shared_stripes mirror [repeat vbp [expr {[fingers MB1C] / 2}]]] [repeat vbnc [fingers MB1C]]] \
+    [simple xmb2 MB2 vss vbpc ibias] ]
 
 #----------------------------------------------------------------------------
-# NMOS cascodes and replica (row nc)
+# NMOS cascodes and their replica (row nc)
 #----------------------------------------------------------------------------
-# MNCP and MNCN as units P2 N4 P4 N4 P2, each unit with its sources outside.
+# MNCP and MNCN as units P2 N4 P4 N4 P2, each unit with its sources outside,
+# and MQ6 beside them.
 require {$device(MNCP) eq $device(MNCN) && [fingers MNCP] == 8} "the cascode units draw MNCP and MNCN alike, 8 fingers"
 set nc_units {}
 foreach {instance side count} {xncp1 p 2 xncn1 n 4 xncp2 p 4 xncn2 n 4 xncp3 p 2} {
@@ -521,70 +532,60 @@ foreach {instance side count} {xncp1 p 2 xncn1 n 4 xncp2 p 4 xncn2 n 4 xncp3 p 2
     lappend nc_units [list {*}$unit [repeat vbnc $count]]
 }
 row_define nc up {d lo} {c hi} [list \
-    [simple xmnbc MNBC vss vbnc vbnc] \
-    [simple xmq6  MQ6  vbcm rsink vbnr] \
+    [simple xmq6  MQ6  vbcm rsink vbnc] \
     {*}$nc_units \
-    [simple xmq7  MQ7  rsink vss vbcm] \
-    [simple xmq4  MQ4  vbnr vss vbnr] ]
+    [simple xmnbc MNBC vss vbnc vbnc] ]
 
 #----------------------------------------------------------------------------
 # PMOS cascodes (row pb)
 #----------------------------------------------------------------------------
-# MPCP and MPCN as P2 N4 P2 around MPBX, then P2 N4 P2.
+# MPCP and MPCN as P2 N4 P2 around MPBX and MQ5C, then P2 N4 P2, with the
+# two small vbpc and vbnc sources at the ends.
 require {$device(MPCP) eq $device(MPCN) && [fingers MPCP] == 8} "the cascode units draw MPCP and MPCN alike, 8 fingers"
-set pb_units {}
+require {$device(MPBX) eq $device(MQ5C)} "MPBX and MQ5C share one size"
+set pb_units [list [simple xmpbc MPBC vdd vbpc vbpc]]
 foreach {instance side count} {xpcp1 p 2 xpcn1 n 4 xpcp2 p 2 - - - xpcp3 p 2 xpcn2 n 4 xpcp4 p 2} {
     if {$instance eq "-"} {
         lappend pb_units [simple xmpbx MPBX pdiode vbp vbpc]
+        lappend pb_units [simple xmq5c MQ5C replica vbcm vbpc]
         continue
     }
     set unit [cascode_unit $instance MPCP $side $count fold out]
     lappend pb_units [list {*}$unit [repeat vbpc $count]]
 }
+lappend pb_units [simple xmpb2 MPB2 vdd vbnc vbpc]
 row_define pb down {d hi} {e lo} $pb_units
 
 #----------------------------------------------------------------------------
 # Folding sources (rows pa1 and pa2)
 #----------------------------------------------------------------------------
-# MPSP (P), MPSN (N) and MPB (B) share one diffusion in two rows; the second
-# row is the first one turned end for end, so both halves share a centroid.
-# The centre of the second row is a dummy pair (D) with every terminal on vdd.
+# MPSP (P), MPSN (N), MPB (B) and MQ5 (Q) share one diffusion in two rows;
+# the second row is the first one turned end for end, so the folding sources
+# share a centroid, and MPB and MQ5 take the centre of one row each.
 set pa1_drains {P N P N P N P B N P N P N P N}
-set pa2_drains [lreverse [string map {B D} $pa1_drains]]
+set pa2_drains [lreverse [string map {B Q} $pa1_drains]]
 set count_p [llength [lsearch -all [concat $pa1_drains $pa2_drains] P]]
 set count_n [llength [lsearch -all [concat $pa1_drains $pa2_drains] N]]
-require {2 * $count_p == [fingers MPSP] && 2 * $count_n == [fingers MPSN] && [fingers MPB] == 2} \
-    "the source rows draw 28, 28 and 2 fingers"
-require {[lrange $device(MPSP) 0 2] eq [lrange $device(MPB) 0 2] && $device(MPSP) eq $device(MPSN)} \
-    "MPSP, MPSN and MPB share one finger size"
-set letters {P foldp N foldn B pdiode D vdd}
+require {2 * $count_p == [fingers MPSP] && 2 * $count_n == [fingers MPSN] && [fingers MPB] == 2 && [fingers MQ5] == 2} \
+    "the source rows draw 28, 28, 2 and 2 fingers"
+require {$device(MPSP) eq $device(MPSN) && [lrange $device(MPSP) 0 2] eq [lrange $device(MPB) 0 2] && $device(MPB) eq $device(MQ5)} \
+    "MPSP, MPSN, MPB and MQ5 share one finger size"
+set letters {P foldp N foldn B pdiode Q replica}
 set pa_fingers [expr {2 * [llength $pa1_drains]}]
 set device(MPS) [lreplace $device(MPSP) 3 3 $pa_fingers]
 
-set pa2_gates {}
-foreach letter $pa2_drains {
-    lappend pa2_gates {*}[repeat [expr {$letter eq "D" ? "vdd" : "vbp"}] 2]
-}
 row_define pa1 up {f lo} {e hi} [list \
     [list xsources1 MPS [shared_stripes vdd [string map $letters $pa1_drains]] [repeat vbp $pa_fingers]] ]
 row_define pa2 down {f hi} {g lo} [list \
-    [list xsources2 MPS [shared_stripes vdd [string map $letters $pa2_drains]] $pa2_gates] ]
-
-#----------------------------------------------------------------------------
-# PMOS bias and replica sources (row pc)
-#----------------------------------------------------------------------------
-row_define pc up {h lo} {g hi} [list \
-    [simple xmq5  MQ5  vdd vbcm  pgate] \
-    [simple xmq2  MQ2  vdd pgate pgate] \
-    [simple xmq3  MQ3  vdd vbnr  pgate] \
-    [simple xmpb2 MPB2 vdd vbnc  vbp] \
-    [simple xmpbc MPBC vdd vbpc  vbpc] ]
+    [list xsources2 MPS [shared_stripes vdd [string map $letters $pa2_drains]] [repeat vbp $pa_fingers]] ]
 
 #----------------------------------------------------------------------------
 # CMFB switches (rows pd and nd)
 #----------------------------------------------------------------------------
-# One slot per transmission gate, the PMOS half above the NMOS half. The
-# right half of each row mirrors the left one with the n-side nets.
+# One slot per transmission gate, the NMOS half above the PMOS half. The
+# right half of each row mirrors the left one with the n-side nets. Both
+# halves reach one set of gate tracks, so the NMOS row is shifted to keep
+# its gate stubs clear of the PMOS ones.
 #   slot    nmos   pmos   stripes                  nmos gate  pmos gate
 set switches {
     5p      MN5    MP5    {outp vcmo}              hold       holdb
@@ -617,37 +618,37 @@ foreach entry $mirrored {
     lappend pd_units [simple xmp$name $pmos {*}$stripes $pgate]
 }
 
-row_define pd down {h hi} {i lo} $pd_units
-row_define nd up   {j lo} {i hi} $nd_units
+row_define pd down {g hi} {h lo} $pd_units
+row_define nd up   {i lo} {h lo} $nd_units
 
 #----------------------------------------------------------------------------
 # Vertical stack
 #----------------------------------------------------------------------------
 set gates_i {c1 c1b c2 c2b hold holdb}
+set switched {outp outn vcmo cs_outp cs_outn cmfb_ctrl cs_ctrlp cs_ctrln vbcm}
 set y 0
 set ring_bottom $y
 set y [expr {$y + $ring_width + $row_clear}]
 set y [channel_stack a {} {tail inp inn ibias} $y]
 set y [row_stack na $y]
-set y [channel_stack b {vss tail foldp foldn} {vss sinkp sinkn ibias vbp vbpc pgate} $y p]
+set y [channel_stack b {tail foldp foldn ibias vss} {vss rsink sinkp sinkn mirror vbp vbpc} $y p]
 set y [row_stack nb $y]
-set y [channel_stack c {ibias ota_ctrl} {vbnc vbnr vbcm} $y p]
+set y [channel_stack c {vbcm ota_ctrl ibias vbnc} {vbnc} $y p]
 set y [row_stack nc $y]
-set y [channel_stack d {vss sinkp sinkn outp outn vbnc vbnr vbcm rsink} \
-                       {foldp foldn outp outn pdiode vbp} $y {ring_top ring_bottom}]
+set y [channel_stack d {vss sinkp sinkn outp outn rsink vbcm vbnc} \
+                       {vbnc foldp foldn outp outn pdiode vbp replica vbcm vdd vbpc} $y {ring_top ring_bottom}]
 set y [row_stack pb $y]
 set y [channel_stack e {vbpc} {vbp} $y n]
 set y [row_stack pa1 $y]
-set y [channel_stack f {vdd foldp foldn pdiode} {vdd foldp foldn} $y n]
+set y [channel_stack f {foldp foldn pdiode vdd} {vdd foldp foldn replica} $y n]
 set y [row_stack pa2 $y]
-set y [channel_stack g {vbp vdd} {vbp vbpc pgate} $y n top]
-set y [row_stack pc $y]
-set y [channel_stack h {vdd vbnc vbnr vbpc pgate vbcm} \
-                       {outp outn vcmo cs_outp cs_outn cmfb_ctrl cs_ctrlp cs_ctrln vbcm} $y n bottom]
+set y [channel_stack g {vbp} $switched $y n]
 set y [row_stack pd $y]
-set y [channel_stack i $gates_i $gates_i $y {ring_top ring_bottom}]
+set y [channel_stack h $gates_i {} $y {ring_top ring_bottom}]
+set tie_y $y
 set y [row_stack nd $y]
-set y [channel_stack j {vss outp outn vcmo cs_outp cs_outn cmfb_ctrl cs_ctrlp cs_ctrln vbcm} {} $y]
+set tie_y [expr {($tie_y + $y) / 2.0}]
+set y [channel_stack i $switched {} $y]
 set y [expr {$y + $row_clear}]
 set ring_top $y
 set caps_bottom [expr {$y + $ring_width + $cap_gap}]
@@ -656,12 +657,11 @@ set caps_bottom [expr {$y + $ring_width + $cap_gap}]
 # Rows
 #----------------------------------------------------------------------------
 set widest 0
-foreach name {na nb nc pb pa1 pa2 pc} {
+foreach name {na nb nc pb pa1 pa2} {
     set widest [expr {max($widest, [row_draw $name])}]
 }
-foreach name {pd nd} {
-    set widest [expr {max($widest, [row_draw $name $slot])}]
-}
+set widest [expr {max($widest, [row_draw pd $slot])}]
+set widest [expr {max($widest, [row_draw nd $slot $gate_shift])}]
 
 #----------------------------------------------------------------------------
 # Guard rings and n-well
@@ -671,9 +671,9 @@ set ring_out [expr {$ring_in + $ring_width}]
 set ring_x [expr {$ring_in + $ring_width / 2.0}]
 
 ring p -$ring_out $ring_bottom $ring_out [expr {$track(d,ring_top) + $ring_width}]
-ring n -$ring_out $track(d,ring_bottom) $ring_out [expr {$track(i,ring_top) + $ring_width}]
-ring p -$ring_out $track(i,ring_bottom) $ring_out [expr {$ring_top + $ring_width}]
-rect nwell [expr {-$ring_out - 0.5}] $track(d,well) [expr {$ring_out + 0.5}] $track(i,well)
+ring n -$ring_out $track(d,ring_bottom) $ring_out [expr {$track(h,ring_top) + $ring_width}]
+ring p -$ring_out $track(h,ring_bottom) $ring_out [expr {$ring_top + $ring_width}]
+rect nwell [expr {-$ring_out - 0.5}] $track(d,well) [expr {$ring_out + 0.5}] $track(h,well)
 foreach {kind y} $strips {
     strip $kind -$ring_out $ring_out $y
 }
@@ -682,7 +682,9 @@ foreach {kind y} $strips {
 # CMFB capacitors
 #----------------------------------------------------------------------------
 # Cs and Cc per side, the n side mirrored: CSP CCP | CCN CSN. Bottom plates
-# drop in metal3 and top plates in metal4 to the tracks of channel j.
+# drop in metal3 and top plates in metal4 to the tracks of channel i. The
+# outer plates reach over the trunks, so the drops stay near each MIM's
+# centre line to clear them.
 lassign $device(CC) kind cc_w cc_l
 lassign $device(CS) kind cs_w cs_l
 set cc_x [expr {$cap_gap / 2.0 + $cc_w / 2.0 + $cap_margin}]
@@ -705,21 +707,21 @@ foreach {instance size x side top bottom} $caps {
 
     set plate_x [expr {$x - $side * $cap_offset}]
     set plate_bottom [expr {$centre_y - $length / 2.0 - 0.2}]
-    set bottom_x [expr {$plate_x - $side * $width / 4.0}]
-    set top_x [expr {$plate_x + $side * $width / 4.0}]
+    set bottom_x [expr {$plate_x - $side * $cap_drop}]
+    set top_x [expr {$plate_x + $side * $cap_drop}]
     set drop [expr {$plate_bottom - 1.8}]
 
-    set to [track_y {j lo} $bottom]
+    set to [track_y {i lo} $bottom]
     vwire metal3 $bottom_x [expr {$to - 0.2}] [expr {$plate_bottom + 0.5}] 0.4
     via2 $bottom_x $to
-    reach {j lo} $bottom $bottom_x
+    reach {i lo} $bottom $bottom_x
 
-    set to [track_y {j lo} $top]
+    set to [track_y {i lo} $top]
     vwire metal4 $top_x [expr {$drop - 0.22}] $centre_y 0.4
     via3 $top_x $drop
     vwire metal3 $top_x [expr {$to - 0.2}] [expr {$drop + 0.22}] 0.4
     via2 $top_x $to
-    reach {j lo} $top $top_x
+    reach {i lo} $top $top_x
 }
 
 #----------------------------------------------------------------------------
@@ -734,17 +736,16 @@ set trunk_plan {
     -1     4         {vss}
     -1     5         {ibias pdiode c1}
     -1     6         {vbp c2}
-    -1     7         {pgate hold}
-    -1     8         {tail holdb}
+    -1     7         {tail hold}
+    -1     8         {rsink holdb}
      1     1         {outn}
      1     2         {sinkn cs_outn}
      1     3         {foldn cs_ctrln}
      1     4         {vbcm}
      1     5         {vbnc c1b}
      1     6         {vbpc c2b}
-     1     7         {cmfb_ctrl}
+     1     7         {replica cmfb_ctrl}
      1     8         {vcmo}
-     1     9         {vbnr}
 }
 foreach {side position nets} $trunk_plan {
     foreach net $nets {
@@ -780,7 +781,11 @@ foreach key [lsort [array names reached]] {
     }
 }
 
-# vss joins the lowest and highest guard rings through its trunk.
+# vss joins the lowest and highest guard rings through its trunk. The top
+# ring is reached level with the NMOS switch row, where no track runs.
+hwire metal2 [expr {$trunk(vss) - 0.2}] [expr {-$ring_x + 0.2}] $tie_y $track_width
+via1 -$ring_x $tie_y
+lappend trunk_y(vss) $tie_y
 foreach net [lsort [array names trunk_y]] {
     set ys $trunk_y($net)
     set x $trunk($net)
@@ -795,14 +800,14 @@ foreach net [lsort [array names trunk_y]] {
 # Ports
 #----------------------------------------------------------------------------
 set middle_d [expr {($track(d,ring_top) + $ring_bottom) / 2.0}]
-set middle_p [expr {($track(d,ring_bottom) + $track(i,ring_top)) / 2.0}]
+set middle_p [expr {($track(d,ring_bottom) + $track(h,ring_top)) / 2.0}]
 label_port vdd metal1 -$ring_x $middle_p
 label_port vss metal1 -$ring_x $middle_d
 label_port inp metal2 0 $track(a,hi,inp)
 label_port inn metal2 0 $track(a,hi,inn)
 label_port ota_ctrl metal2 0 $track(c,lo,ota_ctrl)
 foreach net $gates_i {
-    label_port $net metal2 0 $track(i,lo,$net)
+    label_port $net metal2 0 $track(h,lo,$net)
 }
 foreach net {outp outn cmfb_ctrl vcmo ibias} {
     label_port $net metal3 $trunk($net) [tcl::mathfunc::max {*}$trunk_y($net)]
