@@ -159,9 +159,10 @@ brought up, with its cause and the fix that the design now carries.
    vdd).
 
 5.3 One vbnc net for two blocks
-   The OTA and the CMFB each have an internal net named vbnc, and the first
-   layout joined them. The CMFB's copy is drawn as its own net (vbnr in the
-   script) with its own trunk.
+   The OTA and the CMFB each had an internal net named vbnc, and the first
+   layout joined them. The CMFB's copy was drawn as its own net with its own
+   trunk. The CMFB now takes vbp, vbpc and vbnc from the OTA, so each is one
+   net across the core.
 
 5.4 Latch-up distance in the tall rows
    Magic's LU.2 and LU.3 rules want every diffusion within 15 um of a tap,
@@ -173,6 +174,18 @@ brought up, with its cause and the fix that the design now carries.
    The via3 that takes a top plate down to metal3 sat 0.8 um below the
    bottom plate, inside the 1.34 um that capm.11 asks between a capacitor
    and unrelated metal3. The drop is now 1.8 um below the plate.
+
+5.6 Capacitor drops on the trunks
+   With Cc at 12.2 um and the trunks on a 0.8 um pitch, the outer Cs plates
+   reach over the trunks, and their drops, a quarter of the plate off the
+   MIM centre, came within 0.3 um of the output trunks (met3.2). Every drop
+   now lies 1 um off its MIM centre.
+
+5.7 Top guard ring tied only through the substrate
+   The ring around the NMOS switches had no metal to vss, because the vss
+   trunk ended at the tracks of the lower rings. LVS passed through the
+   substrate. A metal2 tie level with the switch row now joins that ring to
+   the vss trunk.
 
 6. Open misses
 ==============

@@ -487,8 +487,8 @@ set quad_gates   {tail inp inp inn inn inn inn inp inp tail}
 set device(MIPD) $device(MIP)
 
 # MT in two halves, one on each side of the quad. Each half carries one
-# finger of MR at its outer end, in the same diffusion, so the mirror's
-# two sides see the same gradient.
+# finger of MR at its outer end, in the same diffusion, so MR and MT share
+# a centroid.
 set half [expr {[fingers MT] / 2}]
 require {$half % 2 == 0} "each half of MT needs an even finger count"
 require {[lrange $device(MT) 0 2] eq [lrange $device(MR) 0 2] && [fingers MR] == 2} \
