@@ -140,7 +140,10 @@ brought up, with its cause and the fix that the design now carries.
    pfet_01v8_lvt had gate and body at vdd, which at 1.62 V holds it off by
    only 0.12 V. Both PMOS are now pfet_01v8, for 0.06 nA there, and the
    switch rows still hold at the four corners (V_CMO gate 6.5 kohm at
-   ss_cold, input switch 1.51 kohm at ss_hot).
+   ss_cold, input switch 1.51 kohm at ss_hot). With the bootstrapped
+   switch's PMOS at its old 1 um, the held phase-2 loop at gain 4 lost
+   phase margin at ss_cold (64 deg against 82), so that PMOS still carries
+   part of the current there. It is now 4 um wide, for 72 deg.
 
 4. Integration and testbenches
 ==============================

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {orcgain_cmfb.sch  switched-capacitor CMFB with replica bias} 100 -220 0 0 0.6 0.6 {}
-T {Replica of one folded branch at 1/8} 200 -90 0 0 0.4 0.4 {}
+T {Replica of one folded branch at 1/4} 200 -90 0 0 0.4 0.4 {}
 T {Switched-capacitor network, halves mirrored about the presets} 1450 -90 0 0 0.4 0.4 {}
 C {iopin.sym} 100 0 0 1 {name=p1 lab=vdd}
 C {iopin.sym} 100 900 0 1 {name=p2 lab=vss}
@@ -44,15 +44,15 @@ N 1620 530 1720 530 {}
 N 1720 530 1840 530 {}
 N 1840 530 1960 530 {}
 
-C {sky130_fd_pr/pfet3_01v8.sym} 980 100 0 0 {name=MQ5 L=1 W=24.4 nf=2 mult=1 ad=3.538 as=7.076 pd=24.98 ps=49.96 nrd=0.01189 nrs=0.01189 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=vdd}
+C {sky130_fd_pr/pfet3_01v8.sym} 980 100 0 0 {name=MQ5 L=1 W=48.8 nf=4 mult=1 ad=7.076 as=10.614 pd=49.96 ps=74.94 nrd=0.005943 nrs=0.005943 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=vdd}
 T {on the OTA's vbp with MPB's
-fingers, so it carries MPSP / 14
+fingers, so it carries MPSP / 7
 with MPSP's own errors} 1030 128 0 0 0.2 0.2 {}
 C {lab_pin.sym} 960 100 0 0 {name=l2 lab=vbp}
 N 1000 70 1000 0 {}
 N 1000 130 1000 270 {}
 
-C {sky130_fd_pr/pfet3_01v8.sym} 980 300 0 0 {name=MQ5C L=0.5 W=11.25 nf=1 mult=1 ad=3.2625 as=3.2625 pd=23.08 ps=23.08 nrd=0.02578 nrs=0.02578 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=vdd}
+C {sky130_fd_pr/pfet3_01v8.sym} 980 300 0 0 {name=MQ5C L=0.5 W=22.5 nf=2 mult=1 ad=3.2625 as=6.525 pd=23.08 ps=46.16 nrd=0.01289 nrs=0.01289 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=vdd}
 T {at the density of MPCP, so
 that MQ5 sees the Vds of MPSP} 1030 328 0 0 0.2 0.2 {}
 C {lab_pin.sym} 960 300 0 0 {name=l1 lab=vbpc}
@@ -60,24 +60,24 @@ N 1000 330 1000 520 {}
 N 1000 400 1050 400 {}
 C {lab_pin.sym} 1050 400 0 1 {name=l3 lab=vbcm}
 
-C {sky130_fd_pr/nfet3_01v8.sym} 980 550 0 0 {name=MQ6 L=1 W=7 nf=1 mult=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 nrd=0.04143 nrs=0.04143 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=vss}
-T {one finger of MNCP, 1/8} 1030 578 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 980 550 0 0 {name=MQ6 L=1 W=14 nf=2 mult=1 ad=2.03 as=4.06 pd=14.58 ps=29.16 nrd=0.02071 nrs=0.02071 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=vss}
+T {two fingers of MNCP, 1/4} 1030 578 0 0 0.2 0.2 {}
 C {lab_pin.sym} 960 550 0 0 {name=l6 lab=vbnc}
 N 1000 580 1000 720 {}
 
-C {sky130_fd_pr/nfet3_01v8.sym} 980 750 0 0 {name=MQ7 L=1 W=7 nf=1 mult=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 nrd=0.04143 nrs=0.04143 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=vss}
-T {one finger of MNSP, 1/8,
+C {sky130_fd_pr/nfet3_01v8.sym} 980 750 0 0 {name=MQ7 L=1 W=14 nf=2 mult=1 ad=2.03 as=4.06 pd=14.58 ps=29.16 nrd=0.02071 nrs=0.02071 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=vss}
+T {two fingers of MNSP, 1/4,
 its gate is V_bcm} 1030 778 0 0 0.2 0.2 {}
 C {lab_pin.sym} 960 750 0 0 {name=l4 lab=vbcm}
 N 1000 780 1000 900 {}
 
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1450 480 0 0 {name=CCP model=cap_mim_m3_1 W=12.2 L=12.2 MF=1 spiceprefix=X}
-T {Cc 300 fF, so that charge left on
-ctrl moves the output little} 1465 360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1450 480 0 0 {name=CCP model=cap_mim_m3_1 W=15.8 L=15.8 MF=1 spiceprefix=X}
+T {Cc 500 fF, so that a preset error
+on ctrl moves the output little} 1465 360 0 0 0.2 0.2 {}
 N 1450 450 1450 240 {}
 N 1450 510 1450 530 {}
 
-C {sky130_fd_pr/cap_mim_m3_1.sym} 5050 480 0 1 {name=CCN model=cap_mim_m3_1 W=12.2 L=12.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5050 480 0 1 {name=CCN model=cap_mim_m3_1 W=15.8 L=15.8 MF=1 spiceprefix=X}
 T {bottom plate on the output,
 away from ctrl} 5035 360 0 1 0.2 0.2 {}
 N 5050 450 5050 240 {}
@@ -89,12 +89,13 @@ N 4880 530 5050 530 {}
 N 5050 530 5100 530 {}
 C {lab_pin.sym} 5100 530 0 1 {name=l45 lab=outn}
 
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2050 580 0 0 {name=CSP model=cap_mim_m3_1 W=8.6 L=8.6 MF=1 spiceprefix=X}
-T {Cs 150 fF} 2060 650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2050 580 0 0 {name=CSP model=cap_mim_m3_1 W=12.2 L=12.2 MF=1 spiceprefix=X}
+T {Cs 300 fF, corrects half of
+a common-mode error each cycle} 2060 650 0 0 0.2 0.2 {}
 N 2050 550 2050 530 {}
 N 2050 610 2050 630 {}
 
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4450 580 0 1 {name=CSN model=cap_mim_m3_1 W=8.6 L=8.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4450 580 0 1 {name=CSN model=cap_mim_m3_1 W=12.2 L=12.2 MF=1 spiceprefix=X}
 T {bottom plate on the output side} 4440 650 0 1 0.2 0.2 {}
 N 4450 550 4450 530 {}
 N 4450 610 4450 630 {}
@@ -279,12 +280,14 @@ N 4230 550 4230 610 {}
 N 4010 550 4010 530 {}
 N 4010 550 4010 610 {}
 
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1700 480 2 1 {name=MN5P L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=vss}
-T {preset, outp to vcmo
-while hold is high} 1730 360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1700 480 2 1 {name=MN5P L=0.15 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.04833 nrs=0.04833 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=vss}
+T {preset, outp to vcmo while hold
+is high; wide, so that the OTA's
+common-mode current moves outp
+by under 1 mV} 1730 360 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1680 480 0 0 {name=l6 lab=hold}
 
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1940 480 0 0 {name=MP5P L=0.35 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=vdd}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1940 480 0 0 {name=MP5P L=0.35 W=16 nf=2 mult=1 ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0.01813 nrs=0.01813 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=vdd}
 T {as MP1P} 1970 360 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1920 480 0 0 {name=l7 lab=holdb}
 N 1720 510 1720 530 {}
@@ -294,11 +297,11 @@ N 1960 450 1960 430 {}
 N 1720 430 1960 430 {}
 C {lab_pin.sym} 1720 430 0 0 {name=l8 lab=vcmo}
 
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 4800 480 2 0 {name=MN5N L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=vss}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 4800 480 2 0 {name=MN5N L=0.15 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.04833 nrs=0.04833 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=vss}
 T {as MN5P} 4770 360 0 1 0.2 0.2 {}
 C {lab_pin.sym} 4820 480 0 1 {name=l42 lab=hold}
 
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 4560 480 0 1 {name=MP5N L=0.35 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=vdd}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 4560 480 0 1 {name=MP5N L=0.35 W=16 nf=2 mult=1 ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0.01813 nrs=0.01813 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=vdd}
 T {as MP5P} 4530 360 0 1 0.2 0.2 {}
 C {lab_pin.sym} 4580 480 0 1 {name=l43 lab=holdb}
 N 4780 510 4780 530 {}

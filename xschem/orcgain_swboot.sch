@@ -19,12 +19,12 @@ C {lab_pin.sym} 280 100 0 0 {name=l2 lab=gate}
 C {lab_pin.sym} 320 130 0 1 {name=l3 lab=a}
 C {lab_pin.sym} 320 100 0 1 {name=l4 lab=vss}
 T {Vgs near vdd, Ron 1.16 kohm worst at ss_hot (switch bench)} 460 90 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1060 100 0 0 {name=Mp L=0.35 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1060 100 0 0 {name=Mp L=0.35 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1080 70 0 1 {name=l5 lab=a}
 C {lab_pin.sym} 1040 100 0 0 {name=l6 lab=onb}
 C {lab_pin.sym} 1080 130 0 1 {name=l7 lab=b}
 C {lab_pin.sym} 1080 100 0 1 {name=l8 lab=vdd}
-T {helps above 1.2 V, where body effect weakens Mn; not LVT, for leakage} 1220 90 0 0 0.15 0.15 {}
+T {helps above 1.2 V, where body effect weakens Mn; not LVT, for leakage, so 4 um wide} 1220 90 0 0 0.15 0.15 {}
 T {Bootstrap} 0 260 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 340 0 0 {name=Cboot model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 310 0 1 {name=l9 lab=boost}

@@ -35,8 +35,8 @@ def bootstrapped():
     sheet.group("Switch")
     sheet.mos("Mn", NMOS_LVT, "b", "gate", "a", "vss", 1, 0.15,
               "Vgs near vdd, Ron 1.16 kohm worst at ss_hot (switch bench)")
-    sheet.mos("Mp", PMOS, "b", "onb", "a", "vdd", 1, 0.35,
-              "helps above 1.2 V, where body effect weakens Mn; not LVT, for leakage")
+    sheet.mos("Mp", PMOS, "b", "onb", "a", "vdd", 4, 0.35,
+              "helps above 1.2 V, where body effect weakens Mn; not LVT, for leakage, so 4 um wide")
     sheet.group("Bootstrap")
     sheet.cap("Cboot", "boost", "base", 8, 8, "gate reaches 95% of a + vdd at ss_cold")
     sheet.mos("Mbase", NMOS, "base", "onb", "vss", "vss", 0.42, 0.15,
