@@ -69,6 +69,18 @@ brought up, with its cause and the fix that the design now carries.
    0.2 pF to the phase-2 load, and settle_2m rose from 90 to 102 ns at
    ss_cold on the schematic.
 
+1.9 Common-mode spread of 12 mV over mismatch
+   The 30-sample run of outcm_mc at tt gave a sigma of 7.3 mV, with the
+   worst error always in the first phase 2 after hold falls, while a DC
+   run of the leaves gave a sigma of 2.7 mV for ctrl - V_bcm. A 5 mV step
+   forced into the replica showed why: during hold the OTA's common-mode
+   current flowed through the output presets (about 2 kohm) and left the
+   outputs 7 mV from V_CMO, so Cc was preset wrong by more than the replica
+   error. The presets are now four times wider, Cc is 500 fF and Cs 300 fF,
+   which cut the first-cycle error per millivolt of replica error from 3.2
+   to 1.6, and the replica is doubled to 1/4 of a branch. outcm_mc then
+   gives -9.4 to 15.1 mV as mean plus and minus three sigma at tt.
+
 2. Bias
 =======
 
