@@ -79,9 +79,9 @@ finding, including those whose covering part is not built yet.
      - medium
      - A synchronised change of fast drops ready and reruns the hold
        sequence with its preset.
-     - The sequencer test covers the logic. The transistor run of a fast
-       change at tt and ss_hot is not built yet and stands on the pending
-       list.
+     - The sequencer test covers the logic. The fast-change run
+       (``make fast-change``, recorded outside CI) changes fast both ways
+       at tt, ss_hot and ff_cold on the transistors.
    * - R8
      - Supply ramping with en high leaves the flip-flops random, so ready
        can rise before the bias.
@@ -175,3 +175,107 @@ against the design as built.
      - ``amplify_2m`` applies + full scale at 1.1 V common mode and - full
        scale at 0.7 V at every gain.
      - Rows ``function``, ``function_typical`` and ``gain_error``.
+
+3. Findings on the landed design
+================================
+
+The first landing was read as netlists, testbenches and waveforms, and the
+plan for drawing the core and for the model was then read by a reviewer who
+had no part in it. Each finding below was checked against the files it
+names before it was fixed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Output common mode at ff_cold and 0.7 V input common mode was
+       19.1 mV against 20 mV, worst in the first cycles after hold falls,
+       and the replica that sets V_bcm had mismatch that no run covered.
+     - high
+     - The replica is one folded branch at 1/4, drawn from the OTA's own
+       vbp, vbpc and vbnc, MB1 has a cascode that holds it near the tail's
+       Vds, the tail is 12 x MR, and the 9% trim is gone. The output
+       presets are four times wider, Cc is 500 fF and Cs 300 fF (design
+       failures 1.7 to 1.9).
+     - Row ``output_cm`` at every corner, ``output_cm_quarter`` at quarter
+       bias, ``output_cm_mismatch`` (30 samples at tt, signed figure), the
+       crossings record and the fast-change record.
+   * - D2
+     - The OTA schematic opened in xschem was a grid of symbols with net
+       labels and no wire.
+     - medium
+     - The OTA and CMFB are drawn by hand as wired schematics, and their
+       device tables are gone from the generator. The bias and the
+       switches are still typed out.
+     - The netgen comparisons of the drawn schematics against the
+       typed-out netlists, runs redraw-match-1 and redraw-match-2.
+   * - D3
+     - The folding sources were 342 um wide in one finger, which no layout
+       draws, so junction areas and the extracted netlist would differ
+       from what was simulated.
+     - medium
+     - Every core device carries the finger count and width that the
+       layout draws, with junction areas from that geometry.
+     - Every bench of the core on that schematic; LVS of the core
+       configuration, which compares the sizes.
+   * - D4
+     - The gain latency was not given.
+     - low
+     - The README's port table gives it.
+     - The sequencer test in Icarus.
+   * - D5
+     - The loop and noise testbenches built the held stage from the leaves
+       and probed inside the core, and ota_op read devices by instance
+       name, which extraction renumbers.
+     - high
+     - The core brings its two control nets out as ports (ota_ctrl,
+       cmfb_ctrl), joined in orcgain.spice. The held stage places
+       orcgain_core and probes only at its ports. ota_op places the two
+       leaves and is labelled a schematic testbench. The core
+       configuration's row reads port voltages only.
+     - Rows ``stability_diff``, ``stability_cm`` and ``noise`` on the
+       extracted core; row ``core_gain`` in the core configuration.
+   * - D6
+     - The core had no schematic that sign-off could find, and the
+       analog top included the hand-written core.
+     - high
+     - orcgain_core is a cell of both configurations, with a schematic
+       made by make from its SPICE and the two leaves' netlists. The
+       analog top no longer includes it. The model bench that must check
+       $SIGNOFF_NETLIST is not built yet.
+     - LVS in the core configuration. The model bench's own check stands
+       on the pending list with the model.
+   * - D7
+     - A circuit fault in the OTA's schematic moves nothing once the OTA
+       is extracted.
+     - high
+     - The circuit fault sits in the bootstrapped switch, which stays
+       schematic, and the layout fault in the layout script with a build
+       step.
+     - Faults ``small_bootstrap`` (row ``switch_input``) and
+       ``cap_plate_via`` (LVS of the core configuration).
+   * - D8
+     - Mismatch rows on the whole-amplifier testbench and a slower
+       extracted netlist would take CI past 30 minutes.
+     - high
+     - Mismatch rows run on short testbenches (gain_mc, outcm_mc), and the
+       CPU per simulated microsecond of amplify_2m on the extracted core
+       was measured before rows were added.
+     - CI wall time, recorded in the README.
+   * - D9
+     - A change of fast was only checked differentially, output_cm was
+       never judged at quarter bias, and the gain latency was stated as
+       three edges.
+     - medium
+     - The fast-change run prints the output common mode at each phase-2
+       end after the rerun hold; a row of the project's own judges outcm
+       at quarter bias; the latency is stated as four edges, five when the
+       bits are skewed.
+     - The fast-change record, row ``output_cm_quarter``, the README's
+       port table.
