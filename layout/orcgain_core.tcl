@@ -28,10 +28,10 @@ set devices {
     MB1     nlvt   4.0     1.0    2
     MB1C    nlvt   4.0     0.5    2
     MB2     nlvt   2.0     1.0    1
-    MQ5     pfet   12.2    1.0    2
-    MQ5C    pfet   11.25   0.5    1
-    MQ6     nfet   7.0     1.0    1
-    MQ7     nfet   7.0     1.0    1
+    MQ5     pfet   12.2    1.0    4
+    MQ5C    pfet   11.25   0.5    2
+    MQ6     nfet   7.0     1.0    2
+    MQ7     nfet   7.0     1.0    2
     MN1     nlvt   1.5     0.15   1
     MP1     plvt   4.0     0.35   1
     MN2     nlvt   1.26    0.15   1
@@ -44,14 +44,14 @@ set devices {
     MP4     plvt   1.26    0.35   1
     MND4    nlvt   0.63    0.15   1
     MPD4    plvt   0.63    0.35   1
-    MN5     nlvt   1.5     0.15   1
-    MP5     plvt   4.0     0.35   1
+    MN5     nlvt   6.0     0.15   1
+    MP5     plvt   8.0     0.35   2
     MN6     nlvt   1.26    0.15   1
     MP6     plvt   1.26    0.35   1
     MND6    nlvt   0.63    0.15   1
     MPD6    plvt   0.63    0.35   1
-    CC      mim    12.2    12.2   1
-    CS      mim    8.6     8.6    1
+    CC      mim    15.8    15.8   1
+    CS      mim    12.2    12.2   1
 }
 
 foreach {name kind width length fingers} $devices {
@@ -302,9 +302,10 @@ proc track_y {place net} {
 }
 
 proc reach {place net x} {
-    global reached merged
+    global reached merged arrivals
     lassign $place name part
     if {[info exists merged($name,$net)]} {
+        lappend arrivals($name,$net,$part) $x
         set part lo
     }
     lappend reached($name,$part,$net) $x
@@ -505,8 +506,9 @@ row_define na up {b lo} {a hi} [list \
 # Sinks, their replica and the bias mirror (row nb)
 #----------------------------------------------------------------------------
 # MNSP and MNSN interdigitated as P N N P P N N P on drain stripes, with
-# MQ7 beside them and MB1C beside MB1.
+# MQ7 beside them in the sinks' finger and MB1C beside MB1.
 require {$device(MNSP) eq $device(MNSN) && [fingers MNSP] == 8} "the sink row draws MNSP and MNSN alike, 8 fingers"
+require {[lrange $device(MQ7) 0 2] eq [lrange $device(MNSP) 0 2]} "MQ7 takes the sinks' finger"
 set sink_drains {}
 foreach letter {P N N P P N N P} {
     lappend sink_drains [expr {$letter eq "P" ? "sinkp" : "sinkn"}]
@@ -514,7 +516,7 @@ foreach letter {P N N P P N N P} {
 set device(MNS) [lreplace $device(MNSP) 3 3 16]
 
 row_define nb down {b hi} {c lo} [list \
-    [simple xmq7 MQ7 rsink vss vbcm] \
+    [simple xmq7 MQ7 vss rsink vbcm] \
     [list xsinks MNS  [shared_stripes vss $sink_drains]                         [repeat ota_ctrl 16]] \
     [list xmb1   MB1  [shared_stripes vss [repeat mirror [expr {[fingers MB1] / 2}]]] [repeat ibias [fingers MB1]]] \
     [list xmb1c  MB1C [shared_stripes mirror [repeat vbp [expr {[fingers MB1C] / 2}]]] [repeat vbnc [fingers MB1C]]] \
@@ -524,26 +526,31 @@ row_define nb down {b hi} {c lo} [list \
 # NMOS cascodes and their replica (row nc)
 #----------------------------------------------------------------------------
 # MNCP and MNCN as units P2 N4 P4 N4 P2, each unit with its sources outside,
-# and MQ6 beside them.
+# and MQ6 beside them in their finger. The NMOS output presets sit at the
+# ends, next to the output tracks.
 require {$device(MNCP) eq $device(MNCN) && [fingers MNCP] == 8} "the cascode units draw MNCP and MNCN alike, 8 fingers"
+require {[lrange $device(MQ6) 0 2] eq [lrange $device(MNCP) 0 2]} "MQ6 takes the cascodes' finger"
 set nc_units {}
 foreach {instance side count} {xncp1 p 2 xncn1 n 4 xncp2 p 4 xncn2 n 4 xncp3 p 2} {
     set unit [cascode_unit $instance MNCP $side $count sink out]
     lappend nc_units [list {*}$unit [repeat vbnc $count]]
 }
 row_define nc up {d lo} {c hi} [list \
-    [simple xmq6  MQ6  vbcm rsink vbnc] \
+    [simple xmn5p MN5  outp vcmo hold] \
+    [simple xmq6  MQ6  rsink vbcm vbnc] \
     {*}$nc_units \
-    [simple xmnbc MNBC vss vbnc vbnc] ]
+    [simple xmnbc MNBC vss vbnc vbnc] \
+    [simple xmn5n MN5  vcmo outn hold] ]
 
 #----------------------------------------------------------------------------
 # PMOS cascodes (row pb)
 #----------------------------------------------------------------------------
 # MPCP and MPCN as P2 N4 P2 around MPBX and MQ5C, then P2 N4 P2, with the
-# two small vbpc and vbnc sources at the ends.
+# two small vbpc and vbnc sources and then the PMOS output presets at the
+# ends.
 require {$device(MPCP) eq $device(MPCN) && [fingers MPCP] == 8} "the cascode units draw MPCP and MPCN alike, 8 fingers"
-require {$device(MPBX) eq $device(MQ5C)} "MPBX and MQ5C share one size"
-set pb_units [list [simple xmpbc MPBC vdd vbpc vbpc]]
+require {[lrange $device(MPBX) 0 2] eq [lrange $device(MQ5C) 0 2]} "MPBX and MQ5C share one finger"
+set pb_units [list [simple xmp5p MP5 vcmo outp holdb] [simple xmpbc MPBC vdd vbpc vbpc]]
 foreach {instance side count} {xpcp1 p 2 xpcn1 n 4 xpcp2 p 2 - - - xpcp3 p 2 xpcn2 n 4 xpcp4 p 2} {
     if {$instance eq "-"} {
         lappend pb_units [simple xmpbx MPBX pdiode vbp vbpc]
@@ -553,31 +560,37 @@ foreach {instance side count} {xpcp1 p 2 xpcn1 n 4 xpcp2 p 2 - - - xpcp3 p 2 xpc
     set unit [cascode_unit $instance MPCP $side $count fold out]
     lappend pb_units [list {*}$unit [repeat vbpc $count]]
 }
-lappend pb_units [simple xmpb2 MPB2 vdd vbnc vbpc]
+lappend pb_units [simple xmpb2 MPB2 vdd vbnc vbpc] [simple xmp5n MP5 vcmo outn holdb]
 row_define pb down {d hi} {e lo} $pb_units
 
 #----------------------------------------------------------------------------
 # Folding sources (rows pa1 and pa2)
 #----------------------------------------------------------------------------
-# MPSP (P), MPSN (N), MPB (B) and MQ5 (Q) share one diffusion in two rows;
-# the second row is the first one turned end for end, so the folding sources
-# share a centroid, and MPB and MQ5 take the centre of one row each.
-set pa1_drains {P N P N P N P B N P N P N P N}
-set pa2_drains [lreverse [string map {B Q} $pa1_drains]]
-set count_p [llength [lsearch -all [concat $pa1_drains $pa2_drains] P]]
-set count_n [llength [lsearch -all [concat $pa1_drains $pa2_drains] N]]
-require {2 * $count_p == [fingers MPSP] && 2 * $count_n == [fingers MPSN] && [fingers MPB] == 2 && [fingers MQ5] == 2} \
-    "the source rows draw 28, 28, 2 and 2 fingers"
-require {$device(MPSP) eq $device(MPSN) && [lrange $device(MPSP) 0 2] eq [lrange $device(MPB) 0 2] && $device(MPB) eq $device(MQ5)} \
+# MPSP (P), MPSN (N), MPB (B) and MQ5 (Q) share one diffusion in two rows.
+# The second row is the first one turned end for end without MPB, so the
+# folding sources share a centroid, MPB takes the centre of the first row
+# and MQ5 has two fingers at the centre of each. The second row is one
+# drain shorter and stays centred, so its stripes sit one gate pitch off.
+set pa1_drains {P N P N P N P B Q N P N P N P N}
+set pa2_drains [lsearch -all -inline -not [lreverse $pa1_drains] B]
+set all_drains [concat $pa1_drains $pa2_drains]
+foreach letter {P N B Q} {
+    set drain_count($letter) [llength [lsearch -all $all_drains $letter]]
+}
+require {2 * $drain_count(P) == [fingers MPSP] && 2 * $drain_count(N) == [fingers MPSN] && 2 * $drain_count(B) == [fingers MPB] && 2 * $drain_count(Q) == [fingers MQ5]} \
+    "the source rows draw 28, 28, 2 and 4 fingers"
+require {$device(MPSP) eq $device(MPSN) && [lrange $device(MPSP) 0 2] eq [lrange $device(MPB) 0 2] && [lrange $device(MPB) 0 2] eq [lrange $device(MQ5) 0 2]} \
     "MPSP, MPSN, MPB and MQ5 share one finger size"
 set letters {P foldp N foldn B pdiode Q replica}
-set pa_fingers [expr {2 * [llength $pa1_drains]}]
-set device(MPS) [lreplace $device(MPSP) 3 3 $pa_fingers]
+foreach name {pa1 pa2} {
+    set pa_fingers($name) [expr {2 * [llength [set ${name}_drains]]}]
+    set device(MPS_$name) [lreplace $device(MPSP) 3 3 $pa_fingers($name)]
+}
 
 row_define pa1 up {f lo} {e hi} [list \
-    [list xsources1 MPS [shared_stripes vdd [string map $letters $pa1_drains]] [repeat vbp $pa_fingers]] ]
+    [list xsources1 MPS_pa1 [shared_stripes vdd [string map $letters $pa1_drains]] [repeat vbp $pa_fingers(pa1)]] ]
 row_define pa2 down {f hi} {g lo} [list \
-    [list xsources2 MPS [shared_stripes vdd [string map $letters $pa2_drains]] [repeat vbp $pa_fingers]] ]
+    [list xsources2 MPS_pa2 [shared_stripes vdd [string map $letters $pa2_drains]] [repeat vbp $pa_fingers(pa2)]] ]
 
 #----------------------------------------------------------------------------
 # CMFB switches (rows pd and nd)
@@ -588,7 +601,6 @@ row_define pa2 down {f hi} {g lo} [list \
 # its gate stubs clear of the PMOS ones.
 #   slot    nmos   pmos   stripes                  nmos gate  pmos gate
 set switches {
-    5p      MN5    MP5    {outp vcmo}              hold       holdb
     1p      MN1    MP1    {outp cs_outp}           c1         c1b
     3p      MN3    MP3    {vcmo cs_outp}           c2         c2b
     2p      MN2    MP2    {cmfb_ctrl cs_ctrlp}     c1         c1b
@@ -633,14 +645,14 @@ set y [channel_stack a {} {tail inp inn ibias} $y]
 set y [row_stack na $y]
 set y [channel_stack b {tail foldp foldn ibias vss} {vss rsink sinkp sinkn mirror vbp vbpc} $y p]
 set y [row_stack nb $y]
-set y [channel_stack c {vbcm ota_ctrl ibias vbnc} {vbnc} $y p]
+set y [channel_stack c {vbcm ota_ctrl ibias vbnc} {vbnc hold} $y p]
 set y [row_stack nc $y]
-set y [channel_stack d {vss sinkp sinkn outp outn rsink vbcm vbnc} \
-                       {vbnc foldp foldn outp outn pdiode vbp replica vbcm vdd vbpc} $y {ring_top ring_bottom}]
+set y [channel_stack d {vss sinkp sinkn outp outn vcmo rsink vbcm vbnc} \
+                       {vbnc foldp foldn outp outn vcmo pdiode vbp replica vbcm vdd vbpc} $y {ring_top ring_bottom}]
 set y [row_stack pb $y]
-set y [channel_stack e {vbpc} {vbp} $y n]
+set y [channel_stack e {vbpc holdb} {vbp} $y n]
 set y [row_stack pa1 $y]
-set y [channel_stack f {foldp foldn pdiode vdd} {vdd foldp foldn replica} $y n]
+set y [channel_stack f {foldp foldn pdiode replica vdd} {vdd foldp foldn replica} $y n]
 set y [row_stack pa2 $y]
 set y [channel_stack g {vbp} $switched $y n]
 set y [row_stack pd $y]
@@ -663,6 +675,25 @@ foreach name {na nb nc pb pa1 pa2} {
 set widest [expr {max($widest, [row_draw pd $slot])}]
 set widest [expr {max($widest, [row_draw nd $slot $gate_shift])}]
 
+# Stubs that meet a shared track from both sides can land closer than the
+# metal1 spacing without touching. Such pairs get one joined pad.
+foreach key [lsort [array names merged]] {
+    lassign [split $key ,] name net
+    if {![info exists arrivals($name,$net,lo)] || ![info exists arrivals($name,$net,hi)]} {
+        continue
+    }
+    set y $track($name,lo,$net)
+    foreach low $arrivals($name,$net,lo) {
+        foreach high $arrivals($name,$net,hi) {
+            set apart [expr {abs($low - $high)}]
+            if {$apart > $grid / 2 && $apart < 0.4} {
+                rect metal1 [expr {min($low, $high) - 0.13}] [expr {$y - 0.16}] \
+                    [expr {max($low, $high) + 0.13}] [expr {$y + 0.16}]
+            }
+        }
+    }
+}
+
 #----------------------------------------------------------------------------
 # Guard rings and n-well
 #----------------------------------------------------------------------------
@@ -676,52 +707,6 @@ ring p -$ring_out $track(h,ring_bottom) $ring_out [expr {$ring_top + $ring_width
 rect nwell [expr {-$ring_out - 0.5}] $track(d,well) [expr {$ring_out + 0.5}] $track(h,well)
 foreach {kind y} $strips {
     strip $kind -$ring_out $ring_out $y
-}
-
-#----------------------------------------------------------------------------
-# CMFB capacitors
-#----------------------------------------------------------------------------
-# Cs and Cc per side, the n side mirrored: CSP CCP | CCN CSN. Bottom plates
-# drop in metal3 and top plates in metal4 to the tracks of channel i. The
-# outer plates reach over the trunks, so the drops stay near each MIM's
-# centre line to clear them.
-lassign $device(CC) kind cc_w cc_l
-lassign $device(CS) kind cs_w cs_l
-set cc_x [expr {$cap_gap / 2.0 + $cc_w / 2.0 + $cap_margin}]
-set cs_x [expr {$cap_gap + $cap_gap / 2.0 + $cc_w + 2 * $cap_margin + $cs_w / 2.0 + $cap_margin}]
-#   instance  size  x         side  top         bottom
-set caps [list \
-    xcsp      CS    -$cs_x    1     cs_ctrlp    cs_outp \
-    xccp      CC    -$cc_x    1     cmfb_ctrl   outp \
-    xccn      CC    $cc_x     -1    cmfb_ctrl   outn \
-    xcsn      CS    $cs_x     -1    cs_ctrln    cs_outn ]
-set cap_cells {}
-foreach {instance size x side top bottom} $caps {
-    lassign $device($size) kind width length
-    set params [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] \
-                    [dict create w $width l $length]]
-    set cell [generate sky130::sky130_fd_pr__cap_mim_m3_1 $params \
-                  [string map {. p} "orcgain_mim_w${width}_l${length}"]]
-    set centre_y [expr {$caps_bottom + $length / 2.0 + 0.2}]
-    put_cell $instance $cell [expr {$side > 0 ? 0 : "h"}] $x $centre_y
-
-    set plate_x [expr {$x - $side * $cap_offset}]
-    set plate_bottom [expr {$centre_y - $length / 2.0 - 0.2}]
-    set bottom_x [expr {$plate_x - $side * $cap_drop}]
-    set top_x [expr {$plate_x + $side * $cap_drop}]
-    set drop [expr {$plate_bottom - 1.8}]
-
-    set to [track_y {i lo} $bottom]
-    vwire metal3 $bottom_x [expr {$to - 0.2}] [expr {$plate_bottom + 0.5}] 0.4
-    via2 $bottom_x $to
-    reach {i lo} $bottom $bottom_x
-
-    set to [track_y {i lo} $top]
-    vwire metal4 $top_x [expr {$drop - 0.22}] $centre_y 0.4
-    via3 $top_x $drop
-    vwire metal3 $top_x [expr {$to - 0.2}] [expr {$drop + 0.22}] 0.4
-    via2 $top_x $to
-    reach {i lo} $top $top_x
 }
 
 #----------------------------------------------------------------------------
@@ -751,6 +736,61 @@ foreach {side position nets} $trunk_plan {
     foreach net $nets {
         set trunk($net) [expr {$side * ($ring_out + $trunk_pitch * ($position + 0.5))}]
     }
+}
+
+#----------------------------------------------------------------------------
+# CMFB capacitors
+#----------------------------------------------------------------------------
+# Cs and Cc per side, the n side mirrored: CSP CCP | CCN CSN. Bottom plates
+# drop in metal3 and top plates in metal4 to the tracks of channel i. The
+# outer plates reach over the trunks, and a drop there would cross the
+# trunks' tops, so a plate whose own trunk runs under its MIM drops along
+# that trunk. Other drops lie cap_drop off the MIM centre.
+proc drop_x {net beside centre reach} {
+    global trunk
+    if {[info exists trunk($net)] && abs($trunk($net) - $centre) < $reach} {
+        return $trunk($net)
+    }
+    return $beside
+}
+
+lassign $device(CC) kind cc_w cc_l
+lassign $device(CS) kind cs_w cs_l
+set cc_x [expr {$cap_gap / 2.0 + $cc_w / 2.0 + $cap_margin}]
+set cs_x [expr {$cap_gap + $cap_gap / 2.0 + $cc_w + 2 * $cap_margin + $cs_w / 2.0 + $cap_margin}]
+#   instance  size  x         side  top         bottom
+set caps [list \
+    xcsp      CS    -$cs_x    1     cs_ctrlp    cs_outp \
+    xccp      CC    -$cc_x    1     cmfb_ctrl   outp \
+    xccn      CC    $cc_x     -1    cmfb_ctrl   outn \
+    xcsn      CS    $cs_x     -1    cs_ctrln    cs_outn ]
+foreach {instance size x side top bottom} $caps {
+    lassign $device($size) kind width length
+    set params [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] \
+                    [dict create w $width l $length]]
+    set cell [generate sky130::sky130_fd_pr__cap_mim_m3_1 $params \
+                  [string map {. p} "orcgain_mim_w${width}_l${length}"]]
+    set centre_y [expr {$caps_bottom + $length / 2.0 + 0.2}]
+    put_cell $instance $cell [expr {$side > 0 ? 0 : "h"}] $x $centre_y
+
+    set plate_x [expr {$x - $side * $cap_offset}]
+    set plate_bottom [expr {$centre_y - $length / 2.0 - 0.2}]
+    set reach_x [expr {$width / 2.0 - $cap_drop}]
+    set bottom_x [drop_x $bottom [expr {$plate_x - $side * $cap_drop}] $plate_x $reach_x]
+    set top_x [drop_x $top [expr {$plate_x + $side * $cap_drop}] $plate_x $reach_x]
+    set drop [expr {$plate_bottom - 1.8}]
+
+    set to [track_y {i lo} $bottom]
+    vwire metal3 $bottom_x [expr {$to - 0.2}] [expr {$plate_bottom + 0.5}] 0.4
+    via2 $bottom_x $to
+    reach {i lo} $bottom $bottom_x
+
+    set to [track_y {i lo} $top]
+    vwire metal4 $top_x [expr {$drop - 0.22}] $centre_y 0.4
+    via3 $top_x $drop
+    vwire metal3 $top_x [expr {$to - 0.2}] [expr {$drop + 0.22}] 0.4
+    via2 $top_x $to
+    reach {i lo} $top $top_x
 }
 
 #----------------------------------------------------------------------------
