@@ -89,7 +89,7 @@ set row_clear     0.6     ;# row edge to the nearest track
 set ring_width    0.5     ;# guard rings and tap strips
 set ring_clear    1.5     ;# widest row to a ring
 set well_gap      1.0     ;# ring to the n-well edge
-set cap_gap       2.0     ;# between MIM bottom plates
+set cap_gap       1.2     ;# between MIM bottom plates (capm.11)
 set cap_margin    0.93    ;# bottom plate past the MIM side
 set cap_offset    0.73    ;# MIM centre off the cell origin
 set cap_drop      1.0     ;# plate drops off the MIM centre
