@@ -90,6 +90,7 @@ set ring_width    0.5     ;# guard rings and tap strips
 set ring_clear    1.5     ;# widest row to a ring
 set well_gap      1.0     ;# ring to the n-well edge
 set cap_gap       1.2     ;# between MIM bottom plates (capm.11)
+set cap_middle    0.4     ;# between the two Cc bottom plates
 set cap_margin    0.93    ;# bottom plate past the MIM side
 set cap_offset    0.73    ;# MIM centre off the cell origin
 set cap_drop      1.0     ;# plate drops off the MIM centre
@@ -756,8 +757,8 @@ proc drop_x {net beside centre reach} {
 
 lassign $device(CC) kind cc_w cc_l
 lassign $device(CS) kind cs_w cs_l
-set cc_x [expr {$cap_gap / 2.0 + $cc_w / 2.0 + $cap_margin}]
-set cs_x [expr {$cap_gap + $cap_gap / 2.0 + $cc_w + 2 * $cap_margin + $cs_w / 2.0 + $cap_margin}]
+set cc_x [expr {$cap_middle / 2.0 + $cc_w / 2.0 + $cap_margin}]
+set cs_x [expr {$cap_middle / 2.0 + $cc_w + 2 * $cap_margin + $cap_gap + $cs_w / 2.0 + $cap_margin}]
 #   instance  size  x         side  top         bottom
 set caps [list \
     xcsp      CS    -$cs_x    1     cs_ctrlp    cs_outp \
