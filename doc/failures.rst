@@ -241,6 +241,19 @@ brought up, with its cause and the fix that the design now carries.
    substrate. A metal2 tie level with the switch row now joins that ring to
    the vss trunk.
 
+5.8 Capacitor drops on the trunks' tops
+   With Cs at 12.2 um, the outer drops, 1 um off the MIM centre, landed on
+   the vbcm and cmfb_ctrl trunks where these end in channel i. The metal3
+   merged, so both rule decks stayed clean, and LVS found cs_ctrln joined
+   to vbcm and cs_outn to cmfb_ctrl. A plate whose own trunk runs under its
+   MIM now drops along that trunk.
+
+5.9 Stubs from two rows too close on a shared track
+   MQ7's second finger moved the sink row by half a gate pitch, and a vss
+   stub from it met the shared vss track 0.1 um from a vss stub of the tail
+   row without touching it (met1.2). Stubs that meet a shared track from
+   both sides closer than 0.4 um now get one joined pad.
+
 6. Open misses
 ==============
 

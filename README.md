@@ -74,7 +74,7 @@ The core (OTA and CMFB) is drawn by layout/orcgain_core.tcl with the kit's Magic
 |---|---|---|---|---|
 | Core chord gain over +-0.8 V differential, from port voltages (dB) | 60 min | 64.7 | 63.6 | 64.7 |
 
-Both rule decks find no violation, and the 60 devices and 16 ports match. The extracted wiring adds 1286 fF in all. Of that, each folding node carries 112 to 118 fF and each output 79 fF, counted with their coupling to other nets. The core measures 61.8 by 171.1 um (10378 um^2). doc/orcgain_core_layout.png is its picture, made by `make picture`.
+Both rule decks find no violation, and the 60 devices and 16 ports match. The extracted wiring adds 1412 fF in all. Of that, each folding node carries 114 to 120 fF and each output 96 to 99 fF, counted with their coupling to other nets. The core measures 66.2 by 174.7 um (11572 um^2). doc/orcgain_core_layout.png is its picture, made by `make picture`.
 
 ## 5. Status
 
