@@ -23,7 +23,7 @@ BLOCKS = [
     ("Bias", "startup", "2 us from en, loaded by the core"),
     ("Clock generator", "clkgen", "2.05 us under its switch loads"),
     ("Switches", "switch", "2.9 us, every switch type in one run"),
-    ("OTA and CMFB", "ota_op", "7 us of the core alone around a servo"),
+    ("OTA and CMFB", "ota_op", "7 us of the OTA and CMFB leaves around a servo"),
     ("Gain stage, common mode", "outcm", "2.26 us of the analog top at each input common mode"),
     ("Gain stage, stability", "loop", "four held states, each 1.7 to 1.9 us of transient and an AC run"),
 ]
@@ -143,9 +143,10 @@ def crossings():
     out = banner("crossings.rst", "block testbenches at the crossing corners")
     out += ["=" * 24, "orcgain crossing corners", "=" * 24, ""]
     out += ["Typed out by benches/record.py from the folders that ``make crossings`` leaves",
-            "in build/crossings. Every figure comes from the schematic netlists: the leaf",
-            "netlists that xschem writes from xschem/, and the core's schematic",
-            "(build/core/orcgain_core.spice). No layout is drawn.", ""]
+            "in build/crossings. The leaves are schematic netlists that xschem writes from",
+            "xschem/. Every testbench that places the core (startup, outcm, loop) simulates",
+            "it from its extracted layout, and ota_op places the OTA and CMFB leaves as",
+            "schematics.", ""]
 
     out += title("1. Run", "=")
     out += ["The sign-off corners join each process to its own passives and to one end of",
@@ -220,8 +221,9 @@ def fast_change():
     out = banner("fast_change.rst", "the amplifier through both changes of fast")
     out += ["=" * 23, "orcgain fast-change run", "=" * 23, ""]
     out += ["Typed out by benches/record.py from the folders that ``make fast-change``",
-            "leaves in build/fast_change. Every figure comes from the schematic netlists",
-            "(transistors, no layout), with the sequencer in cosimulation.", ""]
+            "leaves in build/fast_change. The core is simulated from its extracted layout",
+            "and the other blocks from their schematics, with the sequencer in",
+            "cosimulation.", ""]
 
     out += title("1. Run", "=")
     out += ["The testbench benches/fast_change.sp runs the whole amplifier at gain 4, with",

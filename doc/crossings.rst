@@ -7,9 +7,10 @@ orcgain crossing corners
 ========================
 
 Typed out by benches/record.py from the folders that ``make crossings`` leaves
-in build/crossings. Every figure comes from the schematic netlists: the leaf
-netlists that xschem writes from xschem/, and the core's schematic
-(build/core/orcgain_core.spice). No layout is drawn.
+in build/crossings. The leaves are schematic netlists that xschem writes from
+xschem/. Every testbench that places the core (startup, outcm, loop) simulates
+it from its extracted layout, and ota_op places the OTA and CMFB leaves as
+schematics.
 
 1. Run
 ======
@@ -41,7 +42,7 @@ Block                    Testbench    Length
 Bias                     ``startup``  2 us from en, loaded by the core
 Clock generator          ``clkgen``   2.05 us under its switch loads
 Switches                 ``switch``   2.9 us, every switch type in one run
-OTA and CMFB             ``ota_op``   7 us of the core alone around a servo
+OTA and CMFB             ``ota_op``   7 us of the OTA and CMFB leaves around a servo
 Gain stage, common mode  ``outcm``    2.26 us of the analog top at each input common mode
 Gain stage, stability    ``loop``     four held states, each 1.7 to 1.9 us of transient and an AC run
 =======================  ===========  ===============================================================
@@ -57,7 +58,7 @@ The rows of ``startup`` at each crossing are given below.
 =======  ============  ===========  ===========  =============  ==============
 Row      Limit         ff_hot_1v62  ff_hot_1v98  ss_cold_rclow  ff_cold_rchigh
 =======  ============  ===========  ===========  =============  ==============
-startup  at most 1 us  0.1268       0.1062       0.1125         0.08083
+startup  at most 1 us  0.1265       0.1067       0.1125         0.08082
 =======  ============  ===========  ===========  =============  ==============
 
 2.2 Clock generator (``clkgen``)
@@ -68,9 +69,9 @@ The rows of ``clkgen`` at each crossing are given below.
 ================  =============  ===========  ===========  =============  ==============
 Row               Limit          ff_hot_1v62  ff_hot_1v98  ss_cold_rclow  ff_cold_rchigh
 ================  =============  ===========  ===========  =============  ==============
-clock_nonoverlap  at least 1 ns  2.822        1.916        3.668          1.67
-clock_early       at least 1 ns  2.65         1.855        3.224          1.504
-clock_lag         at most 10 ns  6.56         4.608        8.41           4.035
+clock_nonoverlap  at least 1 ns  2.836        1.928        3.701          1.686
+clock_early       at least 1 ns  2.65         1.855        3.224          1.505
+clock_lag         at most 10 ns  6.614        4.643        8.487          4.067
 ================  =============  ===========  ===========  =============  ==============
 
 2.3 Switches (``switch``)
@@ -78,16 +79,16 @@ clock_lag         at most 10 ns  6.56         4.608        8.41           4.035
 
 The rows of ``switch`` at each crossing are given below.
 
-==============  =================  ==============  ===========  =============  ==============
-Row             Limit              ff_hot_1v62     ff_hot_1v98  ss_cold_rclow  ff_cold_rchigh
-==============  =================  ==============  ===========  =============  ==============
-switch_reset    at most 500 ohm    96.2            52.4         357.6          39.58
-switch_input    at most 5000 ohm   1099            962.2        1055           715.8
-switch_short    at most 2000 ohm   1075            942.1        1055           706.1
-switch_c2out    at most 2000 ohm   1099            962.2        1055           715.8
-switch_vcmo     at most 10000 ohm  1078            469.3        4917           345.4
-switch_leakage  at most 1 nA       44.21 (missed)  0.00746      0.001393       0.00138
-==============  =================  ==============  ===========  =============  ==============
+==============  =================  ===========  ===========  =============  ==============
+Row             Limit              ff_hot_1v62  ff_hot_1v98  ss_cold_rclow  ff_cold_rchigh
+==============  =================  ===========  ===========  =============  ==============
+switch_reset    at most 500 ohm    96.2         52.4         357.6          39.58
+switch_input    at most 5000 ohm   1142         990.6        1086           729.9
+switch_short    at most 2000 ohm   1142         990.6        1086           729.9
+switch_c2out    at most 2000 ohm   1142         990.6        1086           729.9
+switch_vcmo     at most 10000 ohm  1356         512.3        6510           364.5
+switch_leakage  at most 1 nA       0.05722      0.005821     0.00138        0.001396
+==============  =================  ===========  ===========  =============  ==============
 
 2.4 OTA and CMFB (``ota_op``)
 -----------------------------
@@ -97,8 +98,8 @@ The rows of ``ota_op`` at each crossing are given below.
 ==========  ==============  ===========  ===========  =============  ==============
 Row         Limit           ff_hot_1v62  ff_hot_1v98  ss_cold_rclow  ff_cold_rchigh
 ==========  ==============  ===========  ===========  =============  ==============
-ota_margin  at least 0 mV   25.98        24.67        44.01          32.34
-ota_gain    at least 60 dB  60.25        61.14        62.77          61.85
+ota_margin  at least 0 mV   29.15        39.28        47.4           43.01
+ota_gain    at least 60 dB  61.06        64.02        62.57          64.88
 ==========  ==============  ===========  ===========  =============  ==============
 
 2.5 Gain stage, common mode (``outcm``)
@@ -106,11 +107,11 @@ ota_gain    at least 60 dB  60.25        61.14        62.77          61.85
 
 The rows of ``outcm`` at each crossing are given below.
 
-=========  =============  ======================  =====================  ==============  ======================
-Row        Limit          ff_hot_1v62             ff_hot_1v98            ss_cold_rclow   ff_cold_rchigh
-=========  =============  ======================  =====================  ==============  ======================
-output_cm  at most 20 mV  32.27 / 32.37 (missed)  39.3 / 39.25 (missed)  0.9321 / 1.738  20.27 / 19.99 (missed)
-=========  =============  ======================  =====================  ==============  ======================
+=========  =============  =============  =============  =============  ==============
+Row        Limit          ff_hot_1v62    ff_hot_1v98    ss_cold_rclow  ff_cold_rchigh
+=========  =============  =============  =============  =============  ==============
+output_cm  at most 20 mV  3.155 / 3.272  3.663 / 3.733  4.475 / 4.654  1.569 / 1.568
+=========  =============  =============  =============  =============  ==============
 
 The two figures are at 0.7 and 1.1 V input common mode.
 
@@ -122,18 +123,11 @@ The rows of ``loop`` at each crossing are given below.
 ==============  ===============  ===========  ===========  =============  ==============
 Row             Limit            ff_hot_1v62  ff_hot_1v98  ss_cold_rclow  ff_cold_rchigh
 ==============  ===============  ===========  ===========  =============  ==============
-stability_diff  at least 60 deg  84.33        87.05        78.17          no value
-stability_cm    at least 45 deg  89.34        88.6         91.24          no value
+stability_diff  at least 60 deg  85.59        87           69.01          86.97
+stability_cm    at least 45 deg  87.42        86.48        86.89          85.7
 ==============  ===============  ===========  ===========  =============  ==============
 
 3. Misses
 =========
 
-Every row that was missed or gave no value at a crossing is listed below.
-
-- switch_leakage at ff_hot_1v62: 44.21 nA against at most 1 nA
-- output_cm at ff_hot_1v62: 32.27 / 32.37 mV against at most 20 mV
-- output_cm at ff_hot_1v98: 39.3 / 39.25 mV against at most 20 mV
-- output_cm at ff_cold_rchigh: 20.27 / 19.99 mV against at most 20 mV
-- stability_diff at ff_cold_rchigh: no value, because ngspice stopped with 'doAnalyses: TRAN: Timestep too small; time = 6.25e-13, timestep = 6.25e-22: trouble with node "dcsp2"'
-- stability_cm at ff_cold_rchigh: no value, because ngspice stopped with 'doAnalyses: TRAN: Timestep too small; time = 6.25e-13, timestep = 6.25e-22: trouble with node "dcsp2"'
+Every row was met at every crossing.

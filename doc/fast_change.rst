@@ -7,8 +7,9 @@ orcgain fast-change run
 =======================
 
 Typed out by benches/record.py from the folders that ``make fast-change``
-leaves in build/fast_change. Every figure comes from the schematic netlists
-(transistors, no layout), with the sequencer in cosimulation.
+leaves in build/fast_change. The core is simulated from its extracted layout
+and the other blocks from their schematics, with the sequencer in
+cosimulation.
 
 1. Run
 ======
@@ -35,12 +36,12 @@ in that mode). The error of the first sample is given beside it.
 =======  ============  ================  ================  =====================  ================
 Corner   Change        ready falls (us)  ready rises (us)  First valid (n at us)  First error (mV)
 =======  ============  ================  ================  =====================  ================
-tt       fast falling  5.503             9.503             1 at 11.5              0.1128
-tt       fast rising   5.503             7.503             1 at 8                 0.07637
-ss_hot   fast falling  5.503             9.503             1 at 11.5              0.06001
-ss_hot   fast rising   5.503             7.503             1 at 8                 0.0132
-ff_cold  fast falling  5.503             9.503             1 at 11.5              0.228
-ff_cold  fast rising   5.503             7.503             1 at 8                 0.1172
+tt       fast falling  5.503             9.503             1 at 11.5              0.008118
+tt       fast rising   5.503             7.503             1 at 8                 0.0001675
+ss_hot   fast falling  5.503             9.503             1 at 11.5              0.001511
+ss_hot   fast rising   5.503             7.503             1 at 8                 0.007973
+ff_cold  fast falling  5.503             9.503             1 at 11.5              0.0003466
+ff_cold  fast rising   5.503             7.503             1 at 8                 0.01997
 =======  ============  ================  ================  =====================  ================
 
 3. Output common mode after the rerun hold
@@ -49,21 +50,15 @@ ff_cold  fast rising   5.503             7.503             1 at 8               
 The table below gives (outp + outn)/2 - V_CMO at each phase-2 end after ready
 rises again, in mV, against the 20 mV of the specification.
 
-=======  ============  =====  =====  =====  =====  =====  =====
-Corner   Change        1      2      3      4      5      6
-=======  ============  =====  =====  =====  =====  =====  =====
-tt       fast falling  22.52  12.2   8.398  6.353  6.024  5.745
-tt       fast rising   27.66  15.19  10.65  8.194  7.778  7.202
-ss_hot   fast falling  19.14  10.3   7.181  5.393  5.171  4.569
-ss_hot   fast rising   24.74  13.15  9.218  6.763  6.664  5.723
-ff_cold  fast falling  28.46  15.88  10.4   8.394  8.024  7.372
-ff_cold  fast rising   34.53  18.91  13.42  10.61  10.14  9.144
-=======  ============  =====  =====  =====  =====  =====  =====
+=======  ============  =====  ======  =======  ======  ======  ======
+Corner   Change        1      2       3        4       5       6
+=======  ============  =====  ======  =======  ======  ======  ======
+tt       fast falling  1.914  -0.158  -0.9419  -1.93   -2.064  -2.651
+tt       fast rising   7.9    4.643   3.191    1.694   1.355   0.5161
+ss_hot   fast falling  1.57   -0.244  -0.876   -1.771  -1.832  -2.375
+ss_hot   fast rising   6.234  3.781   2.885    1.679   1.577   0.8564
+ff_cold  fast falling  3.031  0.5661  -0.5782  -1.68   -1.965  -2.544
+ff_cold  fast rising   9.802  5.8     3.817    2.109   1.465   0.6504
+=======  ============  =====  ======  =======  ======  ======  ======
 
-These phase-2 ends lie more than 20 mV from V_CMO.
-
-- tt, fast falling, sample 1: 22.52 mV
-- tt, fast rising, sample 1: 27.66 mV
-- ss_hot, fast rising, sample 1: 24.74 mV
-- ff_cold, fast falling, sample 1: 28.46 mV
-- ff_cold, fast rising, sample 1: 34.53 mV
+Every phase-2 end lies within 20 mV of V_CMO.
