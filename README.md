@@ -55,14 +55,14 @@ The OTA's own offset in the same 30 samples has a sigma of 2.4 mV, and the ampli
 
 ## 3. Getting started
 
-On a fresh machine with the tools of section 8, two commands do the work. The first builds the schematics, netlists and cosimulation library and runs the main testbench (the whole amplifier at 2 MS/s, with the sequencer in cosimulation) at the typical corner; the second runs the project's own tests (the measurements' known-answer tests, the sequencer test in Icarus and a synthesis check of the sequencer).
+On a fresh machine with the tools of section 8, two commands do the work. The first builds the schematics, netlists, cosimulation library and core layout and runs the main testbench (the whole amplifier at 2 MS/s, with the sequencer in cosimulation) at the typical corner; the second runs the project's own tests (the measurements' known-answer tests, the sequencer test in Icarus and a synthesis check of the sequencer).
 
 ```
 make typical
 make test
 ```
 
-The continuous integration script .ci/run runs `make test`, then the whole sign-off, and prints the pending list.
+The continuous integration script .ci/run runs `make test`, then `signoff run` on each configuration in signoff/, and prints the pending list.
 
 ## 4. Sign-off
 
@@ -96,6 +96,8 @@ The chip sees the ports below. Digital pins are 1.8 V CMOS levels.
 | gain[1:0] | input | 0: gain 1, 1: gain 2, 2 and 3: gain 4 |
 | fast | input | 1 = full bias, 0 = quarter bias |
 | ready | output | the next phase 2 is valid |
+
+A new gain code reaches gain_q on the fourth rising clk edge after the gain pins change, and on the fifth when the two bits change on either side of an edge, because the sequencer takes a code only when two successive synchronised codes are equal. The latency is therefore 1.5 to 2.5 us at 2 MS/s and 6 to 10 us at 500 kS/s, and the first phase 2 at the new gain follows a whole phase 1.
 
 clk must be at 500 kHz whenever fast is low. After fast rises, clk must stay at 500 kHz until ready has fallen, because the sequencer needs two clk edges to see the change, and samples taken at 2 MHz on quarter bias are not settled.
 
