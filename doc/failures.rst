@@ -258,10 +258,11 @@ brought up, with its cause and the fix that the design now carries.
 ==============
 
 6.1 Noise estimate above the stretch limit
-   The estimate is 191 to 262 uVrms against 200 uVrms (ss_hot worst). Of
-   the 262 uVrms, 247 come from the noise held on the summing nodes when the
-   reset switch opens, which reaches the input (G + 1)/G times. That noise is
-   the OTA's in unity gain over its whole phase-1 bandwidth (about 40 MHz),
+   The estimate is 176 to 242 uVrms against 200 uVrms, ss_hot worst (CI
+   run, extracted core). At the first landing it was 191 to 262 uVrms, and
+   247 of the 262 came from the noise held on the summing nodes when the
+   reset switch opens, which reaches the input (G + 1)/G times. That noise
+   is the OTA's in unity gain over its whole phase-1 bandwidth (about 40 MHz),
    raised by the folding sources and sinks, whose transconductance is close
    to the input pair's. The next step is to lower the sources' and sinks'
    gm/Id (longer devices at the same current), and to narrow the phase-1

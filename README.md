@@ -17,41 +17,50 @@ The gain stage, its OTA and CMFB, the bias and the clock generator are transisto
 
 ## 2. Results
 
-The table below gives every figure of the specification at every corner, from the sign-off run that .ci/run makes of signoff/orcgain.toml, on the schematic netlists (the drawn core is judged on its own, in section 4). The offset row is the mean plus and minus three sigma of 30 fixed-seed mismatch samples at tt. Rows whose parts are not built yet are listed in section 5.
+The first table gives every figure of the specification at every corner from the sign-off run that .ci/run made of signoff/orcgain.toml on a clean clone (CI run of this release). In that run the core (OTA and CMFB) is simulated from its extracted layout and every other block from its schematic. The last column is the worst corner of the same testbenches with the core's schematic in place of its layout, from one `signoff sim signoff/orcgain.toml ... --schematic --samples 0` over the four corners (schematic run). Rows whose parts are not built yet are listed in section 5.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_cold | Source |
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | Schematic, worst corner |
 |---|---|---|---|---|---|---|
-| Gain error, worst of gains 1, 2, 4 (%) | 1.0 | 0.330 | 0.563 | 0.350 | 0.363 | schematic |
-| Gain error at gain 4 (%) | +-1.0 | -0.330 | -0.563 | -0.350 | -0.363 | schematic |
-| Settling at 2 MS/s, gain 4 (ns) | 200 | 64.2 | 89.9 | 86.3 | 47.1 | schematic |
-| Settling at 500 kS/s, gain 4 (ns) | 800 | 211 | 389 | 273 | 166 | schematic |
-| Wake-up (us) | 3.0 | 2.31 | 2.34 | 2.33 | 2.30 | schematic |
-| Input-referred offset, mean +-3 sigma (mV) | +-3.0 | -0.32 to 0.33 | | | | schematic |
-| Output common mode from V_CMO, vicm 0.7 / 1.1 V (mV) | 20 | 10.6 / 10.8 | 5.3 / 5.0 | 4.0 / 4.5 | 19.1 / 17.9 | schematic |
-| Supply current at 2 MS/s (mA) | 0.8 | 0.370 | | | | schematic |
-| Differential phase margin, worst of both phases, gains 1 and 4 (deg) | 60 min | 83.5 | 80.4 | 81.1 | 86.1 | schematic |
-| Common-mode phase margin, same (deg) | 45 min | 88.8 | 90.3 | 88.9 | 88.0 | schematic |
-| Bias start-up to 2% (us) | 1.0 | 0.057 | 0.123 | 0.118 | 0.067 | schematic |
-| Input-referred noise, estimate (uVrms), stretch | 200 | 225 | 222 | 262 | 191 | schematic |
-| Power-down current at 85 C (uA), stretch | 1.0 | | | | 0.479 | schematic |
+| Gain error, worst of gains 1, 2, 4 (%) | 1.0 | 0.341 | 0.490 | 0.379 | 0.325 | 0.480 (ss_cold) |
+| Gain error at gain 4 (%) | +-1.0 | -0.335 | -0.490 | -0.378 | -0.325 | -0.480 (ss_cold) |
+| Settling at 2 MS/s, gain 4 (ns) | 200 | 85.2 | 116.9 | 115.1 | 62.1 | 112.9 (ss_cold) |
+| Settling at 500 kS/s, gain 4 (ns) | 800 | 277 | 447 | 371 | 207 | 428 (ss_cold) |
+| Wake-up (us) | 3.0 | 2.33 | 2.37 | 2.36 | 2.31 | 2.36 (ss_cold) |
+| Output common mode from V_CMO, vicm 0.7 / 1.1 V (mV) | 20 | 2.5 / 2.6 | 1.6 / 1.7 | 2.7 / 2.8 | 3.0 / 3.5 | 4.1 (ff_cold@1.1) |
+| Supply current at 2 MS/s (mA) | 0.8 | 0.350 |  |  |  | 0.350 (tt) |
+| Differential phase margin, worst of both phases, gains 1 and 4 (deg) | 60 min | 85.6 | 72.5 | 84.9 | 86.3 | 72.2 (ss_cold) |
+| Common-mode phase margin, same (deg) | 45 min | 86.4 | 86.1 | 87.7 | 86.0 | 85.1 (ss_cold) |
+| Bias start-up to 2% (us) | 1.0 | 0.067 | 0.123 | 0.118 | 0.067 | 0.123 (ss_cold) |
+| Input-referred noise, estimate (uVrms), stretch | 200 | 211 | 207 | 242 | 176 | 253 (ss_hot) |
+| Power-down current at 85 C (uA), stretch | 1.0 |  |  |  | 0.363 | 0.362 (ff_cold, 85 C) |
+| Output common mode at quarter bias, both vicm (mV) | 20 | 2.4 | 2.7 | 2.2 | 2.1 | 3.0 (ss_cold) |
 
-The blocks are held to the project's own rows, also from the same run.
+The mismatch rows below are the mean plus and minus three sigma of 30 fixed-seed samples at tt, from the CI run with the extracted core. The schematic run took no samples.
+
+| Row | Limit | Mean - 3 sigma | Mean + 3 sigma | Mean | Sigma |
+|---|---|---|---|---|---|
+| Input-referred offset at gain 4 (mV) | +-3.0 | -0.27 | 0.32 | 0.03 | 0.10 |
+| Output common mode, signed, vicm 0.7 and 1.1 V (mV) | +-20 | -9.0 | 14.1 | 2.6 | 3.8 |
+| Gain error at gain 4 (%) | +-1.0 | -0.64 | -0.13 | -0.39 | 0.09 |
+
+The OTA's own offset in the offset samples has a sigma of 2.2 mV, against 0.10 mV for the amplifier's input-referred offset, which shows the correlated double sampling at work. The noise estimate misses its stretch limit, as doc/failures.rst discusses.
+
+The blocks are held to the project's own rows, from the same CI run. None of these testbenches places the core: the switches and the clock generator are schematic leaves, and ota_op places the OTA and CMFB leaves as schematics, because it reads device operating points by instance name.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
 | Reset switch on-resistance (ohm) | 500 | 75 | 358 | 177 | 40 |
-| Input switch on-resistance, 0.3 to 1.5 V (ohm) | 5000 | 1004 | 1033 | 1460 | 723 |
-| Bottom-plate short on-resistance (ohm) | 2000 | 993 | 1033 | 1446 | 713 |
-| C2-to-output switch on-resistance (ohm) | 2000 | 1004 | 1033 | 1460 | 723 |
-| V_CMO transmission gate on-resistance (ohm) | 10000 | 699 | 4917 | 2298 | 345 |
-| Open switch leakage (nA) | 1.0 | 0.002 | 0.001 | 0.647 | 0.001 |
-| Core saturation margin, least Vds - Vdsat (mV) | 0 min | 56.3 | 32.4 | 68.0 | 42.4 |
-| Core chord gain over +-0.4 V (dB) | 60 min | 64.2 | 61.8 | 64.0 | 62.6 |
-| Clock non-overlap (ns) | 1.0 min | 2.47 | 3.67 | 3.57 | 1.67 |
+| Input switch on-resistance, 0.3 to 1.5 V (ohm) | 5000 | 1029 | 1064 | 1508 | 741 |
+| Bottom-plate short on-resistance (ohm) | 2000 | 1029 | 1064 | 1508 | 741 |
+| C2-to-output switch on-resistance (ohm) | 2000 | 1029 | 1064 | 1508 | 741 |
+| V_CMO transmission gate on-resistance (ohm) | 10000 | 769 | 6510 | 3117 | 364 |
+| Open switch leakage (nA) | 1.0 | 0.001 | 0.001 | 0.006 | 0.001 |
+| OTA and CMFB saturation margin, least Vds - Vdsat (mV) | 0 min | 51.2 | 47.4 | 68.6 | 43.0 |
+| OTA chord gain over +-0.4 V per output (dB) | 60 min | 64.8 | 62.6 | 63.7 | 64.9 |
+| Clock non-overlap (ns) | 1.0 min | 2.48 | 3.70 | 3.58 | 1.69 |
 | p1e ahead of p1 (ns) | 1.0 min | 2.30 | 3.22 | 3.45 | 1.50 |
-| Phase lag behind clk (ns) | 10 | 5.84 | 8.41 | 8.40 | 4.03 |
+| Phase lag behind clk (ns) | 10 | 5.89 | 8.49 | 8.48 | 4.07 |
 
-The OTA's own offset in the same 30 samples has a sigma of 2.4 mV, and the amplifier's input-referred offset a sigma of 0.11 mV, which shows the correlated double sampling at work. The noise estimate misses its stretch limit, and the ff_cold output common mode has 0.9 mV of margin; both are discussed in doc/failures.rst.
 
 ## 3. Getting started
 
@@ -68,17 +77,22 @@ The continuous integration script .ci/run runs `make test`, then `signoff run` o
 
 The project needs the `signoff` command of this machine. It is the project's sign-off: `signoff run signoff/orcgain.toml` simulates every testbench at the four corners of signoff/orcgain.limits.toml (tt; ss at 1.62 V, -40 and 85 C; ff at 1.98 V, -40 C) and holds each figure to its row. Only its last line SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands in signoff/pending. `signoff sim signoff/orcgain.toml BENCH --corner tt` runs one testbench at one corner while designing.
 
-The core (OTA and CMFB) is drawn by layout/orcgain_core.tcl with the kit's Magic device generators, and `make layout` writes build/layout/orcgain_core.gds. Its own configuration, signoff/orcgain_core.toml, checks the layout in KLayout's and Magic's sky130 rules, matches it to build/core/orcgain_core.spice in LVS, extracts its wiring capacitance and simulates the extracted core at tt, ss_hot and ff_cold. The table below is from one `signoff run signoff/orcgain_core.toml`, on the extracted layout.
+The core (OTA and CMFB) is drawn by layout/orcgain_core.tcl with the kit's Magic device generators, and `make layout` writes build/layout/orcgain_core.gds. Its own configuration, signoff/orcgain_core.toml, checks the layout in KLayout's and Magic's sky130 rules, matches it to build/core/orcgain_core.spice in LVS, extracts its wiring capacitance and simulates the extracted core at tt, ss_hot and ff_cold. The table below gives its one row from the CI run, on the extracted layout, and from one `signoff sim signoff/orcgain_core.toml core_gain --schematic` on the schematic.
 
-| Figure | Limit | tt | ss_hot | ff_cold |
-|---|---|---|---|---|
-| Core chord gain over +-0.8 V differential, from port voltages (dB) | 60 min | 64.7 | 63.6 | 64.7 |
+| Figure | Limit | Netlist | tt | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| Core chord gain over +-0.8 V differential, from port voltages (dB) | 60 min | extracted | 64.7 | 63.6 | 64.7 |
+| | | schematic | 64.8 | 63.7 | 64.9 |
 
-Both rule decks find no violation, and the 60 devices and 16 ports match. The extracted wiring adds 1412 fF in all. Of that, each folding node carries 114 to 120 fF and each output 96 to 99 fF, counted with their coupling to other nets. The core measures 66.2 by 174.7 um (11572 um^2). doc/orcgain_core_layout.png is its picture, made by `make picture`.
+Both rule decks find no violation, and the 60 devices and 16 ports match. The extracted wiring adds 1412 fF in all. Of that, each folding node carries 114 to 120 fF and each output 96 to 99 fF, counted with their coupling to other nets. The core measures 66.2 by 174.7 um (11572 um^2). The input pair is a common-centroid quad with dummies, the folding sources, sinks and cascodes are interdigitated with their replica devices, the halves are mirrored, and the CMFB capacitors sit symmetrically between the outputs. doc/orcgain_core_layout.png is its picture, made by `make picture`.
+
+Two planted faults are caught in the CI run. small_bootstrap enters the bootstrap capacitor of the bootstrapped switch 0.8 um square in place of 8 um, and the row switch_input misses at every corner. cap_plate_via drops the via under the Cc plates in the layout script, and LVS of the core fails.
+
+Two records are kept outside CI and typed out from their runs. `make crossings` runs each block's shortest testbench at ff, 85 C at 1.62 and 1.98 V, and at each process against the opposite passives, and writes doc/crossings.rst. Every row is met there. `make fast-change` runs the whole amplifier through both changes of fast at tt, ss_hot and ff_cold and writes doc/fast_change.rst. The first sample after ready is within 0.02 mV of its settled value, and the output common mode is within 9.8 mV of V_CMO at every phase-2 end after the rerun hold. Both records come from the extracted core. The 30-sample gain testbench was also run once at all four corners (schematic core, outside CI), and its mean minus three sigma reached -1.01% at ss_cold; the specification asks for mismatch at typical only, where it is -0.64%.
 
 ## 5. Status
 
-The first transistor-level design is complete and meets every binding row at every corner on the schematic. signoff/pending lists what is not built yet: the real-number model and its comparison, the sequencer's self-checking bench, Icarus reset test and OpenROAD flow, the core's layout key in signoff/orcgain.toml, the planted circuit and logic faults, the crossing-corner runs and the datasheet. The settling row of the specification is to be judged on the extracted core; until the core's layout key is in signoff/orcgain.toml it is judged on the schematic.
+The transistor-level design with its drawn core meets every binding row at every corner, with the core simulated from its extracted layout, and the core's own configuration signs off. signoff/pending lists what is not built yet: the real-number model and its comparison, the sequencer's self-checking bench, its Icarus reset test and OpenROAD flow, the circuit fault that moves a model figure, the logic fault and the datasheet. The noise estimate misses its stretch row.
 
 ## 6. Ports
 
@@ -103,7 +117,7 @@ clk must be at 500 kHz whenever fast is low. After fast rises, clk must stay at 
 
 ## 7. Simulation cost
 
-amplify_2m simulates 9.26 us of the whole amplifier (about 440 MOSFETs and the sequencer through d_cosim) in 74 s of CPU at tt, measured around `signoff sim` with /usr/bin/time, which is 0.13 CPU minutes per simulated microsecond. Three runs of the whole CI (.ci/run on a clean clone with an empty HOME, sign-off included) took 6.0 to 7.1 minutes of wall time and 40 to 48 CPU minutes on this machine's 8 cores.
+With the extracted core, amplify_2m simulates 9.26 us of the whole amplifier (about 440 MOSFETs and the sequencer through d_cosim) in 105 s of CPU at tt, measured around `signoff sim` with /usr/bin/time, which is 0.19 CPU minutes per simulated microsecond (0.13 on the schematic core). The CI run (.ci/run on a clean clone with an empty HOME, both configurations signed off) took 14 minutes 36 seconds of wall time and 109 CPU minutes on this machine's 8 cores.
 
 ## 8. Files
 
