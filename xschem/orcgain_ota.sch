@@ -22,15 +22,15 @@ N 100 0 3150 0 {}
 N 100 900 3150 900 {}
 
 C {sky130_fd_pr/pfet3_01v8.sym} 3070 100 0 1 {name=MPSP L=1 W=341.6 nf=28 mult=1 ad=49.532 as=53.07 pd=349.72 ps=374.7 nrd=0.0008489 nrs=0.0008489 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=vdd}
-T {14 x MPB, 140 uA, pfet_01v8
+T {14 x MPB, 130 uA, pfet_01v8
 for its output resistance} 3020 128 0 1 0.2 0.2 {}
 C {lab_pin.sym} 3090 100 0 1 {name=l15 lab=vbp}
 N 3050 70 3050 0 {}
 N 3050 130 3050 270 {}
 
 C {sky130_fd_pr/pfet3_01v8.sym} 1730 100 0 0 {name=MPSN L=1 W=341.6 nf=28 mult=1 ad=49.532 as=53.07 pd=349.72 ps=374.7 nrd=0.0008489 nrs=0.0008489 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=vdd}
-T {Vdsat 0.13 V at ss_hot, 44 mV
-above Vdsat at ss_cold (ota_op)} 1780 128 0 0 0.2 0.2 {}
+T {47 mV above Vdsat at
+ss_cold (ota_op)} 1780 128 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1710 100 0 0 {name=l8 lab=vbp}
 N 1750 70 1750 0 {}
 N 1750 130 1750 270 {}
@@ -49,7 +49,7 @@ N 1350 70 1350 0 {}
 N 1350 130 1350 670 {}
 
 C {sky130_fd_pr/pfet3_01v8.sym} 3070 300 0 1 {name=MPCP L=0.5 W=90 nf=8 mult=1 ad=13.05 as=16.3125 pd=92.32 ps=115.4 nrd=0.003222 nrs=0.003222 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=vdd}
-T {80 uA, 67 mV above Vdsat at
+T {75 uA, 70 mV above Vdsat at
 outp = 1.2 V, ss_hot (ota_op)} 3020 328 0 1 0.2 0.2 {}
 C {lab_pin.sym} 3090 300 0 1 {name=l16 lab=vbpc}
 N 3050 330 3050 470 {}
@@ -72,7 +72,7 @@ N 650 450 700 450 {}
 C {lab_pin.sym} 700 450 0 1 {name=l3 lab=vbp}
 
 C {sky130_fd_pr/pfet3_01v8.sym} 980 100 0 0 {name=MPBC L=1.2 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=vdd}
-T {long, so that MPSP keeps 81 mV
+T {long, so that MPSP keeps 87 mV
 above Vdsat at ss_hot (ota_op)} 1030 128 0 0 0.2 0.2 {}
 N 1000 70 1000 0 {}
 N 960 100 960 170 {}
@@ -82,14 +82,14 @@ N 1000 450 1050 450 {}
 C {lab_pin.sym} 1050 450 0 1 {name=l4 lab=vbpc}
 
 C {sky130_fd_pr/nfet3_01v8.sym} 3070 500 0 1 {name=MNCP L=1 W=56 nf=8 mult=1 ad=8.12 as=10.15 pd=58.32 ps=72.9 nrd=0.005179 nrs=0.005179 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=vss}
-T {80 uA, 78 mV above Vdsat at
+T {75 uA, 72 mV above Vdsat at
 outp = 0.4 V, ss_hot (ota_op)} 3020 528 0 1 0.2 0.2 {}
 C {lab_pin.sym} 3090 500 0 1 {name=l17 lab=vbnc}
 N 3050 530 3050 670 {}
 
 C {sky130_fd_pr/nfet3_01v8.sym} 1730 500 0 0 {name=MNCN L=1 W=56 nf=8 mult=1 ad=8.12 as=10.15 pd=58.32 ps=72.9 nrd=0.005179 nrs=0.005179 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=vss}
 T {as MNSN, replica MQ6
-is 1/8 of it} 1780 528 0 0 0.2 0.2 {}
+is 1/4 of it} 1780 528 0 0 0.2 0.2 {}
 N 1750 530 1750 670 {}
 
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 630 560 0 0 {name=MB1C L=0.5 W=8 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=vss}
@@ -109,19 +109,19 @@ C {lab_pin.sym} 960 700 0 0 {name=l5 lab=ibias}
 N 1000 730 1000 900 {}
 
 C {sky130_fd_pr/nfet3_01v8.sym} 3070 700 0 1 {name=MNSP L=1 W=56 nf=8 mult=1 ad=8.12 as=10.15 pd=58.32 ps=72.9 nrd=0.005179 nrs=0.005179 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=vss}
-T {sink on ctrl, 80 uA,
-Vdsat 0.13 V at ss_hot} 3020 728 0 1 0.2 0.2 {}
+T {sink on ctrl, 75 uA, 43 mV above
+Vdsat at ff_cold (ota_op)} 3020 728 0 1 0.2 0.2 {}
 C {lab_pin.sym} 3090 700 0 1 {name=l18 lab=ctrl}
 N 3050 730 3050 900 {}
 
 C {sky130_fd_pr/nfet3_01v8.sym} 1730 700 0 0 {name=MNSN L=1 W=56 nf=8 mult=1 ad=8.12 as=10.15 pd=58.32 ps=72.9 nrd=0.005179 nrs=0.005179 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=vss}
-T {replica MQ7 is 1/8 of it,
+T {replica MQ7 is 1/4 of it,
 so V_bcm follows its Vgs} 1780 728 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1710 700 0 0 {name=l11 lab=ctrl}
 N 1750 730 1750 900 {}
 
 C {sky130_fd_pr/nfet3_01v8.sym} 1330 700 0 0 {name=MNBC L=1.87 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=vss}
-T {long, so that MNSP keeps 61 mV
+T {long, so that MNSP keeps 69 mV
 above Vdsat at ss_hot (ota_op)} 1380 728 0 0 0.2 0.2 {}
 N 1310 700 1310 630 {}
 N 1310 630 1350 630 {}
@@ -131,16 +131,16 @@ N 1500 500 1710 500 {}
 C {lab_pin.sym} 1500 500 0 1 {name=l7 lab=vbnc}
 
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 2130 500 0 0 {name=MIP L=0.5 W=30 nf=4 mult=1 ad=4.35 as=6.525 pd=31.16 ps=46.74 nrd=0.009667 nrs=0.009667 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=vss}
-T {moderate inversion, gm 1.04 mS
-at tt, 0.94 mS at ss_hot (ota_op)} 2180 528 0 0 0.2 0.2 {}
+T {moderate inversion, gm 0.99 mS
+at tt, 0.89 mS at ss_hot (ota_op)} 2180 528 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2110 500 0 0 {name=l12 lab=inp}
 N 2150 470 2150 200 {}
 N 1750 200 2150 200 {}
 N 2150 530 2150 580 {}
 
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 2670 500 0 1 {name=MIN L=0.5 W=30 nf=4 mult=1 ad=4.35 as=6.525 pd=31.16 ps=46.74 nrd=0.009667 nrs=0.009667 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=vss}
-T {Vgs 0.67 V at ss_cold leaves
-the tail in saturation} 2620 528 0 1 0.2 0.2 {}
+T {leaves the tail 79 mV above
+Vdsat at ss_cold (ota_op)} 2620 528 0 1 0.2 0.2 {}
 C {lab_pin.sym} 2690 500 0 1 {name=l13 lab=inn}
 N 2650 470 2650 200 {}
 N 2650 200 3050 200 {}
