@@ -360,6 +360,7 @@ def fast_change(waves, vdd, slow_period=2e-6):
     """
     time, clk, ready, outp, outn, vcmo = need(waves, "time", "clk", "ready", "outp", "outn", "vcmo")
     rises = crossings(time, clk, vdd / 2, "rise")
+    common_mode = (outp + outn) / 2 - vcmo
     figures = {}
     change = -math.inf
     for name in ("fall", "rise"):
@@ -381,7 +382,7 @@ def fast_change(waves, vdd, slow_period=2e-6):
             raise MeasureError(f"fewer than two samples of each sign after fast's {name}")
         errors = [abs(record["vod"] - settled[record["vid"] > 0]) for record in records]
         first = next(index for index, error in enumerate(errors) if error <= BAND)
-        common = [value_at(time, (outp + outn) / 2 - vcmo, record["stop"]) for record in records]
+        common = [value_at(time, common_mode, record["stop"]) for record in records]
         figures[f"{name}_ready_low_us"] = (dropped - change) * 1e6
         figures[f"{name}_ready_high_us"] = (restored - change) * 1e6
         figures[f"{name}_first_valid"] = first + 1
