@@ -1,0 +1,82 @@
+orcgain model_amplify: whole amplifier at gain 4, for the model's agreement
+*============================================================================
+* model_amplify.sp  settled gain of the transistors at gain 4
+*============================================================================
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $ROOT/spice/orcgain.spice
+
+*----------------------------------------------------------------------------
+* Supplies and references
+*----------------------------------------------------------------------------
+vdd      vdd      0  {vdd}
+vvcmo    vcmo_src 0  0.8
+rvcmo    vcmo_src vcmo 100
+
+*----------------------------------------------------------------------------
+* Clock: 2 MHz, each phase 2 after ready stretched to 500 ns
+*----------------------------------------------------------------------------
+* Rising edges at 0.25, 0.75, 1.25 and 1.75 us wake the sequencer, which
+* releases hold at 1.75 us. The model's testbench gives the model the same
+* edges and inputs.
+vclk     clk_src  0  pwl(
++ 0      0        0.25u  0        0.251u {vdd}  0.5u   {vdd}  0.501u 0
++ 0.75u  0        0.751u {vdd}    1u     {vdd}  1.001u 0
++ 1.25u  0        1.251u {vdd}    1.5u   {vdd}  1.501u 0
++ 1.75u  0        1.751u {vdd}    2u     {vdd}  2.001u 0
++ 2.5u   0        2.501u {vdd}    2.75u  {vdd}  2.751u 0
++ 3.25u  0        3.251u {vdd} )
+rclk     clk_src  clk 100
+
+*----------------------------------------------------------------------------
+* Chip pins
+*----------------------------------------------------------------------------
+vrstn    rstn_src 0  pwl(0 0 50n 0 51n {vdd})
+rrstn    rstn_src rst_n 100
+ven      en_src   0  pwl(0 0 200n 0 201n {vdd})
+ren      en_src   en 100
+vfast    fast_src 0  {vdd}
+rfast    fast_src fast_pin 100
+vgain1   gain1_src 0 {vdd}
+rgain1   gain1_src gain1_pin 100
+vgain0   gain0_src 0 0
+rgain0   gain0_src gain0_pin 100
+
+* + full scale at 1.1 V common mode, then - full scale at 0.7 V, changed
+* while the input switches are open
+vinp     inp_src  0  pwl(0 1.2 2.1u 1.2 2.101u 0.6)
+vinn     inn_src  0  pwl(0 1.0 2.1u 1.0 2.101u 0.8)
+rinp     inp_src  inp 1k
+rinn     inn_src  inn 1k
+
+*----------------------------------------------------------------------------
+* Sequencer
+*----------------------------------------------------------------------------
+.model   pin_in   adc_bridge in_low={vdd/2} in_high={vdd/2}
+.model   pin_out  dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
+.model   sequencer d_cosim simulation="$ROOT/build/cosim/orcgain_sequencer_cosim.so"
+ainputs  [clk rst_n en gain0_pin gain1_pin fast_pin] [dclk drstn den dgain0 dgain1 dfast] pin_in
+aseq     [dfast dgain1 dgain0 den drstn dclk] [dready dfastq dgainq1 dgainq0 dhold drun] sequencer
+aoutputs [drun dhold dgainq0 dgainq1 dfastq dready] [run_q hold_q gain0_q gain1_q fast_q ready] pin_out
+rrun     run_q    run   100
+rhold    hold_q   hold  100
+rgq0     gain0_q  gain0 100
+rgq1     gain1_q  gain1 100
+rfq      fast_q   fast  100
+cready   ready    0     10f
+
+*----------------------------------------------------------------------------
+* Amplifier and ADC loads
+*----------------------------------------------------------------------------
+xdut     vdd 0 inp inn outp outn vcmo clk en run hold gain0 gain1 fast orcgain
+xloadp   outp 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xloadn   outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(clk) v(ready) v(xdut.p1) v(gain0) v(gain1) v(inp) v(inn) v(outp) v(outn)
+tran 0.5n 3.26u
+wrdata model_amplify.txt v(clk) v(ready) v(xdut.p1) v(gain0) v(gain1) v(inp) v(inn) v(outp) v(outn)
+.endc
+.end
