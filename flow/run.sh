@@ -1,0 +1,53 @@
+#!/usr/bin/env bash
+#============================================================================
+# run.sh  stock OpenROAD flow of the sequencer and its figures
+#============================================================================
+set -euo pipefail
+cd "$(dirname "$0")/.."
+root=$PWD
+work=$root/build/flow
+variant=base
+design=sky130hd/orcgain_sequencer/$variant
+
+#----------------------------------------------------------------------------
+# Tools
+#----------------------------------------------------------------------------
+test -n "${FLOW_HOME:-}" && test -f "$FLOW_HOME/Makefile" || { echo "no stock flow under FLOW_HOME" >&2; exit 1; }
+test -n "${PDK_ROOT:-}" && test -d "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib" || { echo "no sky130_fd_sc_hd under PDK_ROOT" >&2; exit 1; }
+for tool in make openroad yosys python3; do
+  command -v "$tool" > /dev/null || { echo "missing tool: $tool" >&2; exit 1; }
+done
+
+#----------------------------------------------------------------------------
+# Flow
+#----------------------------------------------------------------------------
+# Every run starts afresh, because the stock flow does not remake a stage
+# when only config.mk or the SDC has changed.
+orfs=(make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work"
+      FLOW_VARIANT="$variant" NUM_CORES=2)
+for folder in logs objects reports results; do
+  rm -rf "${work:?}/$folder/$design"
+done
+mkdir -p "$work"
+
+if ! "${orfs[@]}" finish > "$work/flow.log" 2>&1; then
+  tail -n 30 "$work/flow.log" >&2
+  echo "the stock flow failed, see build/flow/flow.log" >&2
+  exit 1
+fi
+
+#----------------------------------------------------------------------------
+# Figures
+#----------------------------------------------------------------------------
+# Setup and hold come from an OpenROAD session of our own on 6_final.odb,
+# with both Liberty corners, the flow's extracted SPEF and the project's SDC
+# (5% derates) loaded. The flow's final report gives one worst over all
+# corners and does not say which corner it is from.
+if ! "${orfs[@]}" run RUN_SCRIPT="$root/flow/slack.tcl" RUN_LOG_NAME_STEM=6_slack \
+     > "$work/slack.log" 2>&1; then
+  tail -n 30 "$work/slack.log" >&2
+  echo "the slack session failed, see build/flow/slack.log" >&2
+  exit 1
+fi
+
+python3 flow/figures.py "$work/reports/$design/6_slack.rpt" "$work/logs/$design/5_2_route.log"
