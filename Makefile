@@ -15,7 +15,7 @@ MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT     := build/layout/orcgain_core.gds
 PICTURE    := doc/orcgain_core_layout.png
 
-.PHONY: all schematics netlists core cosim layout picture test signoff typical crossings fast-change clean
+.PHONY: all schematics netlists core cosim layout picture test signoff typical crossings fast-change flow clean
 comma      := ,
 
 all: schematics netlists core cosim layout
@@ -106,6 +106,14 @@ typical: all
 signoff: all
 	signoff run $(CONFIG)
 	signoff run signoff/orcgain_core.toml
+
+#----------------------------------------------------------------------------
+# Sequencer flow
+#----------------------------------------------------------------------------
+# The stock OpenROAD flow runs into build/flow. Sign-off runs it through its
+# own bench, so it stays out of all.
+flow:
+	bash flow/run.sh
 
 #----------------------------------------------------------------------------
 # Crossings
