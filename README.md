@@ -90,9 +90,21 @@ Two planted faults are caught in the CI run. small_bootstrap enters the bootstra
 
 Two records are kept outside CI and typed out from their runs. `make crossings` runs each block's shortest testbench at ff, 85 C at 1.62 and 1.98 V, and at each process against the opposite passives, and writes doc/crossings.rst. Every row is met there. `make fast-change` runs the whole amplifier through both changes of fast at tt, ss_hot and ff_cold and writes doc/fast_change.rst. The first sample after ready is within 0.02 mV of its settled value, and the output common mode is within 9.8 mV of V_CMO at every phase-2 end after the rerun hold. Both records come from the extracted core. The 30-sample gain testbench was also run once at all four corners (schematic core, outside CI), and its mean minus three sigma reached -1.01% at ss_cold; the specification asks for mismatch at typical only, where it is -0.64%.
 
+### 4.1 Sequencer flow
+
+`make flow` runs flow/run.sh, which takes the wake-up sequencer through the stock OpenROAD flow of $FLOW_HOME on sky130_fd_sc_hd into build/flow and then prints its three figures. The flow times and repairs the design at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners together, with clk at 2 MHz and 5% early and late derates on cells and nets. Setup and hold slack are read afterwards in an OpenROAD session on the routed database with both corners, the flow's extracted parasitics and flow/orcgain_sequencer.sdc loaded. The violation count is the detailed router's last. The die is 60 by 60 um with a 50 by 50 um core, and holds 17 flip-flops, 23 logic gates, 12 buffers from port buffering and timing repair, and 4 clock buffers.
+
+The figures below come from the routed and extracted layout, in the flow bench run by `signoff sim signoff/orcgain.toml flow --corner tt`.
+
+| Figure | Limit | Value | Worst at |
+|---|---|---|---|
+| Setup slack (ns) | 0 min | 397.35 | slow, register to the hold output |
+| Hold slack (ns) | 0 min | 0.1055 | fast, gain synchroniser |
+| Detailed-route violations | 0 max | 0 | |
+
 ## 5. Status
 
-The transistor-level design with its drawn core meets every binding row at every corner, with the core simulated from its extracted layout, and the core's own configuration signs off. signoff/pending lists what is not built yet: the real-number model and its comparison, the sequencer's self-checking bench, its Icarus reset test and OpenROAD flow, the circuit fault that moves a model figure, the logic fault and the datasheet. The noise estimate misses its stretch row.
+The transistor-level design with its drawn core meets every binding row at every corner, with the core simulated from its extracted layout, and the core's own configuration signs off. signoff/pending lists what is not built yet: the real-number model and its comparison, the sequencer's self-checking bench and its Icarus reset test, the circuit fault that moves a model figure, the logic fault and the datasheet. The noise estimate misses its stretch row.
 
 ## 6. Ports
 
@@ -127,9 +139,10 @@ With the extracted core, amplify_2m simulates 9.26 us of the whole amplifier (ab
 | spice/ | hand-written levels above the leaves: orcgain_core, orcgain_sampler, orcgain |
 | rtl/ | the wake-up sequencer and its cosimulation wrapper |
 | layout/ | the Magic script that draws the core, and the script that pictures a layout |
+| flow/ | the sequencer's stock OpenROAD flow: its configuration, SDC, run script and figure reader |
 | benches/ | ngspice testbenches and measure.py, which computes their figures |
 | signoff/ | sign-off configurations of the amplifier and of the drawn core, the locked limits and the pending list |
 | tests/ | tests of the measurements and of the sequencer, and planted faults |
 | doc/ | design review findings, design failure notes, the netgen match of the drawn schematics, and the crossings and fast-change records |
 
-The Makefile builds the schematics, netlists, cosimulation library and core layout into build/ (`make all`) and names the targets `layout`, `picture`, `typical`, `test` and `signoff`, and `crossings` and `fast-change` for the records outside CI. The cosimulation wrapper is plain Verilog because ngspice's vlnggen script takes .v files only. The project uses ngspice 45, xschem, Verilator, Icarus Verilog, Yosys, Magic, netgen, KLayout (and its Python module in $PYTHON_EXE), the sky130A PDK under $PDK_ROOT and Python 3 with NumPy.
+The Makefile builds the schematics, netlists, cosimulation library and core layout into build/ (`make all`) and names the targets `layout`, `picture`, `typical`, `test` and `signoff`, `flow` for the sequencer's OpenROAD flow, and `crossings` and `fast-change` for the records outside CI. The cosimulation wrapper is plain Verilog because ngspice's vlnggen script takes .v files only. The project uses ngspice 45, xschem, Verilator, Icarus Verilog, Yosys, OpenROAD and its stock flow under $FLOW_HOME, Magic, netgen, KLayout (and its Python module in $PYTHON_EXE), the sky130A PDK under $PDK_ROOT and Python 3 with NumPy.
