@@ -4,219 +4,337 @@ K {}
 V {}
 S {}
 E {}
-T {orcgain_bias.sch  beta-multiplier bias, start-up, power-down, x1/x0.25} 0 -240 0 0 0.5 0.5 {}
-T {Typed out by xschem/gen/leaves.py from its device tables.} 0 -210 0 0 0.25 0.25 {}
-C {iopin.sym} 0 -180 0 0 {name=p1 lab=vdd}
-C {iopin.sym} 0 -160 0 0 {name=p2 lab=vss}
-C {ipin.sym} 0 -140 0 0 {name=p3 lab=en}
-C {ipin.sym} 0 -120 0 0 {name=p4 lab=fast}
-C {opin.sym} 0 -100 0 0 {name=p5 lab=ibias}
-T {Beta multiplier} 0 20 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 100 0 0 {name=M1 L=1 W=5 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 320 70 0 1 {name=l1 lab=nref}
-C {lab_pin.sym} 280 100 0 0 {name=l2 lab=nref}
-C {lab_pin.sym} 320 130 0 1 {name=l3 lab=vss}
-C {lab_pin.sym} 320 100 0 1 {name=l4 lab=vss}
-T {gm-setting device, 2 uA/um at L 1 like the input pair, gm/Id 13.7 (tt operating point)} 460 90 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1060 100 0 0 {name=M2 L=1 W=20 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1080 70 0 1 {name=l5 lab=pref}
-C {lab_pin.sym} 1040 100 0 0 {name=l6 lab=nref}
-C {lab_pin.sym} 1080 130 0 1 {name=l7 lab=degen}
-C {lab_pin.sym} 1080 100 0 1 {name=l8 lab=vss}
-T {K = 4 against M1} 1220 90 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 1820 100 0 0 {name=R1 W=1.41 L=30 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1820 70 0 1 {name=l9 lab=degen}
-C {lab_pin.sym} 1820 130 0 1 {name=l10 lab=vss}
-C {lab_pin.sym} 1800 100 0 0 {name=l11 lab=vss}
-T {sets 10.5 uA at tt (startup bench)} 1980 90 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2580 100 0 0 {name=M3 L=2 W=64 nf=1 mult=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 nrd=0.004531 nrs=0.004531 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2600 70 0 1 {name=l12 lab=vdd}
-C {lab_pin.sym} 2560 100 0 0 {name=l13 lab=pref}
-C {lab_pin.sym} 2600 130 0 1 {name=l14 lab=mid3}
-C {lab_pin.sym} 2600 100 0 1 {name=l15 lab=vdd}
-T {four 2.5 uA units, Vds 0.17 to 0.26 V over the corners (operating point)} 2740 90 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 340 0 0 {name=M3C L=1 W=32 nf=1 mult=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 nrd=0.009062 nrs=0.009062 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 320 310 0 1 {name=l16 lab=mid3}
-C {lab_pin.sym} 280 340 0 0 {name=l17 lab=pcas}
-C {lab_pin.sym} 320 370 0 1 {name=l18 lab=nref}
-C {lab_pin.sym} 320 340 0 1 {name=l19 lab=vdd}
-T {four cascode units} 460 330 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1060 340 0 0 {name=M4 L=2 W=64 nf=1 mult=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 nrd=0.004531 nrs=0.004531 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1080 310 0 1 {name=l20 lab=vdd}
-C {lab_pin.sym} 1040 340 0 0 {name=l21 lab=pref}
-C {lab_pin.sym} 1080 370 0 1 {name=l22 lab=mid4}
-C {lab_pin.sym} 1080 340 0 1 {name=l23 lab=vdd}
-T {matches M3} 1220 330 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1820 340 0 0 {name=M4C L=1 W=32 nf=1 mult=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 nrd=0.009062 nrs=0.009062 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1840 310 0 1 {name=l24 lab=mid4}
-C {lab_pin.sym} 1800 340 0 0 {name=l25 lab=pcas}
-C {lab_pin.sym} 1840 370 0 1 {name=l26 lab=pref}
-C {lab_pin.sym} 1840 340 0 1 {name=l27 lab=vdd}
-T {low-voltage diode, 0.28 V across it at ss_hot (operating point)} 1980 330 0 0 0.15 0.15 {}
-T {Cascode bias} 0 500 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 580 0 0 {name=M5 L=2 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 320 550 0 1 {name=l28 lab=vdd}
-C {lab_pin.sym} 280 580 0 0 {name=l29 lab=pcas}
-C {lab_pin.sym} 320 610 0 1 {name=l30 lab=pcas}
-C {lab_pin.sym} 320 580 0 1 {name=l31 lab=vdd}
-T {W/L 1/32 of a unit, sets the Vds of the unit sources} 460 570 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1060 580 0 0 {name=M6 L=1 W=1.25 nf=1 mult=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 nrd=0.232 nrs=0.232 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1080 550 0 1 {name=l32 lab=pcas}
-C {lab_pin.sym} 1040 580 0 0 {name=l33 lab=nref}
-C {lab_pin.sym} 1080 610 0 1 {name=l34 lab=vss}
-C {lab_pin.sym} 1080 580 0 1 {name=l35 lab=vss}
-T {quarter of M1, 2.3 uA (tt operating point)} 1220 570 0 0 0.15 0.15 {}
-T {Output units} 0 740 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 820 0 0 {name=M7A L=2 W=16 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.01812 nrs=0.01812 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 320 790 0 1 {name=l36 lab=vdd}
-C {lab_pin.sym} 280 820 0 0 {name=l37 lab=pref}
-C {lab_pin.sym} 320 850 0 1 {name=l38 lab=leg0}
-C {lab_pin.sym} 320 820 0 1 {name=l39 lab=vdd}
-T {2.5 uA unit, Vdsat 0.13 V at ss_hot (operating point)} 460 810 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1060 820 0 0 {name=M8A L=1 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1080 790 0 1 {name=l40 lab=leg0}
-C {lab_pin.sym} 1040 820 0 0 {name=l41 lab=pcas}
-C {lab_pin.sym} 1080 850 0 1 {name=l42 lab=ibias}
-C {lab_pin.sym} 1080 820 0 1 {name=l43 lab=vdd}
-T {holds the output within 0.8% from 0.3 V to vdd - 0.4 V (DC sweep, every corner)} 1220 810 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1820 820 0 0 {name=M7B L=2 W=16 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.01812 nrs=0.01812 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1840 790 0 1 {name=l44 lab=vdd}
-C {lab_pin.sym} 1800 820 0 0 {name=l45 lab=pref}
-C {lab_pin.sym} 1840 850 0 1 {name=l46 lab=leg1}
-C {lab_pin.sym} 1840 820 0 1 {name=l47 lab=vdd}
-T {same unit as M7A} 1980 810 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2580 820 0 0 {name=M8B L=1 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2600 790 0 1 {name=l48 lab=leg1}
-C {lab_pin.sym} 2560 820 0 0 {name=l49 lab=pcas_fast}
-C {lab_pin.sym} 2600 850 0 1 {name=l50 lab=ibias}
-C {lab_pin.sym} 2600 820 0 1 {name=l51 lab=vdd}
-T {units B to D turn off at fast = 0} 2740 810 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1060 0 0 {name=M7C L=2 W=16 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.01812 nrs=0.01812 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 320 1030 0 1 {name=l52 lab=vdd}
-C {lab_pin.sym} 280 1060 0 0 {name=l53 lab=pref}
-C {lab_pin.sym} 320 1090 0 1 {name=l54 lab=leg2}
-C {lab_pin.sym} 320 1060 0 1 {name=l55 lab=vdd}
-T {same unit as M7A} 460 1050 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1060 1060 0 0 {name=M8C L=1 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1080 1030 0 1 {name=l56 lab=leg2}
-C {lab_pin.sym} 1040 1060 0 0 {name=l57 lab=pcas_fast}
-C {lab_pin.sym} 1080 1090 0 1 {name=l58 lab=ibias}
-C {lab_pin.sym} 1080 1060 0 1 {name=l59 lab=vdd}
-T {same as M8B} 1220 1050 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1820 1060 0 0 {name=M7D L=2 W=16 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.01812 nrs=0.01812 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1840 1030 0 1 {name=l60 lab=vdd}
-C {lab_pin.sym} 1800 1060 0 0 {name=l61 lab=pref}
-C {lab_pin.sym} 1840 1090 0 1 {name=l62 lab=leg3}
-C {lab_pin.sym} 1840 1060 0 1 {name=l63 lab=vdd}
-T {same unit as M7A} 1980 1050 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2580 1060 0 0 {name=M8D L=1 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2600 1030 0 1 {name=l64 lab=leg3}
-C {lab_pin.sym} 2560 1060 0 0 {name=l65 lab=pcas_fast}
-C {lab_pin.sym} 2600 1090 0 1 {name=l66 lab=ibias}
-C {lab_pin.sym} 2600 1060 0 1 {name=l67 lab=vdd}
-T {same as M8B} 2740 1050 0 0 0.15 0.15 {}
-T {Range switch} 0 1220 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 1300 0 0 {name=M9 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 320 1270 0 1 {name=l68 lab=pcas_fast}
-C {lab_pin.sym} 280 1300 0 0 {name=l69 lab=fast}
-C {lab_pin.sym} 320 1330 0 1 {name=l70 lab=pcas}
-C {lab_pin.sym} 320 1300 0 1 {name=l71 lab=vss}
-T {low threshold, pcas is 0.68 V at ss_cold} 460 1290 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1060 1300 0 0 {name=M10 L=0.35 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1080 1270 0 1 {name=l72 lab=pcas}
-C {lab_pin.sym} 1040 1300 0 0 {name=l73 lab=fastb}
-C {lab_pin.sym} 1080 1330 0 1 {name=l74 lab=pcas_fast}
-C {lab_pin.sym} 1080 1300 0 1 {name=l75 lab=vdd}
-T {minimum L of the lvt PMOS} 1220 1290 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1820 1300 0 0 {name=M11 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1840 1270 0 1 {name=l76 lab=vdd}
-C {lab_pin.sym} 1800 1300 0 0 {name=l77 lab=fast}
-C {lab_pin.sym} 1840 1330 0 1 {name=l78 lab=pcas_fast}
-C {lab_pin.sym} 1840 1300 0 1 {name=l79 lab=vdd}
-T {pulls pcas_fast to vdd at fast = 0} 1980 1290 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2580 1300 0 0 {name=M12 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2600 1270 0 1 {name=l80 lab=fastb}
-C {lab_pin.sym} 2560 1300 0 0 {name=l81 lab=fast}
-C {lab_pin.sym} 2600 1330 0 1 {name=l82 lab=vss}
-C {lab_pin.sym} 2600 1300 0 1 {name=l83 lab=vss}
-T {L 0.5 to cut leakage, 37 nA at ff 85 C with L 0.15 (power-down run)} 2740 1290 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 1540 0 0 {name=M13 L=0.5 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 1510 0 1 {name=l84 lab=vdd}
-C {lab_pin.sym} 280 1540 0 0 {name=l85 lab=fast}
-C {lab_pin.sym} 320 1570 0 1 {name=l86 lab=fastb}
-C {lab_pin.sym} 320 1540 0 1 {name=l87 lab=vdd}
-T {pairs with M12} 460 1530 0 0 0.15 0.15 {}
-T {Power-down} 0 1700 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1780 0 0 {name=M14 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 1750 0 1 {name=l88 lab=enb}
-C {lab_pin.sym} 280 1780 0 0 {name=l89 lab=en}
-C {lab_pin.sym} 320 1810 0 1 {name=l90 lab=vss}
-C {lab_pin.sym} 320 1780 0 1 {name=l91 lab=vss}
-T {L 0.5 to cut leakage in power-down} 460 1770 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1060 1780 0 0 {name=M15 L=0.5 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1080 1750 0 1 {name=l92 lab=vdd}
-C {lab_pin.sym} 1040 1780 0 0 {name=l93 lab=en}
-C {lab_pin.sym} 1080 1810 0 1 {name=l94 lab=enb}
-C {lab_pin.sym} 1080 1780 0 1 {name=l95 lab=vdd}
-T {pairs with M14} 1220 1770 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1820 1780 0 0 {name=M16 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1840 1750 0 1 {name=l96 lab=nref}
-C {lab_pin.sym} 1800 1780 0 0 {name=l97 lab=enb}
-C {lab_pin.sym} 1840 1810 0 1 {name=l98 lab=vss}
-C {lab_pin.sym} 1840 1780 0 1 {name=l99 lab=vss}
-T {holds nref at vss while en is low} 1980 1770 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2580 1780 0 0 {name=M17 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2600 1750 0 1 {name=l100 lab=vdd}
-C {lab_pin.sym} 2560 1780 0 0 {name=l101 lab=en}
-C {lab_pin.sym} 2600 1810 0 1 {name=l102 lab=pref}
-C {lab_pin.sym} 2600 1780 0 1 {name=l103 lab=vdd}
-T {holds pref at vdd} 2740 1770 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 2020 0 0 {name=M18 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 1990 0 1 {name=l104 lab=vdd}
-C {lab_pin.sym} 280 2020 0 0 {name=l105 lab=en}
-C {lab_pin.sym} 320 2050 0 1 {name=l106 lab=pcas}
-C {lab_pin.sym} 320 2020 0 1 {name=l107 lab=vdd}
-T {holds pcas and pcas_fast at vdd} 460 2010 0 0 0.15 0.15 {}
-T {Start-up} 0 2180 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 2260 0 0 {name=M19 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 2230 0 1 {name=l108 lab=vdd}
-C {lab_pin.sym} 280 2260 0 0 {name=l109 lab=enb}
-C {lab_pin.sym} 320 2290 0 1 {name=l110 lab=kick_supply}
-C {lab_pin.sym} 320 2260 0 1 {name=l111 lab=vdd}
-T {cuts the pull-up while en is low} 460 2250 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1060 2260 0 0 {name=M20 L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1080 2230 0 1 {name=l112 lab=kick_supply}
-C {lab_pin.sym} 1040 2260 0 0 {name=l113 lab=vss}
-C {lab_pin.sym} 1080 2290 0 1 {name=l114 lab=kick}
-C {lab_pin.sym} 1080 2260 0 1 {name=l115 lab=vdd}
-T {weak pull-up, 0.54 uA once running (tt operating point)} 1220 2250 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1820 2260 0 0 {name=M21 L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1840 2230 0 1 {name=l116 lab=kick}
-C {lab_pin.sym} 1800 2260 0 0 {name=l117 lab=nref}
-C {lab_pin.sym} 1840 2290 0 1 {name=l118 lab=vss}
-C {lab_pin.sym} 1840 2260 0 1 {name=l119 lab=vss}
-T {a fifth of M1, sinks about 2 uA, far above M20} 1980 2250 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2580 2260 0 0 {name=M22 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2600 2230 0 1 {name=l120 lab=vdd}
-C {lab_pin.sym} 2560 2260 0 0 {name=l121 lab=kick}
-C {lab_pin.sym} 2600 2290 0 1 {name=l122 lab=nref}
-C {lab_pin.sym} 2600 2260 0 1 {name=l123 lab=vss}
-T {follower lifts nref while kick is high, L 1 limits the kick} 2740 2250 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 2500 0 0 {name=M23 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 2470 0 1 {name=l124 lab=pref}
-C {lab_pin.sym} 280 2500 0 0 {name=l125 lab=kick}
-C {lab_pin.sym} 320 2530 0 1 {name=l126 lab=vss}
-C {lab_pin.sym} 320 2500 0 1 {name=l127 lab=vss}
-T {pulls pref down, start-up took 0.47 us at ss_hot without it (startup bench)} 460 2490 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1060 2500 0 0 {name=M24 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1080 2470 0 1 {name=l128 lab=pcas}
-C {lab_pin.sym} 1040 2500 0 0 {name=l129 lab=kick}
-C {lab_pin.sym} 1080 2530 0 1 {name=l130 lab=vss}
-C {lab_pin.sym} 1080 2500 0 1 {name=l131 lab=vss}
-T {pulls pcas down so the cascodes conduct at once} 1220 2490 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1820 2500 0 0 {name=M25 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1840 2470 0 1 {name=l132 lab=kick}
-C {lab_pin.sym} 1800 2500 0 0 {name=l133 lab=enb}
-C {lab_pin.sym} 1840 2530 0 1 {name=l134 lab=vss}
-C {lab_pin.sym} 1840 2500 0 1 {name=l135 lab=vss}
-T {holds kick low while en is low} 1980 2490 0 0 0.15 0.15 {}
+T {orcgain_bias.sch  beta-multiplier bias with start-up and power-down} 100 -220 0 0 0.6 0.6 {}
+T {Power-down} 300 -90 0 0 0.4 0.4 {}
+T {Start-up} 700 -90 0 0 0.4 0.4 {}
+T {Beta multiplier} 2150 -90 0 0 0.4 0.4 {}
+T {Cascode bias} 3600 -90 0 0 0.4 0.4 {}
+T {Range switch} 4250 -90 0 0 0.4 0.4 {}
+T {Output units, x1 or x0.25} 5500 -90 0 0 0.4 0.4 {}
+C {iopin.sym} 100 0 0 1 {name=p1 lab=vdd}
+C {iopin.sym} 100 1000 0 1 {name=p2 lab=vss}
+C {ipin.sym} 140 500 0 0 {name=p3 lab=en}
+C {ipin.sym} 140 560 0 0 {name=p4 lab=fast}
+C {opin.sym} 6800 600 0 0 {name=p5 lab=ibias}
+N 100 0 400 0 {}
+N 400 0 800 0 {}
+N 800 0 1400 0 {}
+N 1400 0 2500 0 {}
+N 2500 0 3000 0 {}
+N 3000 0 3300 0 {}
+N 3300 0 3700 0 {}
+N 3700 0 4000 0 {}
+N 4000 0 4400 0 {}
+N 4400 0 5200 0 {}
+N 5200 0 5600 0 {}
+N 5600 0 5900 0 {}
+N 5900 0 6200 0 {}
+N 6200 0 6500 0 {}
+N 100 1000 400 1000 {}
+N 400 1000 800 1000 {}
+N 800 1000 1100 1000 {}
+N 1100 1000 1400 1000 {}
+N 1400 1000 1700 1000 {}
+N 1700 1000 2200 1000 {}
+N 2200 1000 2500 1000 {}
+N 2500 1000 2940 1000 {}
+N 2940 1000 3000 1000 {}
+N 3000 1000 4000 1000 {}
+N 4000 1000 4400 1000 {}
+
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 2520 750 0 1 {name=M1 L=1 W=5 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=vss}
+T {gm-setting device, 2 uA/um at
+L 1 like the input pair, gm/Id
+13.7 (tt operating point)} 2560 790 0 0 0.2 0.2 {}
+N 2500 780 2500 1000 {}
+N 2540 750 2600 750 {}
+N 2600 750 2960 750 {}
+N 2500 650 2600 650 {}
+N 2600 650 2600 750 {}
+
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 2980 750 0 0 {name=M2 L=1 W=20 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=vss}
+T {K = 4 against M1} 3050 790 0 0 0.2 0.2 {}
+N 3000 780 3000 815 {}
+N 3000 815 3000 850 {}
+C {lab_pin.sym} 3000 815 0 1 {name=l1 lab=degen}
+
+C {sky130_fd_pr/res_high_po.sym} 3000 880 0 0 {name=R1 W=1.41 L=30 model=res_high_po spiceprefix=X mult=1}
+T {sets 10.5 uA at tt
+(startup bench)} 3080 905 0 0 0.2 0.2 {}
+N 3000 910 3000 1000 {}
+N 2980 880 2940 880 {}
+N 2940 880 2940 1000 {}
+
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 2520 120 0 1 {name=M3 L=2 W=64 nf=1 mult=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 nrd=0.004531 nrs=0.004531 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=vdd}
+T {four 2.5 uA units, Vds 0.17
+to 0.26 V over the corners
+(operating point)} 2470 148 0 1 0.2 0.2 {}
+N 2500 90 2500 0 {}
+N 2540 120 2800 120 {}
+N 2800 120 2960 120 {}
+N 2500 150 2500 210 {}
+N 2500 210 2500 270 {}
+C {lab_pin.sym} 2500 210 0 1 {name=l2 lab=mid3}
+
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 2480 300 0 0 {name=M3C L=1 W=32 nf=1 mult=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 nrd=0.009062 nrs=0.009062 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=vdd}
+T {four cascode units} 2530 328 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2460 300 0 0 {name=l3 lab=pcas}
+N 2500 330 2500 600 {}
+N 2500 600 2500 650 {}
+N 2500 650 2500 720 {}
+
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 2980 120 0 0 {name=M4 L=2 W=64 nf=1 mult=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 nrd=0.004531 nrs=0.004531 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=vdd}
+T {matches M3} 3030 148 0 0 0.2 0.2 {}
+N 3000 90 3000 0 {}
+N 3000 150 3000 210 {}
+N 3000 210 3000 270 {}
+C {lab_pin.sym} 3000 210 0 0 {name=l4 lab=mid4}
+
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 3020 300 0 1 {name=M4C L=1 W=32 nf=1 mult=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 nrd=0.009062 nrs=0.009062 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=vdd}
+T {low-voltage diode, 0.28 V
+across it at ss_hot
+(operating point)} 3050 440 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3040 300 0 1 {name=l5 lab=pcas}
+N 3000 330 3000 400 {}
+N 3000 400 3000 500 {}
+N 3000 500 3000 720 {}
+N 2800 120 2800 400 {}
+N 2800 400 3000 400 {}
+
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 3980 120 0 0 {name=M5 L=2 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=vdd}
+T {W/L 1/32 of a unit, sets the
+Vds of the unit sources} 4030 148 0 0 0.2 0.2 {}
+N 4000 90 4000 0 {}
+N 3960 120 3920 120 {}
+N 3920 120 3920 220 {}
+N 3920 220 4000 220 {}
+N 4000 150 4000 220 {}
+N 4000 220 4000 500 {}
+N 4000 500 4000 720 {}
+C {lab_pin.sym} 4000 500 0 1 {name=l6 lab=pcas}
+
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 3980 750 0 0 {name=M6 L=1 W=1.25 nf=1 mult=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 nrd=0.232 nrs=0.232 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=vss}
+T {quarter of M1, 2.3 uA
+(tt operating point)} 4030 778 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3960 750 0 0 {name=l7 lab=nref}
+N 4000 780 4000 1000 {}
+
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 5580 150 0 0 {name=M7A L=2 W=16 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.01812 nrs=0.01812 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=vdd}
+T {2.5 uA unit, Vdsat 0.13 V
+at ss_hot
+(operating point)} 5630 178 0 0 0.2 0.2 {}
+C {lab_pin.sym} 5560 150 0 0 {name=l8 lab=pref}
+N 5600 120 5600 0 {}
+N 5600 180 5600 250 {}
+N 5600 250 5600 320 {}
+C {lab_pin.sym} 5600 250 0 1 {name=l9 lab=leg0}
+
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 5580 350 0 0 {name=M8A L=1 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=vdd}
+T {holds the output within
+0.8% from 0.3 V to vdd
+- 0.4 V (DC sweep, every
+corner)} 5630 378 0 0 0.2 0.2 {}
+C {lab_pin.sym} 5560 350 0 0 {name=l10 lab=pcas}
+N 5600 380 5600 600 {}
+
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 5880 150 0 0 {name=M7B L=2 W=16 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.01812 nrs=0.01812 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=vdd}
+T {same unit as M7A} 5930 178 0 0 0.2 0.2 {}
+C {lab_pin.sym} 5860 150 0 0 {name=l11 lab=pref}
+N 5900 120 5900 0 {}
+N 5900 180 5900 250 {}
+N 5900 250 5900 320 {}
+C {lab_pin.sym} 5900 250 0 1 {name=l12 lab=leg1}
+
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 5880 350 0 0 {name=M8B L=1 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=vdd}
+T {units B to D turn off at
+fast = 0} 5930 378 0 0 0.2 0.2 {}
+C {lab_pin.sym} 5860 350 0 0 {name=l13 lab=pcas_fast}
+N 5900 380 5900 600 {}
+
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 6180 150 0 0 {name=M7C L=2 W=16 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.01812 nrs=0.01812 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=vdd}
+T {same unit as M7A} 6230 178 0 0 0.2 0.2 {}
+C {lab_pin.sym} 6160 150 0 0 {name=l14 lab=pref}
+N 6200 120 6200 0 {}
+N 6200 180 6200 250 {}
+N 6200 250 6200 320 {}
+C {lab_pin.sym} 6200 250 0 1 {name=l15 lab=leg2}
+
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 6180 350 0 0 {name=M8C L=1 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=vdd}
+T {same as M8B} 6230 378 0 0 0.2 0.2 {}
+C {lab_pin.sym} 6160 350 0 0 {name=l16 lab=pcas_fast}
+N 6200 380 6200 600 {}
+
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 6480 150 0 0 {name=M7D L=2 W=16 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.01812 nrs=0.01812 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=vdd}
+T {same unit as M7A} 6530 178 0 0 0.2 0.2 {}
+C {lab_pin.sym} 6460 150 0 0 {name=l17 lab=pref}
+N 6500 120 6500 0 {}
+N 6500 180 6500 250 {}
+N 6500 250 6500 320 {}
+C {lab_pin.sym} 6500 250 0 1 {name=l18 lab=leg3}
+
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 6480 350 0 0 {name=M8D L=1 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=vdd}
+T {same as M8B} 6530 378 0 0 0.2 0.2 {}
+C {lab_pin.sym} 6460 350 0 0 {name=l19 lab=pcas_fast}
+N 6500 380 6500 600 {}
+
+N 5600 600 5900 600 {}
+N 5900 600 6200 600 {}
+N 6200 600 6500 600 {}
+N 6500 600 6800 600 {}
+
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 4900 670 1 1 {name=M9 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=vss}
+T {low threshold, pcas is 0.68 V at
+ss_cold} 4960 718 0 0 0.2 0.2 {}
+N 4900 690 4900 730 {}
+N 4900 730 4820 730 {}
+C {lab_pin.sym} 4820 730 0 0 {name=l20 lab=fast}
+N 4760 650 4870 650 {}
+N 4930 650 5040 650 {}
+
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 4900 330 3 1 {name=M10 L=0.35 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=vdd}
+T {minimum L of the lvt PMOS} 4960 258 0 0 0.2 0.2 {}
+N 4900 310 4900 270 {}
+N 4900 270 4820 270 {}
+C {lab_pin.sym} 4820 270 0 0 {name=l21 lab=fastb}
+N 4760 350 4870 350 {}
+N 4930 350 5040 350 {}
+N 4760 350 4760 500 {}
+N 4760 500 4760 650 {}
+N 5040 350 5040 500 {}
+N 5040 500 5040 650 {}
+N 4700 500 4760 500 {}
+C {lab_pin.sym} 4700 500 0 0 {name=l22 lab=pcas}
+
+C {sky130_fd_pr/pfet3_01v8.sym} 5180 200 0 0 {name=M11 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=vdd}
+T {pulls pcas_fast to vdd
+at fast = 0} 5230 228 0 0 0.2 0.2 {}
+C {lab_pin.sym} 5160 200 0 0 {name=l23 lab=fast}
+N 5200 170 5200 0 {}
+N 5200 230 5200 500 {}
+N 5040 500 5200 500 {}
+N 5200 500 5280 500 {}
+C {lab_pin.sym} 5280 500 0 1 {name=l24 lab=pcas_fast}
+
+C {sky130_fd_pr/nfet3_01v8.sym} 4380 750 0 0 {name=M12 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=vss}
+T {L 0.5 to cut leakage,
+37 nA at ff 85 C with
+L 0.15 (power-down run)} 4430 778 0 0 0.2 0.2 {}
+N 4400 780 4400 1000 {}
+
+C {sky130_fd_pr/pfet3_01v8.sym} 4380 250 0 0 {name=M13 L=0.5 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=vdd}
+T {pairs with M12} 4430 278 0 0 0.2 0.2 {}
+N 4400 220 4400 0 {}
+N 4400 280 4400 500 {}
+N 4400 500 4400 720 {}
+N 4400 500 4480 500 {}
+C {lab_pin.sym} 4480 500 0 1 {name=l25 lab=fastb}
+N 4360 250 4300 250 {}
+N 4300 250 4300 500 {}
+N 4300 500 4300 750 {}
+N 4300 750 4360 750 {}
+N 4300 500 4220 500 {}
+C {lab_pin.sym} 4220 500 0 0 {name=l26 lab=fast}
+
+C {sky130_fd_pr/nfet3_01v8.sym} 380 750 0 0 {name=M14 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=vss}
+T {L 0.5 to cut leakage in
+power-down} 430 778 0 0 0.2 0.2 {}
+N 400 780 400 1000 {}
+
+C {sky130_fd_pr/pfet3_01v8.sym} 380 250 0 0 {name=M15 L=0.5 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=vdd}
+T {pairs with M14} 430 278 0 0 0.2 0.2 {}
+N 400 220 400 0 {}
+N 400 280 400 500 {}
+N 400 500 400 720 {}
+N 400 500 480 500 {}
+C {lab_pin.sym} 480 500 0 1 {name=l27 lab=enb}
+N 360 250 300 250 {}
+N 300 250 300 500 {}
+N 300 500 300 750 {}
+N 300 750 360 750 {}
+N 140 500 300 500 {}
+
+C {sky130_fd_pr/nfet3_01v8.sym} 2180 750 0 0 {name=M16 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=vss}
+T {holds nref at vss while
+en is low} 2230 778 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2160 750 0 0 {name=l28 lab=enb}
+N 2200 780 2200 1000 {}
+N 2200 720 2200 600 {}
+N 2200 600 2500 600 {}
+C {lab_pin.sym} 2200 600 0 0 {name=l29 lab=nref}
+
+C {sky130_fd_pr/pfet3_01v8.sym} 3280 120 0 0 {name=M17 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=vdd}
+T {holds pref at vdd} 3330 148 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3260 120 0 0 {name=l30 lab=en}
+N 3300 90 3300 0 {}
+N 3300 150 3300 500 {}
+N 3300 500 3000 500 {}
+C {lab_pin.sym} 3300 500 0 1 {name=l31 lab=pref}
+
+C {sky130_fd_pr/pfet3_01v8.sym} 3680 120 0 0 {name=M18 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=vdd}
+T {holds pcas and pcas_fast
+at vdd} 3730 148 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3660 120 0 0 {name=l32 lab=en}
+N 3700 90 3700 0 {}
+N 3700 150 3700 500 {}
+N 3700 500 4000 500 {}
+
+C {sky130_fd_pr/pfet3_01v8.sym} 780 120 0 0 {name=M19 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=vdd}
+T {cuts the pull-up while
+en is low} 830 148 0 0 0.2 0.2 {}
+C {lab_pin.sym} 760 120 0 0 {name=l33 lab=enb}
+N 800 90 800 0 {}
+N 800 150 800 210 {}
+N 800 210 800 270 {}
+C {lab_pin.sym} 800 210 0 1 {name=l34 lab=kick_supply}
+
+C {sky130_fd_pr/pfet3_01v8.sym} 780 300 0 0 {name=M20 L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=vdd}
+T {weak pull-up, 0.54 uA
+once running
+(tt operating point)} 830 328 0 0 0.2 0.2 {}
+C {lab_pin.sym} 760 300 0 0 {name=l35 lab=vss}
+N 800 330 800 600 {}
+N 800 600 800 720 {}
+C {lab_pin.sym} 800 600 0 0 {name=l36 lab=kick}
+
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 780 750 0 0 {name=M21 L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=vss}
+T {a fifth of M1, sinks
+about 2 uA, far above
+M20} 830 778 0 0 0.2 0.2 {}
+C {lab_pin.sym} 760 750 0 0 {name=l37 lab=nref}
+N 800 780 800 1000 {}
+N 800 600 1100 600 {}
+N 1100 600 1360 600 {}
+N 1360 600 1660 600 {}
+
+C {sky130_fd_pr/nfet3_01v8.sym} 1380 350 0 0 {name=M22 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=vss}
+T {follower lifts nref while
+kick is high, L 1 limits
+the kick} 1430 378 0 0 0.2 0.2 {}
+N 1400 320 1400 0 {}
+N 1360 350 1360 600 {}
+N 1360 600 1360 800 {}
+N 1400 380 1400 480 {}
+C {lab_pin.sym} 1400 480 0 1 {name=l38 lab=nref}
+
+C {sky130_fd_pr/nfet3_01v8.sym} 1380 800 0 0 {name=M23 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=vss}
+T {pulls pref down, start-up
+took 0.47 us at ss_hot
+without it (startup bench)} 1430 828 0 0 0.2 0.2 {}
+N 1400 770 1400 700 {}
+C {lab_pin.sym} 1400 700 0 1 {name=l39 lab=pref}
+N 1400 830 1400 1000 {}
+
+C {sky130_fd_pr/nfet3_01v8.sym} 1680 800 0 0 {name=M24 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=vss}
+T {pulls pcas down so the
+cascodes conduct at once} 1730 828 0 0 0.2 0.2 {}
+N 1660 800 1660 600 {}
+N 1700 770 1700 700 {}
+C {lab_pin.sym} 1700 700 0 1 {name=l40 lab=pcas}
+N 1700 830 1700 1000 {}
+
+C {sky130_fd_pr/nfet3_01v8.sym} 1080 750 0 0 {name=M25 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=vss}
+T {holds kick low while
+en is low} 1130 778 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1060 750 0 0 {name=l41 lab=enb}
+N 1100 600 1100 720 {}
+N 1100 780 1100 1000 {}
