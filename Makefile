@@ -23,9 +23,9 @@ all: schematics netlists core cosim layout
 #----------------------------------------------------------------------------
 # Leaf schematics
 #----------------------------------------------------------------------------
-# The bias, clock generator and switches are typed out from device tables.
-# A fresh copy goes to build/gen, and sign-off checks that it equals the
-# committed one. The OTA and CMFB are drawn by hand.
+# The clock generator is typed out as a regular array of gates. A fresh copy
+# goes to build/gen, and sign-off checks that it equals the committed one.
+# The other leaves are drawn by hand.
 schematics: build/gen/.done
 
 build/gen/.done: $(GENERATOR)

@@ -9,15 +9,11 @@ contact spacing.
 
 KIT = "sky130_fd_pr"
 NMOS = "nfet_01v8"
-NMOS_LVT = "nfet_01v8_lvt"
 PMOS = "pfet_01v8"
-PMOS_LVT = "pfet_01v8_lvt"
 
 # pin offsets from a symbol's origin at rotation 0
 MOS_PINS = {"nfet": {"d": (20, -30), "g": (-20, 0), "s": (20, 30), "b": (20, 0)},
             "pfet": {"s": (20, -30), "g": (-20, 0), "d": (20, 30), "b": (20, 0)}}
-CAP_PINS = {"c0": (0, -30), "c1": (0, 30)}
-RES_PINS = {"p": (0, -30), "m": (0, 30), "b": (-20, 0)}
 DIFFUSION = 0.29
 
 
@@ -48,13 +44,7 @@ class Sheet:
         self.groups[-1][1].append(item)
 
     def mos(self, name, model, drain, gate, source, body, width, length, note=""):
-        self._add(("mos", name, model, {"d": drain, "g": gate, "s": source, "b": body}, width, length, note))
-
-    def cap(self, name, top, bottom, width, length, note=""):
-        self._add(("cap", name, "cap_mim_m3_1", {"c0": top, "c1": bottom}, width, length, note))
-
-    def res(self, name, plus, minus, body, width, length, note=""):
-        self._add(("res", name, "res_high_po", {"p": plus, "m": minus, "b": body}, width, length, note))
+        self._add((name, model, {"d": drain, "g": gate, "s": source, "b": body}, width, length, note))
 
     def text(self, columns=4, pitch_x=760, pitch_y=240):
         lines = ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}",
@@ -67,29 +57,19 @@ class Sheet:
         for title, items in self.groups:
             if title:
                 lines.append(f"T {{{title}}} 0 {row * pitch_y + 20} 0 0 0.4 0.4 {{}}")
-            for slot, (kind, name, model, pins, width, length, note) in enumerate(items):
+            for slot, (name, model, pins, width, length, note) in enumerate(items):
                 if slot and slot % columns == 0:
                     row += 1
                 x = 300 + pitch_x * (slot % columns)
                 y = 100 + pitch_y * row
-                if kind == "mos":
-                    area = number(width * DIFFUSION)
-                    perimeter = number(2 * (width + DIFFUSION))
-                    lines.append(
-                        f"C {{{KIT}/{model}.sym}} {x} {y} 0 0 {{name={name} L={number(length)} W={number(width)} "
-                        f"nf=1 mult=1 ad={area} as={area} pd={perimeter} ps={perimeter} "
-                        f"nrd={squares(DIFFUSION / width)} nrs={squares(DIFFUSION / width)} sa=0 sb=0 sd=0 "
-                        f"model={model} spiceprefix=X}}")
-                    offsets = MOS_PINS[model[:4]]
-                elif kind == "cap":
-                    lines.append(f"C {{{KIT}/cap_mim_m3_1.sym}} {x} {y} 0 0 {{name={name} model=cap_mim_m3_1 "
-                                 f"W={number(width)} L={number(length)} MF=1 spiceprefix=X}}")
-                    offsets = CAP_PINS
-                else:
-                    lines.append(f"C {{{KIT}/res_high_po.sym}} {x} {y} 0 0 {{name={name} W={number(width)} "
-                                 f"L={number(length)} model=res_high_po spiceprefix=X mult=1}}")
-                    offsets = RES_PINS
-                for pin, (dx, dy) in offsets.items():
+                area = number(width * DIFFUSION)
+                perimeter = number(2 * (width + DIFFUSION))
+                lines.append(
+                    f"C {{{KIT}/{model}.sym}} {x} {y} 0 0 {{name={name} L={number(length)} W={number(width)} "
+                    f"nf=1 mult=1 ad={area} as={area} pd={perimeter} ps={perimeter} "
+                    f"nrd={squares(DIFFUSION / width)} nrs={squares(DIFFUSION / width)} sa=0 sb=0 sd=0 "
+                    f"model={model} spiceprefix=X}}")
+                for pin, (dx, dy) in MOS_PINS[model[:4]].items():
                     labels += 1
                     flip = 0 if dx < 0 else 1
                     lines.append(f"C {{lab_pin.sym}} {x + dx} {y + dy} 0 {flip} {{name=l{labels} lab={pins[pin]}}}")
