@@ -211,10 +211,13 @@ names before it was fixed.
        labels and no wire.
      - medium
      - The OTA and CMFB are drawn by hand as wired schematics, and their
-       device tables are gone from the generator. The bias and the
-       switches are still typed out.
+       device tables are gone from the generator. The bias and the three
+       switch types followed, and run redraw-match-3 matched them in netgen
+       against their typed-out netlists. Only the clock generator is still
+       typed out.
      - The netgen comparisons of the drawn schematics against the
-       typed-out netlists, runs redraw-match-1 and redraw-match-2.
+       typed-out netlists, runs redraw-match-1, redraw-match-2 and
+       redraw-match-3.
    * - D3
      - The folding sources were 342 um wide in one finger, which no layout
        draws, so junction areas and the extracted netlist would differ

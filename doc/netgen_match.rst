@@ -1,10 +1,10 @@
 .. ==========================================================================
-.. netgen_match.rst  drawn OTA and CMFB against their typed-out netlists
+.. netgen_match.rst  drawn leaves against their typed-out netlists
 .. ==========================================================================
 
-===========================================
-orcgain OTA and CMFB schematic redraw match
-===========================================
+===================================
+orcgain leaf schematic redraw match
+===================================
 
 The OTA and CMFB schematics were first typed out from device tables as a
 grid of labelled symbols, and are now drawn by hand with wires. Run
@@ -88,3 +88,57 @@ the device tables and then entered by hand into the drawn schematics. Run
 redraw-match-2 compared the two in netgen with the same command and setup
 file, and both cells match uniquely again, the OTA with 20 devices and 18
 nets on each side and the CMFB with 38 devices and 22 nets.
+
+5. Bias and switches
+====================
+
+The bias and the three switch types were redrawn the same way, and only the
+clock generator is still typed out. Run redraw-match-3 netlisted the
+typed-out schematics of the commit before the redraw and the drawn ones with
+xschem, restored the top .subckt lines, and compared each pair with the same
+netgen and setup file::
+
+   netgen -batch lvs "typed_bias.spice orcgain_bias" "xschem_bias.spice orcgain_bias" \
+     $PDK_ROOT/sky130A/libs.tech/netgen/sky130A_setup.tcl lvs_bias.txt
+
+The other three cells ran with the same command under their own names.
+All four match uniquely, with equivalent pin lists and no property errors,
+and the counts below are netgen's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Result
+     - Property errors
+     - Devices (1 / 2)
+     - Nets (1 / 2)
+   * - orcgain_bias
+     - Circuits match uniquely.
+     - none reported
+     - 34 / 34
+     - 20 / 20
+   * - orcgain_swreset
+     - Circuits match uniquely.
+     - none reported
+     - 2 / 2
+     - 6 / 6
+   * - orcgain_swboot
+     - Circuits match uniquely.
+     - none reported
+     - 12 / 12
+     - 11 / 11
+   * - orcgain_swtg
+     - Circuits match uniquely.
+     - none reported
+     - 2 / 2
+     - 6 / 6
+
+In the bias, netgen first reported three symmetries among the output units B
+to D, which are alike, and resolved them by net name. The drawn sheets keep
+the device order and every internal net name of the typed-out ones, because
+the testbenches set nodes such as boost by name. Apart from the sch_path
+comment, xschem writes the same netlist text for each pair. One
+``signoff sim`` of the switch testbench at tt and one of the startup
+testbench at ss_cold, both on the schematic, gave the same figures before
+and after the redraw (input switch 1028.7 ohm, start-up 0.123 us).

@@ -123,7 +123,7 @@ With the extracted core, amplify_2m simulates 9.26 us of the whole amplifier (ab
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf schematics: the OTA and CMFB drawn by hand, the bias, clock generator and three switch types typed out by xschem/gen/leaves.py from its device tables |
+| xschem/ | leaf schematics: the OTA, CMFB, bias and three switch types drawn by hand, and the clock generator typed out by xschem/gen/leaves.py as a regular array of gates |
 | spice/ | hand-written levels above the leaves: orcgain_core, orcgain_sampler, orcgain |
 | rtl/ | the wake-up sequencer and its cosimulation wrapper |
 | layout/ | the Magic script that draws the core, and the script that pictures a layout |
