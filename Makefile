@@ -15,7 +15,7 @@ MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT     := build/layout/orcgain_core.gds
 PICTURE    := doc/orcgain_core_layout.png
 
-.PHONY: all schematics netlists core cosim layout picture test signoff typical crossings fast-change flow clean
+.PHONY: all schematics netlists core cosim layout picture test signoff typical crossings fast-change model-records curves datasheet flow clean
 comma      := ,
 
 all: schematics netlists core cosim layout
@@ -144,6 +144,36 @@ fast-change: all
 	  echo "== $$corner =="; cat build/fast_change/spec/fast_change/$$corner/post.log; \
 	done
 	python3 benches/record.py fast-change
+
+#----------------------------------------------------------------------------
+# Records through the model
+#----------------------------------------------------------------------------
+# The model bench runs at every corner, then the linearity and burst
+# testbenches run with each corner's parameters. The record is typed out
+# whatever the result, misses included.
+MODEL_CORNERS := tt,ss_cold,ss_hot,ff_cold
+
+model-records: all
+	@status=0; signoff sim $(CONFIG) model --corner $(MODEL_CORNERS) -j $(JOBS) \
+	  --out build/model || status=1; \
+	python3 benches/model_records.py build/model doc/model_records.rst || status=1; \
+	exit $$status
+
+#----------------------------------------------------------------------------
+# Datasheet curves
+#----------------------------------------------------------------------------
+# The output common mode over the input common-mode range, at every corner.
+# The plots take it from here, the settling waveforms from the sign-off run
+# in build/signoff and the gain error from the model records.
+VICM := 0.6,0.7,0.8,0.9,1.0,1.1,1.2
+
+curves: all
+	signoff sim $(CONFIG) outcm --corner $(MODEL_CORNERS) --at vicm=$(VICM) -j $(JOBS) \
+	  --out build/curves
+
+datasheet:
+	python3 -m pip install -q matplotlib
+	python3 doc/plots.py build/signoff/orcgain build/curves build/model_records doc
 
 clean:
 	rm -rf build

@@ -18,14 +18,14 @@ rvcmo    vcmo_src vcmo 100
 * Full bias: hold falls after the rising edge at 1.25 us. The cycle that
 * follows has equal inputs and gives V_os; the next samples + full scale at
 * gain 4 and holds phase 2 for 400 ns. Quarter bias: the clock slows to
-* 500 kHz after hold, and phase 2 lasts 500 ns.
+* 500 kHz after hold, and phase 2 lasts 900 ns.
 vclk     clk_src  0  pwl(
 + 0      0        0.25u  0        0.251u {vdd}  0.5u   {vdd}  0.501u 0
 + 0.75u  0        0.751u {vdd}    1u     {vdd}  1.001u 0
 + 1.25u  0        1.251u {vdd}    1.5u   {vdd}  1.501u 0
 + 1.75u  0        1.751u {vdd}    {2u + quarter * 0.25u} {vdd}
-+ {2.001u + quarter * 0.25u} 0     {2.4u + quarter * 0.35u} 0
-+ {2.401u + quarter * 0.35u} {vdd} )
++ {2.001u + quarter * 0.25u} 0     {2.4u + quarter * 0.75u} 0
++ {2.401u + quarter * 0.75u} {vdd} )
 rclk     clk_src  clk 100
 ven      en_src   0  {vdd}
 ren      en_src   en 100
@@ -62,7 +62,7 @@ wrdata model_step_full.txt v(clk) v(outp) v(outn) v(inp) v(inn) v(vcmo)
 alterparam quarter = 1
 reset
 save v(clk) v(outp) v(outn) v(inp) v(inn) v(vcmo)
-tran 0.5n 2.76u
+tran 0.5n 3.16u
 wrdata model_step_quarter.txt v(clk) v(outp) v(outn) v(inp) v(inn) v(vcmo)
 .endc
 .end
