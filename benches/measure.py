@@ -270,7 +270,8 @@ def held_gain(waves, vdd):
 
 
 def slow_settle(waves, vdd):
-    """settle_ns of the quarter-bias run: worst of the plain phases against the stretched ones."""
+    """settle_ns of the quarter-bias run: worst of the plain phases against the stretched ones; and
+    gain4_error_pct, the signed error of larger magnitude of the plain phases at gain 4."""
     time, outp, outn = need(waves, "time", "outp", "outn")
     od = outp - outn
     records = samples(waves, vdd)
@@ -284,7 +285,8 @@ def slow_settle(waves, vdd):
                 settles.append(settle_time(time, od, record["start"], record["stop"], final["vod"]))
     if not settles:
         raise MeasureError("no plain phase 2 has the gain and input of a stretched one")
-    return {"settle_ns": max(settles) * 1e9}
+    errors = [gain_error_pct(record) for record in plain if record["gain"] == 4]
+    return {"settle_ns": max(settles) * 1e9, "gain4_error_pct": larger_magnitude(errors)}
 
 
 def wake(waves, vdd):

@@ -186,6 +186,15 @@ class Figures(unittest.TestCase):
         run = Run([cycle(+1, 80e-9, 1e-6), cycle(-1, 100e-9, 1e-6), cycle(+1, 80e-9, 2e-6), cycle(-1, 100e-9, 2e-6)])
         figures = self.measured("amplify_500k", "amplify_500k.txt", run.waves())
         self.assertAlmostEqual(figures["settle_ns"], 100e-9 * math.log(800) * 1e9, delta=2.0)
+        self.assertAlmostEqual(figures["gain4_error_pct"], 0.0, delta=0.01)
+
+    def test_quarter_bias_gain_error_picks_the_larger_sign_either_way(self):
+        def cycle(sign, error, two):
+            return (1e-6, two, 4, sign * 0.2, sign * 0.8 * (1 + error / 100), 50e-9)
+        for plus, minus, worst in ((-0.6, -1.2, -1.2), (-1.2, -0.6, -1.2), (0.9, -0.3, 0.9)):
+            run = Run([cycle(+1, plus, 1e-6), cycle(-1, minus, 1e-6), cycle(+1, plus, 2e-6), cycle(-1, minus, 2e-6)])
+            figures = self.measured("amplify_500k", "amplify_500k.txt", run.waves())
+            self.assertAlmostEqual(figures["gain4_error_pct"], worst, delta=0.01)
 
     def test_wake_takes_the_worse_enable_phase(self):
         time = np.arange(0, 3.2e-6, 0.25e-9)
