@@ -91,14 +91,31 @@ $(COSIM): $(RTL) Makefile
 #----------------------------------------------------------------------------
 # Tests and sign-off
 #----------------------------------------------------------------------------
-test: build/tests/sequencer_test.vvp
+VERILATED := build/verilator/sequencer_bench/Vsequencer_bench
+BENCH_LOG := build/verilator/sequencer_bench.log
+
+test: build/tests/sequencer_test.vvp $(VERILATED)
 	python3 -m unittest discover -s tests -p 'test_*.py'
 	vvp -n build/tests/sequencer_test.vvp
+	$(VERILATED) > $(BENCH_LOG) 2>&1 || { cat $(BENCH_LOG); exit 1; }
+	@test "$$(grep '^bench_failures' $(BENCH_LOG))" = "bench_failures = 0" || \
+	  { grep -E '^(FAIL|bench_failures)' $(BENCH_LOG); echo "sequencer bench fails in Verilator"; exit 1; }
+	@grep '^bench_failures' $(BENCH_LOG)
 	yosys -q -p 'read_slang rtl/orcgain_sequencer.sv; synth -top orcgain_sequencer; check -assert'
 
 build/tests/sequencer_test.vvp: rtl/orcgain_sequencer.sv tests/rtl/sequencer_test.sv
 	@mkdir -p build/tests
 	iverilog -g2012 -Wall -o $@ $^
+
+# The sequencer bench runs in Verilator too. Verilator is two-state, so the
+# bench's reset from unknown pins is an edge only with --x-initial-edge, as in
+# the cosimulation library. Every delay in the bench is above zero at run
+# time, hence --no-sched-zero-delay.
+$(VERILATED): model/orcgain_model.sv rtl/orcgain_sequencer.sv benches/sequencer_bench.sv
+	@mkdir -p build/verilator
+	verilator --binary --timing --no-sched-zero-delay --x-initial-edge -j 2 \
+	  --top-module sequencer_bench -Mdir build/verilator/sequencer_bench $^ \
+	  > build/verilator/verilate.log 2>&1 || { tail -30 build/verilator/verilate.log; exit 1; }
 
 typical: all
 	signoff sim $(CONFIG) amplify_2m --corner tt
