@@ -14,19 +14,18 @@ rvcmo    vcmo_src vcmo 100
 *----------------------------------------------------------------------------
 * Clock: 2 MHz through the wake-up, then 500 kHz
 *----------------------------------------------------------------------------
-* The sequencer takes fast = 0 one edge after run, so hold falls at 2.25 us.
-* Cycles 1 and 2 (+ and - full scale) run at 500 kHz; cycles 3 and 4 repeat
-* them with phase 2 stretched to 2 us.
+* The sequencer takes fast = 0 as run rises, so hold falls at 1.75 us and
+* the clock slows to 500 kHz there. Cycles 1 and 2 (+ and - full scale) run
+* at 500 kHz; cycles 3 and 4 repeat them with phase 2 stretched to 2 us.
 vclk     clk_src  0  pwl(
 + 0      0        0.25u  0        0.251u {vdd}  0.5u   {vdd}  0.501u 0
 + 0.75u  0        0.751u {vdd}    1u     {vdd}  1.001u 0
 + 1.25u  0        1.251u {vdd}    1.5u   {vdd}  1.501u 0
-+ 1.75u  0        1.751u {vdd}    2u     {vdd}  2.001u 0
-+ 2.25u  0        2.251u {vdd}    3.25u  {vdd}  3.251u 0
-+ 4.25u  0        4.251u {vdd}    5.25u  {vdd}  5.251u 0
-+ 6.25u  0        6.251u {vdd}    7.25u  {vdd}  7.251u 0
-+ 9.25u  0        9.251u {vdd}    10.25u {vdd}  10.251u 0
-+ 12.25u 0        12.251u {vdd} )
++ 1.75u  0        1.751u {vdd}    2.75u  {vdd}  2.751u 0
++ 3.75u  0        3.751u {vdd}    4.75u  {vdd}  4.751u 0
++ 5.75u  0        5.751u {vdd}    6.75u  {vdd}  6.751u 0
++ 8.75u  0        8.751u {vdd}    9.75u  {vdd}  9.751u 0
++ 11.75u 0        11.751u {vdd} )
 rclk     clk_src  clk 100
 
 *----------------------------------------------------------------------------
@@ -44,8 +43,8 @@ rgain1   gain1_src gain1_pin 100
 rgain0   gain0_src gain0_pin 100
 
 * + full scale at 1.1 V common mode, - full scale at 0.7 V
-vinp     inp_src  0  pwl(0 1.2 3.5u 1.2 3.501u 0.6 5.5u 0.6 5.501u 1.2 7.5u 1.2 7.501u 0.6)
-vinn     inn_src  0  pwl(0 1.0 3.5u 1.0 3.501u 0.8 5.5u 0.8 5.501u 1.0 7.5u 1.0 7.501u 0.8)
+vinp     inp_src  0  pwl(0 1.2 3u 1.2 3.001u 0.6 5u 0.6 5.001u 1.2 7u 1.2 7.001u 0.6)
+vinn     inn_src  0  pwl(0 1.0 3u 1.0 3.001u 0.8 5u 0.8 5.001u 1.0 7u 1.0 7.001u 0.8)
 rinp     inp_src  inp 1k
 rinn     inn_src  inn 1k
 
@@ -76,7 +75,7 @@ xloadn   outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(ready) v(xdut.p1) v(gain0) v(gain1) v(inp) v(inn) v(outp) v(outn)
-tran 1n 12.26u
+tran 1n 11.76u
 wrdata amplify_500k.txt v(clk) v(ready) v(xdut.p1) v(gain0) v(gain1) v(inp) v(inn) v(outp) v(outn)
 .endc
 .end

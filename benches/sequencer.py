@@ -3,7 +3,7 @@
 # sequencer.py  sequencer bench and reset test in Icarus
 #============================================================================
 """Runs in $SIGNOFF_DIR, or build/sequencer when it is not set, and prints
-bench_failures, reset_unknowns and listed_misses.
+bench_failures and reset_unknowns.
 
     python3 benches/sequencer.py
 """
@@ -53,16 +53,13 @@ def finished(text):
 
 
 def bench_figures(text):
-    """bench_failures and listed_misses, each equal to the count of its own lines."""
+    """bench_failures, equal to the count of the failures that the bench printed."""
     finished(text)
-    failures, misses = count(text, "bench_failures"), count(text, "listed_misses")
+    failures = count(text, "bench_failures")
     printed = sum(line.startswith("FAIL at ") for line in text.splitlines())
     if printed != failures:
         raise BenchError(f"bench_failures is {failures}, but {printed} failures are printed")
-    printed = sum(line.startswith("MISS at ") for line in text.splitlines())
-    if printed != misses:
-        raise BenchError(f"listed_misses is {misses}, but {printed} misses are printed")
-    return {"bench_failures": failures, "listed_misses": misses}
+    return {"bench_failures": failures}
 
 
 def reset_figures(text):
@@ -105,7 +102,7 @@ def main():
     os.makedirs(folder, exist_ok=True)
     figures = bench_figures(simulate("sequencer_bench", RUNS["sequencer_bench"], folder))
     figures.update(reset_figures(simulate("sequencer_reset", RUNS["sequencer_reset"], folder)))
-    for name in ("bench_failures", "reset_unknowns", "listed_misses"):
+    for name in ("bench_failures", "reset_unknowns"):
         print(f"{name} = {figures[name]}")
 
 

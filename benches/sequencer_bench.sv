@@ -57,25 +57,11 @@ module sequencer_bench;
   // Checks
   //--------------------------------------------------------------------------
   int failures = 0;
-  int misses   = 0;
 
   task automatic check(input logic condition, input string what);
     if (condition !== 1'b1) begin
       failures++;
       $display("FAIL at %t: expected %s", $realtime, what);
-    end
-  endtask
-
-  // A listed miss is a case that the design does not meet yet. It is
-  // printed and counted apart, and it fails once it passes, so that the
-  // list is kept true.
-  task automatic listed_miss(input logic condition, input string what);
-    if (condition === 1'b1) begin
-      failures++;
-      $display("FAIL at %t: listed miss now passes, take it off the list: %s", $realtime, what);
-    end else begin
-      misses++;
-      $display("MISS at %t: expected %s (listed)", $realtime, what);
     end
   endtask
 
@@ -392,8 +378,7 @@ module sequencer_bench;
     reset_and_wake(RISING_EDGE);
     reset_and_wake(FALLING_EDGE);
 
-    // A wake with fast low raises ready one edge late, because fast_q
-    // leaves reset at 1 and the first run edge takes the pin as a change.
+    // wake at quarter bias
     power_down("before a wake at quarter bias");
     mid_low();
     gain   = 2'b10;
@@ -405,17 +390,12 @@ module sequencer_bench;
     after_rising(2);
     expect_state(1'b1, 1'b1, 1'b0, "two edges after en at quarter bias");
     after_rising(2);
-    listed_miss(dut.hold === 1'b0 && dut.ready === 1'b1,
-                $sformatf("hold 0, ready 1 four edges after en at quarter bias; got %s", state()));
-    if (dut.ready !== 1'b1)
-      after_rising(1);
-    expect_state(1'b1, 1'b0, 1'b1, "at most five edges after en at quarter bias");
+    expect_state(1'b1, 1'b0, 1'b1, "four edges after en at quarter bias");
     check(dut.fast_q === 1'b0, $sformatf("fast_q 0 at ready at quarter bias; got %b", dut.fast_q));
     expect_sample(2'b10, 1'b0, "the first phase 2 after ready at quarter bias");
 
     check(samples >= LEAST_SAMPLES, $sformatf("at least %0d phases 2 checked; got %0d", LEAST_SAMPLES, samples));
     $display("phases 2 checked = %0d, rising edges = %0d", samples, rising);
-    $display("listed_misses = %0d", misses);
     $display("bench_failures = %0d", failures);
     $finish;
   end

@@ -11,8 +11,7 @@ orcgain design review findings
 
 The plan was reviewed before design work by reading and hand calculation.
 Each finding below gives the failing case, its severity, the fix that the
-design carries, and the run or test that covers it. The table lists every
-finding, including those whose covering part is not built yet.
+design carries, and the run or test that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -79,18 +78,22 @@ finding, including those whose covering part is not built yet.
      - medium
      - A synchronised change of fast drops ready and reruns the hold
        sequence with its preset.
-     - The sequencer test covers the logic. The fast-change run
-       (``make fast-change``, recorded outside CI) changes fast both ways
-       at tt, ss_hot and ff_cold on the transistors.
+     - The sequencer bench around the model (row ``sequencer_bench``)
+       changes fast both ways with en high and checks that ready falls,
+       hold runs again for its full count and the first sample after ready
+       is valid. The fast-change run (``make fast-change``, recorded
+       outside CI) changes fast both ways at tt, ss_hot and ff_cold on the
+       transistors.
    * - R8
      - Supply ramping with en high leaves the flip-flops random, so ready
        can rise before the bias.
      - medium
      - rst_n input; the sequencer resets asynchronously while rst_n or en
        is low.
-     - The sequencer test starts from unknown pins. The Icarus reset test
-       of the row ``sequencer_reset`` is not built yet and stands on the
-       pending list.
+     - The Icarus reset test (row ``sequencer_reset``) starts from unknown
+       flip-flops with en high and clk running, applies rst_n and counts
+       unknown output bits on 20 edges after it. The sequencer bench pulls
+       rst_n low at four points of the clock cycle.
    * - R9
      - A preset taken while the bias still starts loads Cc from a rising
        V_bcm.
@@ -112,8 +115,9 @@ finding, including those whose covering part is not built yet.
      - medium
      - The model's gain is the chord gain from a DC transfer at each
        corner.
-     - Row ``model_gain``. The model is not built yet and stands on the
-       pending list.
+     - Row ``model_gain``: the model bench takes A from the extracted
+       core's DC transfer between the full-scale outputs at each corner,
+       and holds the model's settled gain at gain 4 to the transistors'.
 
 2. Findings of the second review
 ================================
@@ -157,8 +161,9 @@ against the design as built.
      - medium
      - The port table requires clk at 500 kHz whenever fast is low, and
        until ready has fallen after fast rises.
-     - The order is to be checked in the sequencer bench, which is not
-       built yet and stands on the pending list.
+     - The sequencer bench keeps clk at 500 kHz until ready has fallen
+       after fast rises, then checks the rerun hold and the first sample at
+       2 MHz (row ``sequencer_bench``).
    * - S4
      - The two gain bits, synchronised apart, can land as code 00 for one
        cycle between gains 2 and 4.
@@ -250,26 +255,32 @@ names before it was fixed.
      - high
      - orcgain_core is a cell of both configurations, with a schematic
        made by make from its SPICE and the two leaves' netlists. The
-       analog top no longer includes it. The model bench that must check
-       $SIGNOFF_NETLIST is not built yet.
-     - LVS in the core configuration. The model bench's own check stands
-       on the pending list with the model.
+       analog top no longer includes it. The model bench includes
+       $SIGNOFF_NETLIST in its decks and no copy of the core.
+     - LVS in the core configuration. The model bench fails unless the
+       netlist holds orcgain_core as extracted, flat and with its wiring
+       capacitors (tested in tests/test_model.py).
    * - D7
      - A circuit fault in the OTA's schematic moves nothing once the OTA
        is extracted.
      - high
-     - The circuit fault sits in the bootstrapped switch, which stays
-       schematic, and the layout fault in the layout script with a build
-       step.
-     - Faults ``small_bootstrap`` (row ``switch_input``) and
-       ``cap_plate_via`` (LVS of the core configuration).
+     - The circuit faults sit in blocks that stay schematic (the
+       bootstrapped switch and the sampler), and the layout fault in the
+       layout script with a build step. The fault that moves a model
+       figure is a mistyped C2 size: the model's capacitor ratio follows
+       it, so model_gain still agrees, and a transistor row catches it.
+     - Faults ``small_bootstrap`` (row ``switch_input``), ``c2_size``
+       (row ``function_typical``) and ``cap_plate_via`` (LVS of the core
+       configuration).
    * - D8
      - Mismatch rows on the whole-amplifier testbench and a slower
        extracted netlist would take CI past 30 minutes.
      - high
      - Mismatch rows run on short testbenches (gain_mc, outcm_mc), and the
        CPU per simulated microsecond of amplify_2m on the extracted core
-       was measured before rows were added.
+       was measured before rows were added. The model bench simulates
+       about 11 us of blocks and whole amplifier at each corner, and the
+       faults aim at the shortest rows that catch them.
      - CI wall time, recorded in the README.
    * - D9
      - A change of fast was only checked differentially, output_cm was

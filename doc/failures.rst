@@ -197,6 +197,16 @@ brought up, with its cause and the fix that the design now carries.
    "Too few parameters for subcircuit type orcgain_core". The testbench now
    joins both control ports on one net, as the analog top does.
 
+4.7 Ready one edge late on a wake at quarter bias
+   The sequencer bench woke the model with fast low and found ready on the
+   fifth rising clk edge after en, not the fourth. fast_q left reset at 1,
+   so the first edge with run high took the pin as a change of fast and
+   started the hold again, with one cycle at full bias. fast_q is now loaded
+   beside the synchroniser's second stage while run is still low, and the
+   wake takes four edges at either bias. amplify_500k had been timed around
+   the late ready, and its clock now slows to 500 kHz as hold falls at
+   1.75 us.
+
 5. Layout
 =========
 

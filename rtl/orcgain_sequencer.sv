@@ -1,6 +1,8 @@
 //============================================================================
 // orcgain_sequencer.sv  wake-up sequencer and control registers
 //============================================================================
+`timescale 1ns / 1ps
+
 module orcgain_sequencer #(
   parameter int HOLD_CYCLES = 2
 ) (
@@ -68,13 +70,18 @@ module orcgain_sequencer #(
       if (gain_steady)
         gain_q <= gain_sync;
 
-      // A new bias needs a new common-mode preset, so the hold runs again.
-      if (run && fast_sync != fast_q) begin
+      // Before run rises, fast_q is loaded beside the synchroniser's second
+      // stage, so a wake at quarter bias starts with the right bias and
+      // needs no second hold. A new bias later needs a new common-mode
+      // preset, so the hold runs again.
+      if (!run) begin
+        fast_q <= fast_meta;
+      end else if (fast_sync != fast_q) begin
         fast_q <= fast_sync;
         hold   <= 1'b1;
         ready  <= 1'b0;
         count  <= '0;
-      end else if (run && hold) begin
+      end else if (hold) begin
         if (count == COUNT_BITS'(HOLD_CYCLES - 1)) begin
           hold  <= 1'b0;
           ready <= 1'b1;

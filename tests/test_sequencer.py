@@ -25,20 +25,15 @@ def case(name):
 class BenchFigures(unittest.TestCase):
     def test_clean_run(self):
         self.assertEqual(sequencer.bench_figures(case("sequencer_bench_pass.txt")),
-                         {"bench_failures": 0, "listed_misses": 1})
+                         {"bench_failures": 0})
 
     def test_failures_counted(self):
         self.assertEqual(sequencer.bench_figures(case("sequencer_bench_fail.txt")),
-                         {"bench_failures": 3, "listed_misses": 1})
+                         {"bench_failures": 3})
 
     def test_count_that_disagrees_with_the_printed_failures_fails(self):
         with self.assertRaisesRegex(BenchError, "bench_failures is 0, but 2 failures"):
             sequencer.bench_figures(case("sequencer_bench_miscount.txt"))
-
-    def test_count_that_disagrees_with_the_printed_misses_fails(self):
-        text = case("sequencer_bench_pass.txt").replace("listed_misses = 1", "listed_misses = 0")
-        with self.assertRaisesRegex(BenchError, "listed_misses is 0, but 1 misses"):
-            sequencer.bench_figures(text)
 
     def test_garbled_line_fails(self):
         with self.assertRaisesRegex(BenchError, "unread figure line: bench_failures = -1"):
