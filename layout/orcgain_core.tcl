@@ -12,12 +12,12 @@ set devices {
     MPSN    pfet   12.2    1.0    28
     MPB     pfet   12.2    1.0    2
     MPB2    pfet   0.75    1.2    1
-    MPCP    pfet   11.25   0.5    8
-    MPCN    pfet   11.25   0.5    8
-    MPBX    pfet   11.25   0.5    1
+    MPCP    pfet   11.25   0.5    16
+    MPCN    pfet   11.25   0.5    16
+    MPBX    pfet   11.25   0.5    2
     MPBC    pfet   0.5     1.2    1
-    MNCP    nfet   7.0     1.0    8
-    MNCN    nfet   7.0     1.0    8
+    MNCP    nfet   10.5    1.0    8
+    MNCN    nfet   10.5    1.0    8
     MNSP    nfet   7.0     1.0    8
     MNSN    nfet   7.0     1.0    8
     MNBC    nfet   0.5     1.87   1
@@ -29,8 +29,8 @@ set devices {
     MB1C    nlvt   4.0     0.5    2
     MB2     nlvt   2.0     1.0    1
     MQ5     pfet   12.2    1.0    4
-    MQ5C    pfet   11.25   0.5    2
-    MQ6     nfet   7.0     1.0    2
+    MQ5C    pfet   11.25   0.5    4
+    MQ6     nfet   10.5    1.0    2
     MQ7     nfet   7.0     1.0    2
     MN1     nlvt   1.5     0.15   1
     MP1     plvt   4.0     0.35   1
@@ -546,13 +546,13 @@ row_define nc up {d lo} {c hi} [list \
 #----------------------------------------------------------------------------
 # PMOS cascodes (row pb)
 #----------------------------------------------------------------------------
-# MPCP and MPCN as P2 N4 P2 around MPBX and MQ5C, then P2 N4 P2, with the
+# MPCP and MPCN as P4 N8 P4 around MPBX and MQ5C, then P4 N8 P4, with the
 # two small vbpc and vbnc sources and then the PMOS output presets at the
 # ends.
-require {$device(MPCP) eq $device(MPCN) && [fingers MPCP] == 8} "the cascode units draw MPCP and MPCN alike, 8 fingers"
+require {$device(MPCP) eq $device(MPCN) && [fingers MPCP] == 16} "the cascode units draw MPCP and MPCN alike, 16 fingers"
 require {[lrange $device(MPBX) 0 2] eq [lrange $device(MQ5C) 0 2]} "MPBX and MQ5C share one finger"
 set pb_units [list [simple xmp5p MP5 vcmo outp holdb] [simple xmpbc MPBC vdd vbpc vbpc]]
-foreach {instance side count} {xpcp1 p 2 xpcn1 n 4 xpcp2 p 2 - - - xpcp3 p 2 xpcn2 n 4 xpcp4 p 2} {
+foreach {instance side count} {xpcp1 p 4 xpcn1 n 8 xpcp2 p 4 - - - xpcp3 p 4 xpcn2 n 8 xpcp4 p 4} {
     if {$instance eq "-"} {
         lappend pb_units [simple xmpbx MPBX pdiode vbp vbpc]
         lappend pb_units [simple xmq5c MQ5C replica vbcm vbpc]

@@ -52,7 +52,7 @@ C {lab_pin.sym} 960 100 0 0 {name=l2 lab=vbp}
 N 1000 70 1000 0 {}
 N 1000 130 1000 270 {}
 
-C {sky130_fd_pr/pfet3_01v8.sym} 980 300 0 0 {name=MQ5C L=0.5 W=22.5 nf=2 mult=1 ad=3.2625 as=6.525 pd=23.08 ps=46.16 nrd=0.01289 nrs=0.01289 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=vdd}
+C {sky130_fd_pr/pfet3_01v8.sym} 980 300 0 0 {name=MQ5C L=0.5 W=45 nf=4 mult=1 ad=6.525 as=9.7875 pd=46.16 ps=69.24 nrd=0.006444 nrs=0.006444 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=vdd}
 T {at the density of MPCP, so
 that MQ5 sees the Vds of MPSP} 1030 328 0 0 0.2 0.2 {}
 C {lab_pin.sym} 960 300 0 0 {name=l1 lab=vbpc}
@@ -60,7 +60,7 @@ N 1000 330 1000 520 {}
 N 1000 400 1050 400 {}
 C {lab_pin.sym} 1050 400 0 1 {name=l3 lab=vbcm}
 
-C {sky130_fd_pr/nfet3_01v8.sym} 980 550 0 0 {name=MQ6 L=1 W=14 nf=2 mult=1 ad=2.03 as=4.06 pd=14.58 ps=29.16 nrd=0.02071 nrs=0.02071 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=vss}
+C {sky130_fd_pr/nfet3_01v8.sym} 980 550 0 0 {name=MQ6 L=1 W=21 nf=2 mult=1 ad=3.045 as=6.09 pd=21.58 ps=43.16 nrd=0.01381 nrs=0.01381 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=vss}
 T {two fingers of MNCP, 1/4} 1030 578 0 0 0.2 0.2 {}
 C {lab_pin.sym} 960 550 0 0 {name=l6 lab=vbnc}
 N 1000 580 1000 720 {}

@@ -29,8 +29,8 @@ N 3050 70 3050 0 {}
 N 3050 130 3050 270 {}
 
 C {sky130_fd_pr/pfet3_01v8.sym} 1730 100 0 0 {name=MPSN L=1 W=341.6 nf=28 mult=1 ad=49.532 as=53.07 pd=349.72 ps=374.7 nrd=0.0008489 nrs=0.0008489 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=vdd}
-T {47 mV above Vdsat at
-ss_cold (ota_op)} 1780 128 0 0 0.2 0.2 {}
+T {78 mV above Vdsat at ss_cold,
+30 mV at quarter bias (ota_op)} 1780 128 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1710 100 0 0 {name=l8 lab=vbp}
 N 1750 70 1750 0 {}
 N 1750 130 1750 270 {}
@@ -48,22 +48,24 @@ C {lab_pin.sym} 1310 100 0 0 {name=l6 lab=vbpc}
 N 1350 70 1350 0 {}
 N 1350 130 1350 670 {}
 
-C {sky130_fd_pr/pfet3_01v8.sym} 3070 300 0 1 {name=MPCP L=0.5 W=90 nf=8 mult=1 ad=13.05 as=16.3125 pd=92.32 ps=115.4 nrd=0.003222 nrs=0.003222 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=vdd}
-T {75 uA, 70 mV above Vdsat at
+C {sky130_fd_pr/pfet3_01v8.sym} 3070 300 0 1 {name=MPCP L=0.5 W=180 nf=16 mult=1 ad=26.1 as=29.3625 pd=184.64 ps=207.72 nrd=0.001611 nrs=0.001611 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=vdd}
+T {75 uA, 59 mV above Vdsat at
 outp = 1.2 V, ss_hot (ota_op)} 3020 328 0 1 0.2 0.2 {}
 C {lab_pin.sym} 3090 300 0 1 {name=l16 lab=vbpc}
 N 3050 330 3050 470 {}
 N 3050 400 3250 400 {}
 
-C {sky130_fd_pr/pfet3_01v8.sym} 1730 300 0 0 {name=MPCN L=0.5 W=90 nf=8 mult=1 ad=13.05 as=16.3125 pd=92.32 ps=115.4 nrd=0.003222 nrs=0.003222 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=vdd}
+C {sky130_fd_pr/pfet3_01v8.sym} 1730 300 0 0 {name=MPCN L=0.5 W=180 nf=16 mult=1 ad=26.1 as=29.3625 pd=184.64 ps=207.72 nrd=0.001611 nrs=0.001611 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=vdd}
 T {L = 0.5 keeps the folding-node
-pole well above the crossover} 1780 328 0 0 0.2 0.2 {}
+pole well above the crossover.
+The width lowers Vgs, so that
+MPSN keeps its Vds at quarter bias} 1780 328 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1710 300 0 0 {name=l9 lab=vbpc}
 N 1750 330 1750 470 {}
 N 1690 400 1750 400 {}
 C {lab_pin.sym} 1690 400 0 0 {name=l10 lab=outn}
 
-C {sky130_fd_pr/pfet3_01v8.sym} 630 300 0 0 {name=MPBX L=0.5 W=11.25 nf=1 mult=1 ad=3.2625 as=3.2625 pd=23.08 ps=23.08 nrd=0.02578 nrs=0.02578 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=vdd}
+C {sky130_fd_pr/pfet3_01v8.sym} 630 300 0 0 {name=MPBX L=0.5 W=22.5 nf=2 mult=1 ad=3.2625 as=6.525 pd=23.08 ps=46.16 nrd=0.01289 nrs=0.01289 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=vdd}
 T {cascode at the density of MPCP,
 so that MPB sees the Vds of MPSP} 680 328 0 0 0.2 0.2 {}
 C {lab_pin.sym} 610 300 0 0 {name=l2 lab=vbpc}
@@ -72,7 +74,7 @@ N 650 450 700 450 {}
 C {lab_pin.sym} 700 450 0 1 {name=l3 lab=vbp}
 
 C {sky130_fd_pr/pfet3_01v8.sym} 980 100 0 0 {name=MPBC L=1.2 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=vdd}
-T {long, so that MPSP keeps 87 mV
+T {long, so that MPSP keeps 129 mV
 above Vdsat at ss_hot (ota_op)} 1030 128 0 0 0.2 0.2 {}
 N 1000 70 1000 0 {}
 N 960 100 960 170 {}
@@ -81,15 +83,16 @@ N 1000 130 1000 670 {}
 N 1000 450 1050 450 {}
 C {lab_pin.sym} 1050 450 0 1 {name=l4 lab=vbpc}
 
-C {sky130_fd_pr/nfet3_01v8.sym} 3070 500 0 1 {name=MNCP L=1 W=56 nf=8 mult=1 ad=8.12 as=10.15 pd=58.32 ps=72.9 nrd=0.005179 nrs=0.005179 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=vss}
-T {75 uA, 72 mV above Vdsat at
+C {sky130_fd_pr/nfet3_01v8.sym} 3070 500 0 1 {name=MNCP L=1 W=84 nf=8 mult=1 ad=12.18 as=15.225 pd=86.32 ps=107.9 nrd=0.003452 nrs=0.003452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=vss}
+T {75 uA, 67 mV above Vdsat at
 outp = 0.4 V, ss_hot (ota_op)} 3020 528 0 1 0.2 0.2 {}
 C {lab_pin.sym} 3090 500 0 1 {name=l17 lab=vbnc}
 N 3050 530 3050 670 {}
 
-C {sky130_fd_pr/nfet3_01v8.sym} 1730 500 0 0 {name=MNCN L=1 W=56 nf=8 mult=1 ad=8.12 as=10.15 pd=58.32 ps=72.9 nrd=0.005179 nrs=0.005179 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=vss}
-T {as MNSN, replica MQ6
-is 1/4 of it} 1780 528 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 1730 500 0 0 {name=MNCN L=1 W=84 nf=8 mult=1 ad=12.18 as=15.225 pd=86.32 ps=107.9 nrd=0.003452 nrs=0.003452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=vss}
+T {1.5 x MNSN for a lower Vgs, so
+that MNSN keeps 31 mV above Vdsat
+at quarter bias. Replica MQ6 is 1/4} 1780 528 0 0 0.2 0.2 {}
 N 1750 530 1750 670 {}
 
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 630 560 0 0 {name=MB1C L=0.5 W=8 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=vss}
@@ -109,7 +112,7 @@ C {lab_pin.sym} 960 700 0 0 {name=l5 lab=ibias}
 N 1000 730 1000 900 {}
 
 C {sky130_fd_pr/nfet3_01v8.sym} 3070 700 0 1 {name=MNSP L=1 W=56 nf=8 mult=1 ad=8.12 as=10.15 pd=58.32 ps=72.9 nrd=0.005179 nrs=0.005179 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=vss}
-T {sink on ctrl, 75 uA, 43 mV above
+T {sink on ctrl, 75 uA, 61 mV above
 Vdsat at ff_cold (ota_op)} 3020 728 0 1 0.2 0.2 {}
 C {lab_pin.sym} 3090 700 0 1 {name=l18 lab=ctrl}
 N 3050 730 3050 900 {}
@@ -121,7 +124,7 @@ C {lab_pin.sym} 1710 700 0 0 {name=l11 lab=ctrl}
 N 1750 730 1750 900 {}
 
 C {sky130_fd_pr/nfet3_01v8.sym} 1330 700 0 0 {name=MNBC L=1.87 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=vss}
-T {long, so that MNSP keeps 69 mV
+T {long, so that MNSP keeps 92 mV
 above Vdsat at ss_hot (ota_op)} 1380 728 0 0 0.2 0.2 {}
 N 1310 700 1310 630 {}
 N 1310 630 1350 630 {}
