@@ -81,6 +81,28 @@ brought up, with its cause and the fix that the design now carries.
    to 1.6, and the replica is doubled to 1/4 of a branch. outcm_mc then
    gives -9.4 to 15.1 mV as mean plus and minus three sigma at tt.
 
+1.10 Gain error of -1.33% at 500 kS/s, ss_cold
+   At quarter bias the gain error at gain 4 was -0.56 to -0.70% at three
+   corners and -1.33% at ss_cold (CI run, extracted core), where the core's
+   chord gain fell to 52 dB. The wide-swing cascode bias sets each folding
+   source's Vds as the difference between the strong-inversion Vgs of MPBC
+   and the Vgs of the cascode. At ss_cold that Vds fell from 146 to 62 mV
+   between ibias at 10 and at 1.93 uA (the quarter bias there), while the
+   sources' Vdsat in moderate inversion fell only from 95 to 54 mV, so MPSP
+   and the replica source MQ5 were left 7 mV above Vdsat (ota_op, schematic
+   leaves). Lengthening the bias diode MPBC from 1.2 to 1.6 um gave 58 dB
+   there, but left MPCP only 11 mV above Vdsat at outp = 1.2 V, ss_hot, on
+   full bias. The PMOS cascodes are now twice as wide (180 um) and the NMOS
+   cascodes 1.5 times (84 um), with MPBX, MQ5C and MQ6 scaled alike. Their
+   lower Vgs moves Vds onto the sources and sinks, and a wider cascode also
+   has a lower Vdsat, so full bias keeps its headroom. ota_op now gives 60.0
+   to 64.7 dB with ibias at 1.93 uA at every corner and 66.7 to 68.5 dB at
+   full bias, where every device stays at least 56 mV above Vdsat (schematic
+   leaves). With the extracted core, amplify_500k gives -0.30 to -0.34% at
+   tt, -0.51 to -0.55% at ss_cold, -0.30 to -0.33% at ss_hot and -0.31 to
+   -0.39% at ff_cold, and amplify_2m gives -0.29% at ss_cold (signoff sim of
+   each bench).
+
 2. Bias
 =======
 
@@ -253,6 +275,12 @@ brought up, with its cause and the fix that the design now carries.
    stub from it met the shared vss track 0.1 um from a vss stub of the tail
    row without touching it (met1.2). Stubs that meet a shared track from
    both sides closer than 0.4 um now get one joined pad.
+
+5.10 Latch-up distance with taller cascode fingers
+   The PMOS cascodes were first widened with 22.5 um fingers, and Magic
+   found 21 LU.3 errors in the middle of that row, which lies between the
+   guard ring and the next tap strip. The cascodes now have 16 fingers of
+   11.25 um, and the row keeps its old height.
 
 6. Open misses
 ==============

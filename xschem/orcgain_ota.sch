@@ -29,8 +29,8 @@ N 3050 70 3050 0 {}
 N 3050 130 3050 270 {}
 
 C {sky130_fd_pr/pfet3_01v8.sym} 1730 100 0 0 {name=MPSN L=1 W=341.6 nf=28 mult=1 ad=49.532 as=53.07 pd=349.72 ps=374.7 nrd=0.0008489 nrs=0.0008489 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=vdd}
-T {78 mV above Vdsat at ss_cold,
-30 mV at quarter bias (ota_op)} 1780 128 0 0 0.2 0.2 {}
+T {80 mV above Vdsat at ss_cold, 31 mV
+with ibias at 1.93 uA (ota_op)} 1780 128 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1710 100 0 0 {name=l8 lab=vbp}
 N 1750 70 1750 0 {}
 N 1750 130 1750 270 {}
@@ -49,7 +49,7 @@ N 1350 70 1350 0 {}
 N 1350 130 1350 670 {}
 
 C {sky130_fd_pr/pfet3_01v8.sym} 3070 300 0 1 {name=MPCP L=0.5 W=180 nf=16 mult=1 ad=26.1 as=29.3625 pd=184.64 ps=207.72 nrd=0.001611 nrs=0.001611 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=vdd}
-T {75 uA, 59 mV above Vdsat at
+T {75 uA, 56 mV above Vdsat at
 outp = 1.2 V, ss_hot (ota_op)} 3020 328 0 1 0.2 0.2 {}
 C {lab_pin.sym} 3090 300 0 1 {name=l16 lab=vbpc}
 N 3050 330 3050 470 {}
@@ -74,7 +74,7 @@ N 650 450 700 450 {}
 C {lab_pin.sym} 700 450 0 1 {name=l3 lab=vbp}
 
 C {sky130_fd_pr/pfet3_01v8.sym} 980 100 0 0 {name=MPBC L=1.2 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=vdd}
-T {long, so that MPSP keeps 129 mV
+T {long, so that MPSP keeps 130 mV
 above Vdsat at ss_hot (ota_op)} 1030 128 0 0 0.2 0.2 {}
 N 1000 70 1000 0 {}
 N 960 100 960 170 {}
@@ -92,7 +92,8 @@ N 3050 530 3050 670 {}
 C {sky130_fd_pr/nfet3_01v8.sym} 1730 500 0 0 {name=MNCN L=1 W=84 nf=8 mult=1 ad=12.18 as=15.225 pd=86.32 ps=107.9 nrd=0.003452 nrs=0.003452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=vss}
 T {1.5 x MNSN for a lower Vgs, so
 that MNSN keeps 31 mV above Vdsat
-at quarter bias. Replica MQ6 is 1/4} 1780 528 0 0 0.2 0.2 {}
+with ibias at 1.93 uA, ff_cold (ota_op).
+Replica MQ6 is 1/4} 1780 528 0 0 0.2 0.2 {}
 N 1750 530 1750 670 {}
 
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 630 560 0 0 {name=MB1C L=0.5 W=8 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=vss}
@@ -112,7 +113,7 @@ C {lab_pin.sym} 960 700 0 0 {name=l5 lab=ibias}
 N 1000 730 1000 900 {}
 
 C {sky130_fd_pr/nfet3_01v8.sym} 3070 700 0 1 {name=MNSP L=1 W=56 nf=8 mult=1 ad=8.12 as=10.15 pd=58.32 ps=72.9 nrd=0.005179 nrs=0.005179 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=vss}
-T {sink on ctrl, 75 uA, 61 mV above
+T {sink on ctrl, 75 uA, 60 mV above
 Vdsat at ff_cold (ota_op)} 3020 728 0 1 0.2 0.2 {}
 C {lab_pin.sym} 3090 700 0 1 {name=l18 lab=ctrl}
 N 3050 730 3050 900 {}
