@@ -64,7 +64,7 @@ The blocks are held to the project's own rows, from the same CI run. None of the
 
 ## 3. Getting started
 
-On a fresh machine with the tools of section 8, two commands do the work. The first builds the schematics, netlists, cosimulation library and core layout and runs the main testbench (the whole amplifier at 2 MS/s, with the sequencer in cosimulation) at the typical corner; the second runs the project's own tests (the measurements' known-answer tests, the sequencer test in Icarus and a synthesis check of the sequencer).
+On a fresh machine with the tools of section 8, two commands do the work. The first builds the schematics, netlists, cosimulation library and core layout and runs the main testbench (the whole amplifier at 2 MS/s, with the sequencer in cosimulation) at the typical corner; the second runs the project's own tests (the measurements' known-answer tests, the sequencer test in Icarus, the sequencer bench around the real-number model built by Verilator, and a synthesis check of the sequencer).
 
 ```
 make typical
@@ -86,7 +86,7 @@ The core (OTA and CMFB) is drawn by layout/orcgain_core.tcl with the kit's Magic
 
 Both rule decks find no violation, and the 60 devices and 16 ports match. The extracted wiring adds 1412 fF in all. Of that, each folding node carries 114 to 120 fF and each output 96 to 99 fF, counted with their coupling to other nets. The core measures 66.2 by 174.7 um (11572 um^2). The input pair is a common-centroid quad with dummies, the folding sources, sinks and cascodes are interdigitated with their replica devices, the halves are mirrored, and the CMFB capacitors sit symmetrically between the outputs. doc/orcgain_core_layout.png is its picture, made by `make picture`.
 
-Two planted faults are caught in the CI run. small_bootstrap enters the bootstrap capacitor of the bootstrapped switch 0.8 um square in place of 8 um, and the row switch_input misses at every corner. cap_plate_via drops the via under the Cc plates in the layout script, and LVS of the core fails.
+Four planted faults are caught in the CI run, each a patch in tests/faults/ applied to a copy. small_bootstrap enters the bootstrap capacitor of the bootstrapped switch 0.8 um square in place of 8 um, and the row switch_input misses at every corner. c2_size enters both C2 capacitors of the sampler 16.65 um square in place of 15.65 um, which moves the model's capacitor ratio. The model bench takes C2 from the same sampler, so model_gain still agrees (0.004% in a tt run of the patched copy), and the row function_typical catches it (11.8%). unsteady_gain loads gain_q without the equal-code check, and the sequencer bench counts 15 failed checks. cap_plate_via drops the via under the Cc plates in the layout script, and LVS of the core fails.
 
 Two records are kept outside CI and typed out from their runs. `make crossings` runs each block's shortest testbench at ff, 85 C at 1.62 and 1.98 V, and at each process against the opposite passives, and writes doc/crossings.rst. Every row is met there. `make fast-change` runs the whole amplifier through both changes of fast at tt, ss_hot and ff_cold and writes doc/fast_change.rst. The first sample after ready is within 0.02 mV of its settled value, and the output common mode is within 9.8 mV of V_CMO at every phase-2 end after the rerun hold. Both records come from the extracted core. The 30-sample gain testbench was also run once at all four corners (schematic core, outside CI), and its mean minus three sigma reached -1.01% at ss_cold; the specification asks for mismatch at typical only, where it is -0.64%.
 
@@ -142,7 +142,8 @@ With the extracted core, amplify_2m simulates 9.26 us of the whole amplifier (ab
 | flow/ | the sequencer's stock OpenROAD flow: its configuration, SDC, run script and figure reader |
 | benches/ | ngspice testbenches and measure.py, which computes their figures |
 | signoff/ | sign-off configurations of the amplifier and of the drawn core, the locked limits and the pending list |
+| model/ | the real-number SystemVerilog model of the amplifier |
 | tests/ | tests of the measurements and of the sequencer, and planted faults |
-| doc/ | design review findings, design failure notes, the netgen match of the drawn schematics, and the crossings and fast-change records |
+| doc/ | the datasheet and its curves with their script, design review findings, design failure notes, the netgen match of the drawn schematics, and the crossings, fast-change and model records |
 
-The Makefile builds the schematics, netlists, cosimulation library and core layout into build/ (`make all`) and names the targets `layout`, `picture`, `typical`, `test` and `signoff`, `flow` for the sequencer's OpenROAD flow, and `crossings` and `fast-change` for the records outside CI. The cosimulation wrapper is plain Verilog because ngspice's vlnggen script takes .v files only. The project uses ngspice 45, xschem, Verilator, Icarus Verilog, Yosys, OpenROAD and its stock flow under $FLOW_HOME, Magic, netgen, KLayout (and its Python module in $PYTHON_EXE), the sky130A PDK under $PDK_ROOT and Python 3 with NumPy.
+The Makefile builds the schematics, netlists, cosimulation library and core layout into build/ (`make all`) and names the targets `layout`, `picture`, `typical`, `test` and `signoff`, `flow` for the sequencer's OpenROAD flow, `crossings`, `fast-change` and `model-records` for the records outside CI, and `curves` and `datasheet` for the datasheet's plots. The cosimulation wrapper is plain Verilog because ngspice's vlnggen script takes .v files only. The project uses ngspice 45, xschem, Verilator, Icarus Verilog, Yosys, OpenROAD and its stock flow under $FLOW_HOME, Magic, netgen, KLayout (and its Python module in $PYTHON_EXE), the sky130A PDK under $PDK_ROOT and Python 3 with NumPy. The datasheet's plots need matplotlib, which `make datasheet` installs from PyPI.
