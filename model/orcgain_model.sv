@@ -3,22 +3,22 @@
 //============================================================================
 `timescale 1ns / 1ps
 
-// The defaults are the typical corner's parameters from the model bench
-// (extracted core). The bench writes each corner's set as a macro of
-// instance parameters.
+// The defaults are the typical corner's parameters from a run of the model
+// bench (extracted core, make model-records). The bench writes each
+// corner's set as a macro of instance parameters.
 module orcgain_model #(
-  parameter real CHORD_GAIN   = 1744.2,   // core, between the +-0.8 V outputs
-  parameter real CHORD_GAIN_Q = 906.7,    // the same at quarter bias
+  parameter real CHORD_GAIN   = 2626.1,   // core, between the +-0.8 V outputs
+  parameter real CHORD_GAIN_Q = 1699.1,   // the same at quarter bias
   parameter real C1_PF        = 0.49928,  // one C1 unit
   parameter real C2_PF        = 0.49928,
-  parameter real CP_PF        = 0.1558,   // summing node, less C1 and C2
-  parameter real OFFSET_V     = 0.000158, // V_os, at the output
-  parameter real CM_ERROR_V   = 0.0019,   // output common mode less V_CMO
+  parameter real CP_PF        = 0.15512,  // summing node, less C1 and C2
+  parameter real OFFSET_V     = 0.000152, // V_os, at the output
+  parameter real CM_ERROR_V   = 0.0020,   // output common mode less V_CMO
   parameter real TAU_NS       = 11.40,    // full bias
-  parameter real SLEW_V_NS    = 0.04634,  // differential, full bias
-  parameter real TAU_Q_NS     = 37.78,    // quarter bias
-  parameter real SLEW_Q_V_NS  = 0.01200,  // differential, quarter bias
-  parameter real LAG_NS       = 7.78,     // clk edge to the start of the output's step
+  parameter real SLEW_V_NS    = 0.04524,  // differential, full bias
+  parameter real TAU_Q_NS     = 36.59,    // quarter bias
+  parameter real SLEW_Q_V_NS  = 0.01204,  // differential, quarter bias
+  parameter real LAG_NS       = 8.47,     // dead time from the clk edge
   parameter real STEP_NS      = 0.5       // output update interval
 ) (
   input  logic       clk,
