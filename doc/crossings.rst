@@ -58,7 +58,7 @@ The rows of ``startup`` at each crossing are given below.
 =======  ============  ===========  ===========  =============  ==============
 Row      Limit         ff_hot_1v62  ff_hot_1v98  ss_cold_rclow  ff_cold_rchigh
 =======  ============  ===========  ===========  =============  ==============
-startup  at most 1 us  0.1265       0.1067       0.1125         0.08082
+startup  at most 1 us  0.1264       0.1067       0.1125         0.08081
 =======  ============  ===========  ===========  =============  ==============
 
 2.2 Clock generator (``clkgen``)
@@ -98,8 +98,8 @@ The rows of ``ota_op`` at each crossing are given below.
 ==========  ==============  ===========  ===========  =============  ==============
 Row         Limit           ff_hot_1v62  ff_hot_1v98  ss_cold_rclow  ff_cold_rchigh
 ==========  ==============  ===========  ===========  =============  ==============
-ota_margin  at least 0 mV   29.15        39.28        47.4           43.01
-ota_gain    at least 60 dB  61.06        64.02        62.57          64.88
+ota_margin  at least 0 mV   52.1         62.2         69.77          60.55
+ota_gain    at least 60 dB  65.09        67.66        66.99          68.52
 ==========  ==============  ===========  ===========  =============  ==============
 
 2.5 Gain stage, common mode (``outcm``)
@@ -110,7 +110,7 @@ The rows of ``outcm`` at each crossing are given below.
 =========  =============  =============  =============  =============  ==============
 Row        Limit          ff_hot_1v62    ff_hot_1v98    ss_cold_rclow  ff_cold_rchigh
 =========  =============  =============  =============  =============  ==============
-output_cm  at most 20 mV  3.155 / 3.272  3.663 / 3.733  4.475 / 4.654  1.569 / 1.568
+output_cm  at most 20 mV  3.128 / 3.256  3.544 / 3.605  4.494 / 4.682  1.232 / 1.716
 =========  =============  =============  =============  =============  ==============
 
 The two figures are at 0.7 and 1.1 V input common mode.
@@ -123,8 +123,8 @@ The rows of ``loop`` at each crossing are given below.
 ==============  ===============  ===========  ===========  =============  ==============
 Row             Limit            ff_hot_1v62  ff_hot_1v98  ss_cold_rclow  ff_cold_rchigh
 ==============  ===============  ===========  ===========  =============  ==============
-stability_diff  at least 60 deg  85.59        87           69.01          86.97
-stability_cm    at least 45 deg  87.42        86.48        86.89          85.7
+stability_diff  at least 60 deg  85.28        86.53        68.98          86.36
+stability_cm    at least 45 deg  86.48        85.61        85.82          85.03
 ==============  ===============  ===========  ===========  =============  ==============
 
 3. Misses

@@ -36,12 +36,12 @@ in that mode). The error of the first sample is given beside it.
 =======  ============  ================  ================  =====================  ================
 Corner   Change        ready falls (us)  ready rises (us)  First valid (n at us)  First error (mV)
 =======  ============  ================  ================  =====================  ================
-tt       fast falling  5.503             9.503             1 at 11.5              0.008118
-tt       fast rising   5.503             7.503             1 at 8                 0.0001675
-ss_hot   fast falling  5.503             9.503             1 at 11.5              0.001511
-ss_hot   fast rising   5.503             7.503             1 at 8                 0.007973
-ff_cold  fast falling  5.503             9.503             1 at 11.5              0.0003466
-ff_cold  fast rising   5.503             7.503             1 at 8                 0.01997
+tt       fast falling  5.503             9.503             1 at 11.5              0.004383
+tt       fast rising   5.503             7.503             1 at 8                 0.01269
+ss_hot   fast falling  5.503             9.503             1 at 11.5              0.004134
+ss_hot   fast rising   5.503             7.503             1 at 8                 0.01609
+ff_cold  fast falling  5.503             9.503             1 at 11.5              0.01027
+ff_cold  fast rising   5.503             7.503             1 at 8                 0.03028
 =======  ============  ================  ================  =====================  ================
 
 3. Output common mode after the rerun hold
@@ -50,15 +50,15 @@ ff_cold  fast rising   5.503             7.503             1 at 8               
 The table below gives (outp + outn)/2 - V_CMO at each phase-2 end after ready
 rises again, in mV, against the 20 mV of the specification.
 
-=======  ============  =====  ======  =======  ======  ======  ======
-Corner   Change        1      2       3        4       5       6
-=======  ============  =====  ======  =======  ======  ======  ======
-tt       fast falling  1.914  -0.158  -0.9419  -1.93   -2.064  -2.651
-tt       fast rising   7.9    4.643   3.191    1.694   1.355   0.5161
-ss_hot   fast falling  1.57   -0.244  -0.876   -1.771  -1.832  -2.375
-ss_hot   fast rising   6.234  3.781   2.885    1.679   1.577   0.8564
-ff_cold  fast falling  3.031  0.5661  -0.5782  -1.68   -1.965  -2.544
-ff_cold  fast rising   9.802  5.8     3.817    2.109   1.465   0.6504
-=======  ============  =====  ======  =======  ======  ======  ======
+=======  ============  =====  =========  =======  ======  ======  ======
+Corner   Change        1      2          3        4       5       6
+=======  ============  =====  =========  =======  ======  ======  ======
+tt       fast falling  2.15   0.007084   -0.8272  -1.869  -2.041  -2.606
+tt       fast rising   8.017  4.703      3.197    1.686   1.306   0.488
+ss_hot   fast falling  1.924  -0.005665  -0.7121  -1.647  -1.738  -2.297
+ss_hot   fast rising   6.481  3.927      2.971    1.726   1.599   0.8666
+ff_cold  fast falling  3.267  0.6675     -0.5274  -1.648  -1.974  -2.552
+ff_cold  fast rising   10.33  6.101      4.014    2.168   1.561   0.5755
+=======  ============  =====  =========  =======  ======  ======  ======
 
 Every phase-2 end lies within 20 mV of V_CMO.
