@@ -101,7 +101,10 @@ brought up, with its cause and the fix that the design now carries.
    leaves). With the extracted core, amplify_500k gives -0.30 to -0.34% at
    tt, -0.51 to -0.55% at ss_cold, -0.30 to -0.33% at ss_hot and -0.31 to
    -0.39% at ff_cold, and amplify_2m gives -0.29% at ss_cold (signoff sim of
-   each bench).
+   each bench). In the CI run that followed, the 30-sample output
+   common-mode row widened from -9.0 to 14.1 mV to -11.6 to 17.8 mV (mean
+   plus and minus three sigma, limit 20 mV), and the noise estimate moved
+   from 242 to 244 uVrms at ss_hot.
 
 2. Bias
 =======

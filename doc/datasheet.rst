@@ -1,0 +1,451 @@
+.. ==========================================================================
+.. datasheet.rst  orcgain programmable-gain amplifier datasheet
+.. ==========================================================================
+
+==========================================================
+orcgain switched-capacitor programmable-gain amplifier
+==========================================================
+
+1. Description
+==============
+
+orcgain is a fully differential switched-capacitor programmable-gain
+amplifier for the SKY130 process (sky130A, 1.8 V devices). It sits between
+the input pins and the SAR ADC of a single-supply data-acquisition chip and
+drives the ADC's 1 pF sampling capacitor on each output. Gains of 1, 2 and 4
+are set by switching 0.5 pF input capacitors (C1) against a fixed 0.5 pF
+feedback capacitor (C2). The amplifier runs at 2 MS/s on full bias or at
+500 kS/s on quarter bias, from a single supply of 1.62 to 1.98 V over -40 to
+85 C, and wakes from power-down in less than 3 us.
+
+The gain stage uses correlated double sampling. In phase 1 the OTA is in
+unity-gain feedback, so each summing node sits at V_CMO plus half the OTA's
+offset. The C1 bottom plates track the input, and the output plate of C2 is
+held at V_CMO, so C2 stores the offset. In phase 2 C2 closes the loop and the
+C1 bottom plates of the two sides are shorted together, so the differential
+charge C1 V_id moves onto C2 and V_od = (C1/C2) V_id. The OTA's offset and
+low-frequency noise cancel, and so does the input common mode. What remains
+is the mismatch of the reset switches' charge injection. The gain stage
+follows the phase-by-phase charge analysis of the notes Fully-differential
+switched capacitor amplifier, with V_RO = V_CMO, and the CMFB follows the
+section SC CMFB of ECE 614, Lecture 7 (switched-capacitor circuits), with a
+replica branch for its bias level.
+
+The amplifier contains the blocks below. The OTA and its CMFB form the core,
+which is drawn and simulated from its extracted layout. The other blocks are
+simulated from their schematics.
+
+=================  ==========================================================
+Block              Contents
+=================  ==========================================================
+OTA                folded cascode, nfet_01v8_lvt input pair (L 0.5 um),
+                   pfet_01v8 folding sources, wide-swing cascode bias
+CMFB               switched-capacitor common-mode feedback (Cc 500 fF,
+                   Cs 300 fF per side), replica branch for V_bcm, presets
+Bias               beta multiplier with res_high_po, start-up, power-down,
+                   outputs at full and quarter current
+Clock generator    non-overlapping phases p1e, p1, p2 and CMFB phases c1, c2
+Sampler            C1 units and C2 of cap_mim_m3_1, bootstrapped input,
+                   short and C2 switches, reset and V_CMO transmission gates
+Sequencer          synthesisable SystemVerilog: synchronisers, hold count,
+                   gain and speed registers, ready
+=================  ==========================================================
+
+2. Operation
+============
+
+2.1 Conversion cycle
+--------------------
+
+Phase 1 is clk high and phase 2 is clk low. The clock generator opens the
+reset switch (p1e) at least 1 ns before the input switches (p1), so the input
+is sampled on the bottom plates. The output is valid at the end of phase 2,
+where the ADC samples it. The CMFB's sampling capacitors sit across the
+outputs and the control node during phase 1 and are precharged between V_CMO
+and V_bcm during phase 2, so the outputs see only the fixed CMFB capacitor
+while they settle.
+
+2.2 Gain
+--------
+
+gain[1:0] selects 1, 2 or 4 C1 units on each side. Code 3 is taken as gain 4.
+A unit that is not selected keeps its top plate on the summing node and its
+bottom plate on V_CMO, so the feedback factor, and with it the settling, is
+the same at every gain. The sequencer synchronises the pins and changes the
+gain only at a rising clk edge, so a new gain always starts with a whole
+phase 1.
+
+2.3 Speed
+---------
+
+fast = 1 gives full bias for 2 MS/s and fast = 0 quarter bias for 500 kS/s.
+The bias block divides every current that it delivers by 4, and the core
+derives its bias voltages from those currents. A change of fast while the
+amplifier runs drops ready and runs the hold sequence again, because the
+CMFB needs a new preset at the new bias.
+
+2.4 Wake-up and power-down
+--------------------------
+
+en low is power-down. The bias, the OTA and the clock generator draw no
+static current, the outputs are tied to V_CMO, hold is high and ready low.
+When en rises, the sequencer synchronises it with two flip-flops and raises
+run, which starts the CMFB phases. hold stays high for two more rising
+edges, which keeps the gain stage in phase 1 and the CMFB capacitors preset
+to V_CMO and V_bcm. hold then falls and ready rises, and the next phase 2 is
+valid. rst_n low, or en low, resets the sequencer at once.
+
+3. Ports
+========
+
+The chip sees the ports below. Digital pins are 1.8 V CMOS levels.
+
+==========  =========  =====================================================
+Port        Direction  Function
+==========  =========  =====================================================
+vdd, vss    supply     1.62 to 1.98 V
+inp, inn    input      differential input, common mode 0.7 to 1.1 V,
+                       source impedance 1 kohm
+outp, outn  output     outp - outn = G (inp - inn) at the end of phase 2,
+                       each loaded by 1 pF
+vcmo        input      0.8 V output common-mode reference
+clk         input      2 MHz while fast is high, 500 kHz while fast is low,
+                       50% duty, running while en is high
+rst_n       input      chip reset, asynchronous, low at power-up
+en          input      1 = operate, 0 = power-down, asynchronous
+gain[1:0]   input      0: gain 1, 1: gain 2, 2 and 3: gain 4
+fast        input      1 = full bias, 0 = quarter bias
+ready       output     the next phase 2 is valid
+==========  =========  =====================================================
+
+4. Timing
+=========
+
+4.1 Phases
+----------
+
+The clock generator's phases were measured by the clkgen testbench in the
+CI sign-off run (schematic). The table gives the least gap between phase 1
+and phase 2 and between c1 and c2, the lead of p1e over p1, and the largest
+lag of a phase edge behind its clk edge.
+
+=========================  =======  ====  =======  ======  =======
+Figure                     Limit    tt    ss_cold  ss_hot  ff_cold
+=========================  =======  ====  =======  ======  =======
+Non-overlap (ns)           1.0 min  2.48  3.70     3.58    1.69
+p1e ahead of p1 (ns)       1.0 min  2.30  3.22     3.45    1.50
+Phase lag behind clk (ns)  10 max   5.89  8.49     8.48    4.07
+=========================  =======  ====  =======  ======  =======
+
+4.2 Wake-up
+-----------
+
+The wake-up runs on rising clk edges. The table gives the events at 2 MS/s
+(T = 500 ns) from en rising, for en just after a rising edge (worst) and just
+before one (earliest).
+
+===============================================  =======  ========
+Event                                            Worst    Earliest
+===============================================  =======  ========
+First synchroniser flip-flop                     T        0
+Second flip-flop, run rises                      2 T      0.5 us
+Hold falls and ready rises after two more edges  4 T      1.5 us
+Output of the first phase 2 within 1 mV          2.37 us
+===============================================  =======  ========
+
+The last line is the wake figure of the CI sign-off run, worst corner, with
+the core extracted. The wake-up takes the same four edges at quarter bias,
+8 us at 500 kHz.
+
+4.3 Gain latency
+----------------
+
+A new gain code reaches the gain stage on the fourth rising clk edge after the
+gain pins change, and on the fifth when the two bits change on either side of
+an edge, because the sequencer takes a code only when two successive
+synchronised codes are equal. The latency is therefore 1.5 to 2.5 us at
+2 MS/s and 6 to 10 us at 500 kS/s. The sequencer bench checks both cases,
+and the first phase 2 at the new gain is valid.
+
+4.4 Changing speed
+------------------
+
+clk must be at 500 kHz whenever fast is low. When fast falls, clk goes to
+500 kHz with it. When fast rises, clk must stay at 500 kHz until ready has
+fallen, because the sequencer needs two clk edges to see the change, and
+samples taken at 2 MHz on quarter bias are not settled. ready returns after
+the hold sequence, and the first sample after it is valid (fast-change
+record, section 9.2).
+
+5. Electrical characteristics
+=============================
+
+5.1 Conditions
+--------------
+
+Every figure below holds at the four corners of the table, with the inputs
+driven through 1 kohm with 1 ns edges, clk and the digital pins through
+100 ohm, V_CMO at 0.8 V through 100 ohm, and each output loaded by a 1 pF
+cap_mim_m3_1. The slow and fast corners take the kit's high and low resistor
+and capacitor corners.
+
+=======  =======  ========  ===============  ========
+Corner   Process  vdd (V)   Temperature (C)  Passives
+=======  =======  ========  ===============  ========
+tt       tt       1.80      27               typical
+ss_cold  ss       1.62      -40              high
+ss_hot   ss       1.62      85               high
+ff_cold  ff       1.98      -40              low
+=======  =======  ========  ===============  ========
+
+5.2 Amplifier
+-------------
+
+The table gives the amplifier's figures from the sign-off run that .ci/run
+made of signoff/orcgain.toml on a clean clone (CI sign-off run). The core is
+simulated from its extracted layout and every other block from its
+schematic, with the sequencer in cosimulation where the testbench runs it.
+Gain error is read at the end of a normal phase 2 at full scale, and
+settling is the time from the clk edge that starts phase 2 to the last
+instant at which V_od is more than 1 mV from its final value.
+
+=================================================  ======  ======  =======  ======  =======
+Figure                                             Limit   tt      ss_cold  ss_hot  ff_cold
+=================================================  ======  ======  =======  ======  =======
+Gain error at gain 4, 2 MS/s (%)                   +-1.0   -0.232  -0.287   -0.272  -0.224
+Gain error, worst of gains 1, 2 and 4, 2 MS/s (%)  1.0     0.238   0.287    0.275   0.226
+Gain error at gain 4, 500 kS/s (%)                 +-1.0   -0.342  -0.548   -0.327  -0.390
+Settling at 2 MS/s, gain 4, full scale (ns)        200     85.8    114.9    116.5   62.3
+Settling at 500 kS/s, gain 4, full scale (ns)      800     270     390      365     200
+Wake-up at 2 MS/s (us)                             3.0     2.33    2.36     2.37    2.31
+Output common mode from V_CMO, 2 MS/s (mV)         20      2.9     1.8      2.8     2.9
+Output common mode from V_CMO, 500 kS/s (mV)       20      2.3     2.5      2.1     1.8
+Differential phase margin (deg)                    60 min  83.6    72.0     84.6    85.7
+Common-mode phase margin (deg)                     45 min  85.4    85.0     86.8    85.1
+Bias start-up to 2% (us)                           1.0     0.069   0.123    0.119   0.067
+Supply current at 2 MS/s (mA)                      0.8     0.350
+Input-referred noise, estimate (uVrms), stretch    200     213     209      244     178
+Power-down current at 85 C (uA), stretch           1.0                              0.358
+=================================================  ======  ======  =======  ======  =======
+
+The output common mode is the largest error over the phase-2 ends after
+hold, at input common modes of 0.7 and 1.1 V. The phase margins are the worst
+of phase 1 and phase 2 at gains 1 and 4, from loop-gain probes with the
+switches held, and are estimates. The noise is estimated from .noise in both
+phases plus kT/C, because ngspice has no periodic noise analysis. It misses
+the stretch limit (section 9.4). The power-down current is taken from a
+transient at ff_cold and 85 C.
+
+5.3 Mismatch
+------------
+
+The mismatch figures are the mean plus and minus three sigma of 30
+fixed-seed samples at tt, from the CI sign-off run with the extracted core.
+
+===================================================  =====  ===========  ===========  =====  =====
+Figure                                               Limit  Mean - 3 sd  Mean + 3 sd  Mean   Sigma
+===================================================  =====  ===========  ===========  =====  =====
+Input-referred offset at gain 4 (mV)                 +-3.0  -0.28        0.37         0.04   0.109
+Output common mode, signed, vicm 0.7 and 1.1 V (mV)  +-20   -11.6        17.8         3.1    4.90
+Gain error at gain 4 (%)                             +-1.0  -0.44        -0.08        -0.26  0.060
+===================================================  =====  ===========  ===========  =====  =====
+
+5.4 Blocks
+----------
+
+The blocks are held to the project's own rows in the same CI sign-off run.
+The switches and the clock generator are schematic leaves, and the OTA
+testbench places the OTA and CMFB leaves as schematics because it reads
+device operating points by instance name.
+
+==============================================  ======  =====  =======  ======  =======
+Figure                                          Limit   tt     ss_cold  ss_hot  ff_cold
+==============================================  ======  =====  =======  ======  =======
+Reset switch on-resistance (ohm)                500     75     358      177     40
+Input switch on-resistance, 0.3 to 1.5 V (ohm)  5000    1029   1064     1508    741
+Bottom-plate short on-resistance (ohm)          2000    1029   1064     1508    741
+C2-to-output switch on-resistance (ohm)         2000    1029   1064     1508    741
+V_CMO switch on-resistance (ohm)                10000   769    6510     3117    364
+Open switch leakage (nA)                        1.0     0.001  0.001    0.006   0.001
+OTA and CMFB least Vds - Vdsat (mV)             0 min   71.7   69.8     56.4    60.5
+OTA chord gain over +-0.4 V per output (dB)     60 min  68.3   67.0     66.7    68.5
+==============================================  ======  =====  =======  ======  =======
+
+6. Typical curves
+=================
+
+The curves below are drawn by doc/plots.py (`make datasheet`) from the CI
+sign-off run, from `make curves` and from `make model-records`. Each names its
+source in its corner.
+
+Figure 1 shows the settling of a +0.8 V step at gain 4 and 2 MS/s at each
+corner, as the error of V_od against its final value after the clk edge that
+starts phase 2. It comes from amplify_2m in the CI sign-off run, with the core
+extracted.
+
+.. image:: orcgain_settling.png
+
+Figure 2 shows the gain error of each sample against its output over the
+whole input range, at gain 4 at each corner and at gains 1 and 2 at tt, at
+2 MS/s. It comes from the real-number model with each corner's parameters
+(`make model-records`), so it shows the finite loop gain, the offset and what
+settling leaves at the ADC's sampling instant, and no distortion of the
+transistors.
+
+.. image:: orcgain_gain_error.png
+
+Figure 3 shows the output common-mode error against the input common mode
+from 0.6 to 1.2 V, at gain 4 with full-scale inputs, as the signed error of
+largest magnitude over the phase-2 ends. It comes from the outcm testbench
+run over the range by `make curves`, with the core extracted. The shaded band
+is the specified input range.
+
+.. image:: orcgain_common_mode.png
+
+7. Real-number model
+====================
+
+model/orcgain_model.sv is a real-number SystemVerilog model of the whole
+amplifier, sequencer included, for chip simulation. It compiles in Icarus
+Verilog and Verilator. In phase 2 the output moves toward
+
+   V_od = G V_id / (1 + 1/(A beta)) + V_os,   beta = C2 / (4 C1 + C2 + Cp)
+
+first at the slew rate and then with one time constant, starting a dead time
+after the falling clk edge. In phase 1 it returns to its reset level, and in
+power-down both outputs sit at V_CMO. The output common mode is V_CMO plus
+its measured error. ready, gain and fast act through the sequencer's own RTL.
+A is the core's chord gain between the plus and minus full-scale outputs
+from a DC transfer, because the transistors settle to that gain and not to
+the small-signal gain at mid-swing.
+
+The model bench (signoff/orcgain.toml, bench model) takes every parameter at
+each corner from runs of the blocks: the extracted core's DC transfer for A
+at full and quarter bias, an AC run of the sampler and core for C1, C2 and
+the summing node's other capacitance Cp, and steps of the gain stage for the
+offset, the common-mode error, the slew rates and the time constants. The
+dead time is fitted so that the model's full-scale step settles to 1 mV at
+the instant that the gain stage does. The bench then runs the model and the
+whole amplifier at gain 4 at the same corner and compares their settled
+gains. The table gives the parameters and the agreement from the CI sign-off
+run.
+
+=========================================  ======  =======  ======  =======
+Parameter                                  tt      ss_cold  ss_hot  ff_cold
+=========================================  ======  =======  ======  =======
+Chord gain A, full bias                    2626    1989     2190    2796
+Chord gain A, quarter bias                 1699    999      1774    1521
+C1 unit (pF)                               0.4993  0.5634   0.5634  0.4390
+C2 (pF)                                    0.4993  0.5634   0.5634  0.4390
+Cp (pF)                                    0.1551  0.1590   0.1585  0.1526
+V_os at the output (mV)                    0.15    0.07     0.11    0.17
+Output common-mode error (mV)              2.01    0.97     1.95    1.44
+Slew rate, full bias (V/us, differential)  45.2    31.0     35.0    58.5
+Time constant, full bias (ns)              11.40   14.77    15.53   8.14
+Slew rate, quarter bias (V/us)             12.0    7.6      9.6     15.0
+Time constant, quarter bias (ns)           36.59   51.79    49.94   26.60
+Dead time (ns)                             8.47    13.38    11.76   6.25
+Settled gain at gain 4, model              3.9927  3.9897   3.9909  3.9932
+Settled gain at gain 4, transistors        3.9922  3.9904   3.9902  3.9939
+Agreement, worse sign (%, 0.3 max)         0.0125  0.0154   0.0204  0.0162
+=========================================  ======  =======  ======  =======
+
+The settled gains are those of + full scale, and the agreement is the worse of
+the two signs. The module's defaults are the tt parameters from the run of
+the model bench that `make model-records` made, which equal the tt column to
+the digits shown. The bench writes each corner's set as a macro of instance
+parameters (orcgain_params.svh in its run folder). Records too long for CI go through the model: `make model-records`
+runs the model bench at every corner and then the linearity and burst
+testbenches with each corner's parameters, and types the record out in
+doc/model_records.rst.
+
+8. Wake-up sequencer
+====================
+
+rtl/orcgain_sequencer.sv is synthesisable SystemVerilog. Every output comes
+straight from a flip-flop, and rst_n or en low resets it asynchronously.
+Three command benches of the CI sign-off run cover it: the sequencer bench,
+the reset test and the flow.
+
+=======================================  =====  ======
+Check                                    Limit  Result
+=======================================  =====  ======
+Sequencer bench, failed checks           0      0
+Icarus reset test, unknown output bits   0      0
+Setup slack, slow and fast Liberty (ns)  0 min  397.33
+Hold slack, slow and fast Liberty (ns)   0 min  0.1051
+Detailed-route violations                0      0
+=======================================  =====  ======
+
+The sequencer bench (benches/sequencer_bench.sv) drives the model as the
+chip does and checks the wake-up from en at either clock phase, the hold
+count, ready, the loading of gain_q only on two equal synchronised codes and
+only at a rising clk edge, both changes of fast with the clock order of
+section 4.4, en dropped inside a burst, rst_n at four points of the cycle,
+and every valid phase 2 against the model's equation within 1 mV. The reset
+test (benches/sequencer_reset.sv) starts from unknown flip-flops with en
+high, applies rst_n and counts unknown output bits on 20 rising edges after
+it. The flow (flow/run.sh) takes the sequencer through the kit's stock
+OpenROAD flow on sky130_fd_sc_hd at the slow (ss, 100 C, 1.60 V) and fast
+(ff, -40 C, 1.95 V) Liberty corners together, with clk at 2 MHz and 5% early
+and late derates, on a 60 by 60 um die.
+
+9. Special cases
+================
+
+9.1 Power-down
+--------------
+
+With en low the amplifier draws 0.358 uA at ff_cold and 85 C (CI sign-off
+run, stretch row of 1 uA), and the outputs are tied to V_CMO.
+
+9.2 Changing speed while running
+--------------------------------
+
+The fast-change record (doc/fast_change.rst, `make fast-change`, extracted
+core) changes fast both ways at tt, ss_hot and ff_cold. ready falls on the
+second rising edge after the change and returns after the hold sequence.
+The first sample after ready is within 0.03 mV of its settled value, and the
+output common mode is within 10.3 mV of V_CMO at every phase-2 end after the
+rerun hold.
+
+9.3 Crossing corners
+--------------------
+
+Each block's shortest testbench was run at ff at 85 C with 1.62 and 1.98 V,
+and at each process against the opposite passives (doc/crossings.rst,
+`make crossings`, extracted core where a testbench places the core). Every
+row is met there.
+
+9.4 Noise
+---------
+
+The input-referred noise estimate misses the stretch limit of 200 uVrms at
+tt, ss_cold and ss_hot. The noise that the summing nodes hold at the end of
+phase 1 dominates the estimate. The stretch row gates nothing and stands on
+the pending list.
+
+9.5 Not characterised
+---------------------
+
+Inputs beyond full scale, input common modes outside 0.6 to 1.2 V and gain
+mismatch at corners other than tt are not part of the CI sign-off run. The
+30-sample gain testbench was run once at all four corners outside CI, on the
+schematic core before its cascodes were widened, and reached -1.01% mean
+minus three sigma at ss_cold. The widening moved the mean gain error at
+ss_cold from -0.49 to -0.29%, and that run was not repeated.
+
+10. Layout
+==========
+
+The core is drawn by layout/orcgain_core.tcl with the kit's Magic device
+generators and measures 66.2 by 178.2 um (11804 um^2). The input pair is a
+common-centroid quad with dummies, the folding sources, sinks and cascodes are
+interdigitated with their replica devices, the halves are mirror images, and
+the CMFB capacitors sit symmetrically between the outputs. In the CI sign-off
+run of signoff/orcgain_core.toml, KLayout's and Magic's sky130 rule decks
+find no violation, LVS matches its schematic, and the core's chord gain over
++-0.8 V differential is 68.3, 66.7 and 68.4 dB at tt, ss_hot and ff_cold on
+the extracted layout.
+
+.. image:: orcgain_core_layout.png

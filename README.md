@@ -17,50 +17,37 @@ The gain stage, its OTA and CMFB, the bias and the clock generator are transisto
 
 ## 2. Results
 
-The first table gives every figure of the specification at every corner from the sign-off run that .ci/run made of signoff/orcgain.toml on a clean clone (CI run of this release). In that run the core (OTA and CMFB) is simulated from its extracted layout and every other block from its schematic. The last column is the worst corner of the same testbenches with the core's schematic in place of its layout, from one `signoff sim signoff/orcgain.toml ... --schematic --samples 0` over the four corners (schematic run). Rows whose parts are not built yet are listed in section 5.
-
-| Row | Limit | tt | ss_cold | ss_hot | ff_cold | Schematic, worst corner |
-|---|---|---|---|---|---|---|
-| Gain error, worst of gains 1, 2, 4 (%) | 1.0 | 0.341 | 0.490 | 0.379 | 0.325 | 0.480 (ss_cold) |
-| Gain error at gain 4 (%) | +-1.0 | -0.335 | -0.490 | -0.378 | -0.325 | -0.480 (ss_cold) |
-| Settling at 2 MS/s, gain 4 (ns) | 200 | 85.2 | 116.9 | 115.1 | 62.1 | 112.9 (ss_cold) |
-| Settling at 500 kS/s, gain 4 (ns) | 800 | 277 | 447 | 371 | 207 | 428 (ss_cold) |
-| Wake-up (us) | 3.0 | 2.33 | 2.37 | 2.36 | 2.31 | 2.36 (ss_cold) |
-| Output common mode from V_CMO, vicm 0.7 / 1.1 V (mV) | 20 | 2.5 / 2.6 | 1.6 / 1.7 | 2.7 / 2.8 | 3.0 / 3.5 | 4.1 (ff_cold@1.1) |
-| Supply current at 2 MS/s (mA) | 0.8 | 0.350 |  |  |  | 0.350 (tt) |
-| Differential phase margin, worst of both phases, gains 1 and 4 (deg) | 60 min | 85.6 | 72.5 | 84.9 | 86.3 | 72.2 (ss_cold) |
-| Common-mode phase margin, same (deg) | 45 min | 86.4 | 86.1 | 87.7 | 86.0 | 85.1 (ss_cold) |
-| Bias start-up to 2% (us) | 1.0 | 0.067 | 0.123 | 0.118 | 0.067 | 0.123 (ss_cold) |
-| Input-referred noise, estimate (uVrms), stretch | 200 | 211 | 207 | 242 | 176 | 253 (ss_hot) |
-| Power-down current at 85 C (uA), stretch | 1.0 |  |  |  | 0.363 | 0.362 (ff_cold, 85 C) |
-| Output common mode at quarter bias, both vicm (mV) | 20 | 2.4 | 2.7 | 2.2 | 2.1 | 3.0 (ss_cold) |
-
-The mismatch rows below are the mean plus and minus three sigma of 30 fixed-seed samples at tt, from the CI run with the extracted core. The schematic run took no samples.
-
-| Row | Limit | Mean - 3 sigma | Mean + 3 sigma | Mean | Sigma |
-|---|---|---|---|---|---|
-| Input-referred offset at gain 4 (mV) | +-3.0 | -0.27 | 0.32 | 0.03 | 0.10 |
-| Output common mode, signed, vicm 0.7 and 1.1 V (mV) | +-20 | -9.0 | 14.1 | 2.6 | 3.8 |
-| Gain error at gain 4 (%) | +-1.0 | -0.64 | -0.13 | -0.39 | 0.09 |
-
-The OTA's own offset in the offset samples has a sigma of 2.2 mV, against 0.10 mV for the amplifier's input-referred offset, which shows the correlated double sampling at work. The noise estimate misses its stretch limit, as doc/failures.rst discusses.
-
-The blocks are held to the project's own rows, from the same CI run. None of these testbenches places the core: the switches and the clock generator are schematic leaves, and ota_op places the OTA and CMFB leaves as schematics, because it reads device operating points by instance name.
+The table gives every row of the specification, and the project's own rows on the amplifier, at every corner from the sign-off run that .ci/run made of signoff/orcgain.toml on a clean clone (CI run). In that run the core (OTA and CMFB) is simulated from its extracted layout and every other block from its schematic. doc/datasheet.rst gives the conditions, the block rows, the model's parameters and the curves.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| Reset switch on-resistance (ohm) | 500 | 75 | 358 | 177 | 40 |
-| Input switch on-resistance, 0.3 to 1.5 V (ohm) | 5000 | 1029 | 1064 | 1508 | 741 |
-| Bottom-plate short on-resistance (ohm) | 2000 | 1029 | 1064 | 1508 | 741 |
-| C2-to-output switch on-resistance (ohm) | 2000 | 1029 | 1064 | 1508 | 741 |
-| V_CMO transmission gate on-resistance (ohm) | 10000 | 769 | 6510 | 3117 | 364 |
-| Open switch leakage (nA) | 1.0 | 0.001 | 0.001 | 0.006 | 0.001 |
-| OTA and CMFB saturation margin, least Vds - Vdsat (mV) | 0 min | 51.2 | 47.4 | 68.6 | 43.0 |
-| OTA chord gain over +-0.4 V per output (dB) | 60 min | 64.8 | 62.6 | 63.7 | 64.9 |
-| Clock non-overlap (ns) | 1.0 min | 2.48 | 3.70 | 3.58 | 1.69 |
-| p1e ahead of p1 (ns) | 1.0 min | 2.30 | 3.22 | 3.45 | 1.50 |
-| Phase lag behind clk (ns) | 10 | 5.89 | 8.49 | 8.48 | 4.07 |
+| Gain error, worst of gains 1, 2, 4, 2 MS/s (%) | 1.0 | 0.238 | 0.287 | 0.275 | 0.226 |
+| Gain error at gain 4, 2 MS/s (%) | +-1.0 | -0.232 | -0.287 | -0.272 | -0.224 |
+| Gain error at gain 4, 500 kS/s (%) | +-1.0 | -0.342 | -0.548 | -0.327 | -0.390 |
+| Settling at 2 MS/s, gain 4 (ns) | 200 | 85.8 | 114.9 | 116.5 | 62.3 |
+| Settling at 500 kS/s, gain 4 (ns) | 800 | 270 | 390 | 365 | 200 |
+| Wake-up (us) | 3.0 | 2.33 | 2.36 | 2.37 | 2.31 |
+| Output common mode from V_CMO, vicm 0.7 and 1.1 V (mV) | 20 | 2.9 | 1.8 | 2.8 | 2.9 |
+| Output common mode at quarter bias (mV) | 20 | 2.3 | 2.5 | 2.1 | 1.8 |
+| Supply current at 2 MS/s (mA) | 0.8 | 0.350 |  |  |  |
+| Differential phase margin, worst of both phases, gains 1 and 4 (deg) | 60 min | 83.6 | 72.0 | 84.6 | 85.7 |
+| Common-mode phase margin, same (deg) | 45 min | 85.4 | 85.0 | 86.8 | 85.1 |
+| Bias start-up to 2% (us) | 1.0 | 0.069 | 0.123 | 0.119 | 0.067 |
+| Model against transistors, settled gain at gain 4 (%) | 0.3 | 0.0125 | 0.0154 | 0.0204 | 0.0162 |
+| Input-referred noise, estimate (uVrms), stretch | 200 | 213 | 209 | 244 | 178 |
+| Power-down current at 85 C (uA), stretch | 1.0 |  |  |  | 0.358 |
 
+The mismatch rows are the mean plus and minus three sigma of 30 fixed-seed samples at tt, from the same run.
+
+| Row | Limit | Mean - 3 sigma | Mean + 3 sigma |
+|---|---|---|---|
+| Input-referred offset at gain 4 (mV) | +-3.0 | -0.28 | 0.37 |
+| Output common mode, signed, vicm 0.7 and 1.1 V (mV) | +-20 | -11.6 | 17.8 |
+| Gain error at gain 4 (%) | +-1.0 | -0.44 | -0.08 |
+
+The OTA's own offset in the offset samples has a sigma of 2.7 mV, against 0.109 mV for the amplifier's input-referred offset, which shows the correlated double sampling at work.
+
+The logic rows come from the same run. The sequencer bench around the model counts 0 failed checks and the Icarus reset test 0 unknown output bits. The sequencer's flow ends with 397.33 ns of setup slack, 0.1051 ns of hold slack and 0 route violations.
 
 ## 3. Getting started
 
@@ -81,30 +68,38 @@ The core (OTA and CMFB) is drawn by layout/orcgain_core.tcl with the kit's Magic
 
 | Figure | Limit | Netlist | tt | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| Core chord gain over +-0.8 V differential, from port voltages (dB) | 60 min | extracted | 64.7 | 63.6 | 64.7 |
-| | | schematic | 64.8 | 63.7 | 64.9 |
+| Core chord gain over +-0.8 V differential, from port voltages (dB) | 60 min | extracted | 68.3 | 66.7 | 68.4 |
+| | | schematic | 68.3 | 66.7 | 68.5 |
 
-Both rule decks find no violation, and the 60 devices and 16 ports match. The extracted wiring adds 1412 fF in all. Of that, each folding node carries 114 to 120 fF and each output 96 to 99 fF, counted with their coupling to other nets. The core measures 66.2 by 174.7 um (11572 um^2). The input pair is a common-centroid quad with dummies, the folding sources, sinks and cascodes are interdigitated with their replica devices, the halves are mirrored, and the CMFB capacitors sit symmetrically between the outputs. doc/orcgain_core_layout.png is its picture, made by `make picture`.
+Both rule decks find no violation, and the 60 devices and 16 ports match. The extracted wiring adds 1519 fF in all, counted with each net's coupling to the others. The core measures 66.2 by 178.2 um (11804 um^2). The input pair is a common-centroid quad with dummies, the folding sources, sinks and cascodes are interdigitated with their replica devices, the halves are mirrored, and the CMFB capacitors sit symmetrically between the outputs. doc/orcgain_core_layout.png is its picture, made by `make picture`.
 
-Four planted faults are caught in the CI run, each a patch in tests/faults/ applied to a copy. small_bootstrap enters the bootstrap capacitor of the bootstrapped switch 0.8 um square in place of 8 um, and the row switch_input misses at every corner. c2_size enters both C2 capacitors of the sampler 16.65 um square in place of 15.65 um, which moves the model's capacitor ratio. The model bench takes C2 from the same sampler, so model_gain still agrees (0.004% in a tt run of the patched copy), and the row function_typical catches it (11.8%). unsteady_gain loads gain_q without the equal-code check, and the sequencer bench counts 15 failed checks. cap_plate_via drops the via under the Cc plates in the layout script, and LVS of the core fails.
+Four planted faults are caught in the CI run, each a patch in tests/faults/ applied to a copy. small_bootstrap enters the bootstrap capacitor of the bootstrapped switch 0.8 um square in place of 8 um, and the row switch_input misses at every corner. c2_size enters both C2 capacitors of the sampler 16.65 um square in place of 15.65 um, which moves the model's capacitor ratio. The model bench takes C2 from the same sampler, so model_gain still agrees, and the row function_typical catches it. In a tt run of the patched copy with the present core, model_gain was 0.006% and the gain error 11.7%. unsteady_gain loads gain_q without the equal-code check, and the sequencer bench counted 15 failed checks in a run of the patched copy. cap_plate_via drops the via under the Cc plates in the layout script, and LVS of the core fails.
 
-Two records are kept outside CI and typed out from their runs. `make crossings` runs each block's shortest testbench at ff, 85 C at 1.62 and 1.98 V, and at each process against the opposite passives, and writes doc/crossings.rst. Every row is met there. `make fast-change` runs the whole amplifier through both changes of fast at tt, ss_hot and ff_cold and writes doc/fast_change.rst. The first sample after ready is within 0.02 mV of its settled value, and the output common mode is within 9.8 mV of V_CMO at every phase-2 end after the rerun hold. Both records come from the extracted core. The 30-sample gain testbench was also run once at all four corners (schematic core, outside CI), and its mean minus three sigma reached -1.01% at ss_cold; the specification asks for mismatch at typical only, where it is -0.64%.
+Three records are kept outside CI and typed out from their runs. `make crossings` runs each block's shortest testbench at ff, 85 C at 1.62 and 1.98 V, and at each process against the opposite passives, and writes doc/crossings.rst. Every row is met there. `make fast-change` runs the whole amplifier through both changes of fast at tt, ss_hot and ff_cold and writes doc/fast_change.rst. The first sample after ready is within 0.03 mV of its settled value, and the output common mode is within 10.3 mV of V_CMO at every phase-2 end after the rerun hold. Both records come from the extracted core. `make model-records` runs the model bench at every corner and then the model through the whole input range at each gain and through a burst with gain changes, and writes doc/model_records.rst. The model is linear by construction. Its fitted line has a gain error of -0.19 to -0.27% at every gain and corner, no sample lies more than 0.1 uV from that line, and every sample of the burst is within 0.2 uV of its settled value, with a new gain taking effect four samples after the pins change.
 
 ### 4.1 Sequencer flow
 
 `make flow` runs flow/run.sh, which takes the wake-up sequencer through the stock OpenROAD flow of $FLOW_HOME on sky130_fd_sc_hd into build/flow and then prints its three figures. The flow times and repairs the design at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners together, with clk at 2 MHz and 5% early and late derates on cells and nets. Setup and hold slack are read afterwards in an OpenROAD session on the routed database with both corners, the flow's extracted parasitics and flow/orcgain_sequencer.sdc loaded. The violation count is the detailed router's last. The die is 60 by 60 um with a 50 by 50 um core, and holds 17 flip-flops, 23 logic gates, 12 buffers from port buffering and timing repair, and 4 clock buffers.
 
-The figures below come from the routed and extracted layout, in the flow bench run by `signoff sim signoff/orcgain.toml flow --corner tt`.
+The figures below come from the routed and extracted layout, in the flow bench of the CI run.
 
-| Figure | Limit | Value | Worst at |
-|---|---|---|---|
-| Setup slack (ns) | 0 min | 397.35 | slow, register to the hold output |
-| Hold slack (ns) | 0 min | 0.1055 | fast, gain synchroniser |
-| Detailed-route violations | 0 max | 0 | |
+| Figure | Limit | Value |
+|---|---|---|
+| Setup slack (ns) | 0 min | 397.33 |
+| Hold slack (ns) | 0 min | 0.1051 |
+| Detailed-route violations | 0 max | 0 |
+
+### 4.2 Real-number model
+
+model/orcgain_model.sv models the whole amplifier, sequencer included, for chip simulation, and compiles in Icarus Verilog and Verilator. In phase 2 its output moves toward V_od = G V_id / (1 + 1/(A beta)) + V_os, slew-limited and then with one time constant, and in phase 1 it returns to its reset level. The command bench `model` (benches/model.py) takes A from the extracted core's DC transfer between the full-scale outputs, C1, C2 and the summing node's capacitance from an AC run of the sampler and core, and the offset, common-mode error, slew rates and time constants from steps of the gain stage, all at the corner. It then runs the model and the whole amplifier at gain 4 and prints the worse disagreement of their settled gains as gain_agreement_pct. Its decks include $SIGNOFF_NETLIST and no copy of the core, and it fails unless that netlist holds the extracted core. The model's parameters at each corner are in doc/datasheet.rst.
+
+### 4.3 Sequencer bench and reset test
+
+The command bench `sequencer` (benches/sequencer.py) runs two testbenches in Icarus. benches/sequencer_bench.sv drives the model as the chip does and checks the wake-up, the hold count, ready, gain loading, both changes of fast with the clock order of section 6, en dropped inside a burst, rst_n at four points of the cycle, and every valid phase 2 against the model's equation. It prints its failed checks as bench_failures. benches/sequencer_reset.sv starts from unknown flip-flops with en high, applies rst_n and prints the unknown output bits after it as reset_unknowns. `make test` also builds the sequencer bench with Verilator and fails unless it passes there.
 
 ## 5. Status
 
-The transistor-level design with its drawn core meets every binding row at every corner, with the core simulated from its extracted layout, and the core's own configuration signs off. signoff/pending lists what is not built yet: the real-number model and its comparison, the sequencer's self-checking bench and its Icarus reset test, the circuit fault that moves a model figure, the logic fault and the datasheet. The noise estimate misses its stretch row.
+Every part of the specification is built. The CI run signs off both configurations: signoff/orcgain.toml ends in SIGNOFF PASS and signoff/orcgain_core.toml in SIGNOFF PASS. Every binding row is met at every corner with the core simulated from its extracted layout, the model agrees with the transistors, the sequencer's bench, reset test and flow are clean, and the four planted faults are caught. The gain error at 500 kS/s is held to the specification's 1% by a row of the project's own. The noise estimate misses its stretch row, which gates nothing and stands in signoff/pending.
 
 ## 6. Ports
 
@@ -129,7 +124,7 @@ clk must be at 500 kHz whenever fast is low. After fast rises, clk must stay at 
 
 ## 7. Simulation cost
 
-With the extracted core, amplify_2m simulates 9.26 us of the whole amplifier (about 440 MOSFETs and the sequencer through d_cosim) in 105 s of CPU at tt, measured around `signoff sim` with /usr/bin/time, which is 0.19 CPU minutes per simulated microsecond (0.13 on the schematic core). The CI run (.ci/run on a clean clone with an empty HOME, both configurations signed off) took 14 minutes 36 seconds of wall time and 109 CPU minutes on this machine's 8 cores.
+With the extracted core, amplify_2m simulates 9.26 us of the whole amplifier (about 440 MOSFETs and the sequencer through d_cosim) in 150 s of CPU at tt, measured around `signoff sim` with /usr/bin/time while other simulations shared the machine, which is 0.27 CPU minutes per simulated microsecond. The model bench simulates about 11 us of blocks and whole amplifier at each corner. The CI run (.ci/run on a clean clone with an empty HOME, both configurations signed off) took 26 minutes 3 seconds of wall time and 181 CPU minutes on this machine's 8 cores.
 
 ## 8. Files
 
