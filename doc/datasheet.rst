@@ -328,7 +328,9 @@ dead time is fitted so that the model's full-scale step settles to 1 mV at
 the instant that the gain stage does. The bench then runs the model and the
 whole amplifier at gain 4 at the same corner and compares their settled
 gains. The table gives the parameters and the agreement from the CI sign-off
-run.
+run. The parameters come from block runs with the core extracted and the
+other blocks schematic, the model's gain from the model, and the
+transistors' gain from the whole amplifier with the core extracted.
 
 =========================================  ======  =======  ======  =======
 Parameter                                  tt      ss_cold  ss_hot  ff_cold
