@@ -162,11 +162,11 @@ def stage(full, quarter, vdd):
     if len(windows) < 2:
         raise MeasureError("the full-bias step run holds fewer than two phases 2 after hold")
     (_, offset_at), (start, stop) = windows[0], windows[1]
-    offset = measure.value_at(time, outp - outn, offset_at)
+    od = outp - outn
+    offset = measure.value_at(time, od, offset_at)
     cm_error = measure.value_at(time, (outp + outn) / 2 - vcmo, stop)
     slew, tau, final = step(full, start, stop)
-    grid_od = outp - outn
-    settled = measure.settle_time(time, grid_od, start, stop, final)
+    settled = measure.settle_time(time, od, start, stop, final)
     parameters = {
         "offset_v": offset,
         "cm_error_v": cm_error,
@@ -249,6 +249,13 @@ def run(command, folder, log):
     return result.stdout
 
 
+def icarus(name, sources, folder):
+    """vvp's output for NAME.vvp, compiled from the project's sources with the folder on the include path."""
+    paths = [os.path.join(ROOT, source) for source in sources]
+    run(["iverilog", "-g2012", "-I", folder, "-o", f"{name}.vvp", *paths], folder, f"{name}_iverilog.log")
+    return run(["vvp", "-n", f"{name}.vvp"], folder, f"{name}.log")
+
+
 def spice(deck, folder, values):
     with open(os.path.join(ROOT, "benches", f"{deck}.sp")) as stream:
         text = expand(stream.read(), values)
@@ -295,10 +302,8 @@ def main():
     with open(os.path.join(folder, "orcgain_params.svh"), "w") as stream:
         stream.write(parameter_file(parameters, corner))
 
-    sources = [os.path.join(ROOT, path) for path in
-               ("rtl/orcgain_sequencer.sv", "model/orcgain_model.sv", "benches/model_tb.sv")]
-    run(["iverilog", "-g2012", "-I", folder, "-o", "model_tb.vvp", *sources], folder, "iverilog.log")
-    model = model_samples(run(["vvp", "-n", "model_tb.vvp"], folder, "model_tb.log"))
+    model = model_samples(icarus("model_tb", ("rtl/orcgain_sequencer.sv", "model/orcgain_model.sv",
+                                              "benches/model_tb.sv"), folder))
 
     transistors = [(record["vid"], record["vod"])
                    for record in measure.samples(waves("model_amplify.txt"), vdd) if record["gain"] == 4]

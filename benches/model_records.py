@@ -10,12 +10,12 @@ parameters from a run of the model bench, and types the record out.
 
 import os
 import re
-import subprocess
 import sys
 
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import model  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -87,16 +87,7 @@ def burst(samples):
 # Runs
 #----------------------------------------------------------------------------
 def simulate(bench, folder):
-    sources = [os.path.join(ROOT, path) for path in
-               ("model/orcgain_model.sv", "rtl/orcgain_sequencer.sv", f"benches/{bench}.sv")]
-    for command in (["iverilog", "-g2012", "-I", folder, "-o", f"{bench}.vvp", *sources],
-                    ["vvp", "-n", f"{bench}.vvp"]):
-        result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
-        if result.returncode != 0:
-            raise MeasureError(f"{command[0]} {bench}: {(result.stderr or result.stdout).strip()[:300]}")
-    with open(os.path.join(folder, f"{bench}.log"), "w") as stream:
-        stream.write(result.stdout)
-    return result.stdout
+    return model.icarus(bench, ("model/orcgain_model.sv", "rtl/orcgain_sequencer.sv", f"benches/{bench}.sv"), folder)
 
 
 def corner_record(run_folder, corner):

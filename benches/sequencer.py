@@ -15,7 +15,6 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
-# The RTL has no timescale of its own, so it comes after a file that has one.
 RUNS = {
     "sequencer_bench": ("model/orcgain_model.sv", "rtl/orcgain_sequencer.sv", "benches/sequencer_bench.sv"),
     "sequencer_reset": ("benches/sequencer_reset.sv", "rtl/orcgain_sequencer.sv"),
