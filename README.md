@@ -124,7 +124,7 @@ clk must be at 500 kHz whenever fast is low. After fast rises, clk must stay at 
 
 ## 7. Simulation cost
 
-With the extracted core, amplify_2m simulates 9.26 us of the whole amplifier (about 440 MOSFETs and the sequencer through d_cosim) in 150 s of CPU at tt, measured around `signoff sim` with /usr/bin/time while other simulations shared the machine, which is 0.27 CPU minutes per simulated microsecond. The model bench simulates about 11 us of blocks and whole amplifier at each corner. The CI run (.ci/run on a clean clone with an empty HOME, both configurations signed off) took 26 minutes 3 seconds of wall time and 181 CPU minutes on this machine's 8 cores.
+With the extracted core, amplify_2m simulates 9.26 us of the whole amplifier (about 440 MOSFETs and the sequencer through d_cosim) in 150 s of CPU at tt, measured around `signoff sim` with /usr/bin/time while other simulations shared the machine, which is 0.27 CPU minutes per simulated microsecond. The model bench simulates about 11 us of blocks and whole amplifier at each corner. The last CI run (.ci/run on a clean clone with an empty HOME, both configurations signed off, the same figures as the run that the tables quote) took 21 minutes 20 seconds of wall time and 147 CPU minutes on this machine's 8 cores. The run that the tables quote took 26 minutes 3 seconds and 181 CPU minutes.
 
 ## 8. Files
 
