@@ -629,6 +629,69 @@ def clkgen(waves, vdd):
     }
 
 
+#----------------------------------------------------------------------------
+# Sampler capacitances
+#----------------------------------------------------------------------------
+# Each summing node's source sees the driven ports swing 0.5 V, side n in
+# antiphase (sampler_caps.control).
+CAPS_DRIVE = {"p": 0.5, "n": -0.5}
+CAPS_RUNS = ("c1", "feedback", "total", "coupling")
+
+
+def port_capacitance(path, side, driven=False):
+    """Capacitance (F) on one summing node's source: the charge that the driven
+    ports move onto it, or with driven set, that the node itself draws."""
+    data = read_ac(path)
+    frequency, current = need(data, "frequency", f"i(vsum{side})")
+    if np.any(frequency <= 0):
+        raise MeasureError(f"{path}: a frequency is not positive")
+    farads = (current / (2j * np.pi * frequency * CAPS_DRIVE[side])).real
+    return float(np.mean(-farads if driven else farads))
+
+
+def sampler_capacitances(folder):
+    """{side: {c1, feedback, other, coupling, total}} in F from the runs of sampler_caps.control.
+
+    c1 is the four units with the input switches closed, feedback the whole
+    capacitance from the output in phase 2, total all that the summing node
+    draws in phase 2, other the total less c1 and feedback, and coupling what
+    the output reaches with every switch open.
+    """
+    sides = {}
+    for side in CAPS_DRIVE:
+        values = {name: port_capacitance(os.path.join(folder, f"sampler_caps_{name}.txt"), side,
+                                         driven=(name == "total"))
+                  for name in CAPS_RUNS}
+        values["other"] = values["total"] - values["c1"] - values["feedback"]
+        if not (1e-12 < values["c1"] < 4e-12 and 0.2e-12 < values["feedback"] < 1e-12
+                and 0 < values["other"] < 1e-12):
+            raise MeasureError(f"side {side}: capacitances out of range (C1 {values['c1'] * 1e12:.3g} pF, "
+                               f"feedback {values['feedback'] * 1e12:.3g} pF, other {values['other'] * 1e12:.3g} pF)")
+        sides[side] = values
+    return sides
+
+
+def sampler(folder):
+    """ratio_error_pct: the signed worse side of C1 / (4 C_feedback) - 1, with each side's capacitances."""
+    sides = sampler_capacitances(folder)
+    figures = {}
+    errors = []
+    for side, values in sides.items():
+        figures[f"c1_{side}_pf"] = values["c1"] * 1e12
+        figures[f"feedback_{side}_pf"] = values["feedback"] * 1e12
+        figures[f"other_{side}_ff"] = values["other"] * 1e15
+        figures[f"coupling_{side}_ff"] = values["coupling"] * 1e15
+        errors.append((values["c1"] / (4 * values["feedback"]) - 1) * 100)
+        figures[f"ratio_error_{side}_pct"] = errors[-1]
+    figures["ratio_error_pct"] = larger_magnitude(errors)
+    figures["total_match_ff"] = (sides["p"]["total"] - sides["n"]["total"]) * 1e15
+    figures["coupling_match_ff"] = (sides["p"]["coupling"] - sides["n"]["coupling"]) * 1e15
+    return figures
+
+
+#----------------------------------------------------------------------------
+# Noise estimate
+#----------------------------------------------------------------------------
 BOLTZMANN = 1.380649e-23
 NOISE_FLOOR = 100e3   # correlated double sampling removes the noise below, Hz
 
@@ -643,23 +706,26 @@ def integrated_noise(path, low=NOISE_FLOOR):
     return math.sqrt(np.trapezoid(density[keep] ** 2, frequency[keep]))
 
 
-def noise(folder, temperature, gain=4, unit=0.5e-12):
+def noise(folder, temperature):
     """noise_uvrms: input-referred estimate at gain 4 from the held phases and kT/C.
 
-    Sampling leaves kT/C on C1 of each side. The OTA and switch noise held on
-    the summing nodes at the end of phase 1 reaches the output (G + 1) times,
-    and the phase-2 output noise G times, in input terms.
+    Sampling leaves kT/C on C1 of each side. The noise held on the summing
+    nodes at the end of phase 1 reaches the output as charge on C1 + C2 + Cp,
+    so it is referred to the input with (C1 + C2 + Cp) / C1, and the phase-2
+    output noise with the gain C1 / C2. The capacitances are the mean of the
+    two sides from the sampler_caps runs in the same folder.
     """
-    capacitance = gain * unit
-    sampled = 2 * BOLTZMANN * (temperature + 273.15) / capacitance
-    phase_one = integrated_noise(os.path.join(folder, "noise_p1.txt"))
-    phase_two = integrated_noise(os.path.join(folder, "noise_p2.txt"))
-    total = sampled + (phase_one * (gain + 1) / gain) ** 2 + (phase_two / gain) ** 2
+    sides = sampler_capacitances(folder).values()
+    c1, feedback, other = (sum(values[name] for values in sides) / 2 for name in ("c1", "feedback", "other"))
+    sampled = 2 * BOLTZMANN * (temperature + 273.15) / c1
+    phase_one = integrated_noise(os.path.join(folder, "noise_p1.txt")) * (c1 + feedback + other) / c1
+    phase_two = integrated_noise(os.path.join(folder, "noise_p2.txt")) * feedback / c1
     return {
-        "noise_uvrms": math.sqrt(total) * 1e6,
+        "noise_uvrms": math.sqrt(sampled + phase_one ** 2 + phase_two ** 2) * 1e6,
         "noise_ktc_uvrms": math.sqrt(sampled) * 1e6,
-        "noise_phase1_uvrms": phase_one * (gain + 1) / gain * 1e6,
-        "noise_phase2_uvrms": phase_two / gain * 1e6,
+        "noise_phase1_uvrms": phase_one * 1e6,
+        "noise_phase2_uvrms": phase_two * 1e6,
+        "noise_referral": (c1 + feedback + other) / c1,
     }
 
 
@@ -705,6 +771,7 @@ FOLDERS = {
     "wake": lambda folder: wake_runs(folder, setting("SIGNOFF_VDD")),
     "loop": loop,
     "noise": lambda folder: noise(folder, setting("SIGNOFF_TEMP")),
+    "sampler": sampler,
 }
 
 

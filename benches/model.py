@@ -87,28 +87,15 @@ def chord_gain(waves):
     return 10 ** (gain_db / 20)
 
 
-def capacitances(data):
-    """C1 (mean unit), C2 and the summing node's other capacitance, in pF, from the AC run.
+def capacitances(folder):
+    """C1 (mean unit), the whole feedback capacitance and the summing node's other capacitance, in pF.
 
-    The summing nodes are driven in antiphase with 0.5 V each, and every
-    plate of C1 and C2 is held by its own source.
+    Each is the mean of the two sides from the sampler_caps runs, which
+    reach the sampler through its ports alone.
     """
-    frequency, = measure.need(data, "frequency")
-    omega = 2 * np.pi * frequency
-    sides = []
-    for side in ("p", "n"):
-        def farads(name):
-            current, = measure.need(data, f"i({name})")
-            return float(np.mean(np.abs(current.imag) / (omega * 0.5)))
-
-        c1 = farads(f"vb{side}0") + farads(f"vb{side}1") + farads(f"vb{side}2")
-        c2 = farads(f"vfb{side}")
-        total = farads(f"vsum{side}")
-        sides.append((c1 / 4, c2, total - c1 - c2))
-    c1_unit, c2, other = (float(np.mean(values)) * 1e12 for values in zip(*sides))
-    if not (0.1 < c1_unit < 2 and 0.1 < c2 < 2 and 0 < other < 1):
-        raise MeasureError(f"capacitances out of range: C1 {c1_unit:.3g}, C2 {c2:.3g}, Cp {other:.3g} pF")
-    return c1_unit, c2, other
+    sides = measure.sampler_capacitances(folder).values()
+    c1, feedback, other = (sum(values[name] for values in sides) / 2 * 1e12 for name in ("c1", "feedback", "other"))
+    return c1 / 4, feedback, other
 
 
 def step(waves, start, stop):
@@ -276,18 +263,25 @@ def setting(name):
     return os.environ[name]
 
 
-def main():
+def run_decks(decks):
+    """Runs each deck in $SIGNOFF_DIR with the cells' netlist, after checking that it holds the extracted core."""
     folder = setting("SIGNOFF_DIR")
-    header, netlist, corner = setting("SIGNOFF_HEADER"), setting("SIGNOFF_NETLIST"), setting("SIGNOFF_CORNER")
-    vdd = float(setting("SIGNOFF_VDD"))
+    header, netlist = setting("SIGNOFF_HEADER"), setting("SIGNOFF_NETLIST")
     with open(netlist) as stream:
         extracted_core(stream.read())
     with open(os.path.join(folder, ".spiceinit"), "w") as stream:
         stream.write(SPICEINIT)
 
     values = {"SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": netlist, "ROOT": ROOT}
-    for deck in DECKS:
+    for deck in decks:
         spice(deck, folder, values)
+    return folder
+
+
+def main():
+    folder = run_decks(DECKS)
+    corner = setting("SIGNOFF_CORNER")
+    vdd = float(setting("SIGNOFF_VDD"))
 
     def waves(name):
         return measure.read_waves(os.path.join(folder, name))
@@ -296,8 +290,7 @@ def main():
         "chord_gain": chord_gain(waves("model_core_full.txt")),
         "chord_gain_q": chord_gain(waves("model_core_quarter.txt")),
     }
-    parameters["c1_pf"], parameters["c2_pf"], parameters["cp_pf"] = capacitances(
-        measure.read_ac(os.path.join(folder, "model_caps.txt")))
+    parameters["c1_pf"], parameters["c2_pf"], parameters["cp_pf"] = capacitances(folder)
     parameters.update(stage(waves("model_step_full.txt"), waves("model_step_quarter.txt"), vdd))
     with open(os.path.join(folder, "orcgain_params.svh"), "w") as stream:
         stream.write(parameter_file(parameters, corner))

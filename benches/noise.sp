@@ -2,7 +2,9 @@ orcgain noise: output noise with the switches held in phase 1 and phase 2, gain 
 *============================================================================
 * noise.sp  noise spectra of the held gain stage for the kT/C estimate
 *============================================================================
-.include held_stage.spice
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $ROOT/benches/held_stage.spice
 
 .control
 set wr_singlescale
@@ -22,7 +24,7 @@ foreach config p1 p2
   end
   reset
 
-  .include held_stage.control
+  .include $ROOT/benches/held_stage.control
 
   * phase 1 leaves its noise on the summing nodes, phase 2 at the outputs
   alter vinp acmag = 1

@@ -668,6 +668,81 @@ class Loop(unittest.TestCase):
 
 
 #----------------------------------------------------------------------------
+# Sampler capacitances
+#----------------------------------------------------------------------------
+def write_caps(folder, sides, runs=("c1", "feedback", "total", "coupling")):
+    """The sampler_caps runs for {side: (c1, feedback, other, coupling)} in F.
+
+    Each summing node's source takes j w C v from a driven port, side n in
+    antiphase, and gives j w C v to the summing node that it drives.
+    """
+    frequency = np.array([1e4, 1e5])
+    for name in runs:
+        data = {"frequency": frequency}
+        for side, drive in (("p", 0.5), ("n", -0.5)):
+            c1, feedback, other, coupling = sides[side]
+            farads = {"c1": c1, "feedback": feedback, "total": -(c1 + feedback + other), "coupling": coupling}[name]
+            data[f"i(vsum{side})"] = 2j * np.pi * frequency * drive * farads
+        write_ac(folder, f"sampler_caps_{name}.txt", data)
+
+
+class Sampler(unittest.TestCase):
+
+    def test_capacitances_of_both_sides(self):
+        folder = tempfile.mkdtemp()
+        write_caps(folder, {"p": (2.0e-12, 0.5e-12, 0.05e-12, 0.3e-15),
+                            "n": (2.1e-12, 0.52e-12, 0.06e-12, 0.1e-15)})
+        figures = measure.sampler(folder)
+        self.assertAlmostEqual(figures["c1_p_pf"], 2.0, delta=1e-6)
+        self.assertAlmostEqual(figures["c1_n_pf"], 2.1, delta=1e-6)
+        self.assertAlmostEqual(figures["feedback_n_pf"], 0.52, delta=1e-6)
+        self.assertAlmostEqual(figures["other_p_ff"], 50, delta=1e-3)
+        self.assertAlmostEqual(figures["other_n_ff"], 60, delta=1e-3)
+        self.assertAlmostEqual(figures["coupling_p_ff"], 0.3, delta=1e-6)
+        self.assertAlmostEqual(figures["coupling_match_ff"], 0.2, delta=1e-6)
+        self.assertAlmostEqual(figures["total_match_ff"], -130, delta=1e-3)
+
+    def test_ratio_error_keeps_the_sign_of_the_worse_side_either_way(self):
+        good = (2.0e-12, 0.5e-12, 0.05e-12, 0.0)
+        bad = (2.0e-12, 0.502e-12, 0.05e-12, 0.0)
+        expected = (2.0 / (4 * 0.502) - 1) * 100
+        for sides in ({"p": good, "n": bad}, {"p": bad, "n": good}):
+            folder = tempfile.mkdtemp()
+            write_caps(folder, sides)
+            figures = measure.sampler(folder)
+            self.assertAlmostEqual(figures["ratio_error_pct"], expected, delta=1e-6)
+        folder = tempfile.mkdtemp()
+        write_caps(folder, {"p": (2.0e-12, 0.4995e-12, 0.05e-12, 0.0), "n": bad})
+        self.assertAlmostEqual(measure.sampler(folder)["ratio_error_pct"], expected, delta=1e-6)
+
+    def test_half_the_feedback_capacitance_doubles_the_ratio(self):
+        folder = tempfile.mkdtemp()
+        write_caps(folder, {"p": (2.0e-12, 0.25e-12, 0.05e-12, 0.0), "n": (2.0e-12, 0.5e-12, 0.05e-12, 0.0)})
+        self.assertAlmostEqual(measure.sampler(folder)["ratio_error_pct"], 100, delta=1e-6)
+
+    def test_a_summing_node_drawing_the_wrong_way_fails(self):
+        folder = tempfile.mkdtemp()
+        write_caps(folder, {"p": (2.0e-12, 0.5e-12, -2.6e-12, 0.0), "n": (2.0e-12, 0.5e-12, 0.05e-12, 0.0)})
+        with self.assertRaises(measure.MeasureError):
+            measure.sampler(folder)
+
+    def test_missing_run_fails(self):
+        folder = tempfile.mkdtemp()
+        write_caps(folder, {side: (2.0e-12, 0.5e-12, 0.05e-12, 0.0) for side in "pn"}, runs=("c1", "feedback", "total"))
+        with self.assertRaises(measure.MeasureError):
+            measure.sampler(folder)
+
+    def test_missing_side_fails(self):
+        folder = tempfile.mkdtemp()
+        write_caps(folder, {side: (2.0e-12, 0.5e-12, 0.05e-12, 0.0) for side in "pn"})
+        data = measure.read_ac(os.path.join(folder, "sampler_caps_feedback.txt"))
+        del data["i(vsumn)"]
+        write_ac(folder, "sampler_caps_feedback.txt", data)
+        with self.assertRaises(measure.MeasureError):
+            measure.sampler(folder)
+
+
+#----------------------------------------------------------------------------
 # Noise estimate
 #----------------------------------------------------------------------------
 class Noise(unittest.TestCase):
@@ -683,17 +758,39 @@ class Noise(unittest.TestCase):
         folder = tempfile.mkdtemp()
         one = self.write_spectrum(folder, "noise_p1.txt", 10e-9, 20e6)
         two = self.write_spectrum(folder, "noise_p2.txt", 30e-9, 10e6)
+        # C1 2.2 pF, C2 0.55 pF and Cp 0.15 pF: the held noise reaches the
+        # input 2.9 / 2.2 times, the output noise a quarter
+        write_caps(folder, {side: (2.2e-12, 0.55e-12, 0.15e-12, 0.0) for side in "pn"})
         figures = measure.noise(folder, 27.0)
-        ktc = math.sqrt(2 * 1.380649e-23 * 300.15 / 2e-12)
-        self.assertAlmostEqual(figures["noise_ktc_uvrms"], ktc * 1e6, delta=0.1)
-        self.assertAlmostEqual(figures["noise_phase1_uvrms"], one * 5 / 4 * 1e6, delta=0.02 * one * 1.25e6)
+        ktc = math.sqrt(2 * 1.380649e-23 * 300.15 / 2.2e-12)
+        self.assertAlmostEqual(figures["noise_ktc_uvrms"], ktc * 1e6, delta=0.01)
+        self.assertAlmostEqual(figures["noise_referral"], 2.9 / 2.2, delta=1e-6)
+        self.assertAlmostEqual(figures["noise_phase1_uvrms"], one * 2.9 / 2.2 * 1e6, delta=0.02 * one * 1.32e6)
         self.assertAlmostEqual(figures["noise_phase2_uvrms"], two / 4 * 1e6, delta=0.02 * two / 4 * 1e6)
-        total = math.sqrt(ktc ** 2 + (one * 5 / 4) ** 2 + (two / 4) ** 2) * 1e6
+        total = math.sqrt(ktc ** 2 + (one * 2.9 / 2.2) ** 2 + (two / 4) ** 2) * 1e6
         self.assertAlmostEqual(figures["noise_uvrms"], total, delta=0.02 * total)
+
+    def test_summing_node_capacitance_raises_the_held_noise(self):
+        folder = tempfile.mkdtemp()
+        self.write_spectrum(folder, "noise_p1.txt", 10e-9, 20e6)
+        self.write_spectrum(folder, "noise_p2.txt", 30e-9, 10e6)
+        held = []
+        for other in (0.05e-12, 0.55e-12):
+            write_caps(folder, {side: (2.0e-12, 0.5e-12, other, 0.0) for side in "pn"})
+            held.append(measure.noise(folder, 27.0)["noise_phase1_uvrms"])
+        self.assertAlmostEqual(held[1] / held[0], 3.05 / 2.55, delta=1e-6)
 
     def test_missing_phase_fails(self):
         folder = tempfile.mkdtemp()
         self.write_spectrum(folder, "noise_p1.txt", 10e-9, 20e6)
+        write_caps(folder, {side: (2.2e-12, 0.55e-12, 0.15e-12, 0.0) for side in "pn"})
+        with self.assertRaises(measure.MeasureError):
+            measure.noise(folder, 27.0)
+
+    def test_missing_capacitances_fail(self):
+        folder = tempfile.mkdtemp()
+        self.write_spectrum(folder, "noise_p1.txt", 10e-9, 20e6)
+        self.write_spectrum(folder, "noise_p2.txt", 30e-9, 10e6)
         with self.assertRaises(measure.MeasureError):
             measure.noise(folder, 27.0)
 

@@ -4,6 +4,7 @@
 import math
 import os
 import sys
+import tempfile
 import unittest
 
 import numpy as np
@@ -11,6 +12,7 @@ import numpy as np
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import model  # noqa: E402
 from measure import MeasureError  # noqa: E402
+from test_measure import write_caps  # noqa: E402
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 VDD = 1.8
@@ -88,39 +90,34 @@ class ChordGainTest(unittest.TestCase):
             model.chord_gain(waves)
 
 
-def ac_data(c1_units, c2, other, frequency=(1e6, 1e7)):
-    """Currents of model_caps.sp for given capacitances (F), 0.5 V on each summing node."""
-    frequency = np.array(frequency)
-    omega = 2j * np.pi * frequency
-    data = {"frequency": frequency}
-    for side, sign in (("p", 1), ("n", -1)):
-        for index, units in enumerate((1, 1, 2)):
-            data[f"i(vb{side}{index})"] = sign * omega * units * c1_units[side] * 0.5
-        data[f"i(vfb{side})"] = sign * omega * c2 * 0.5
-        data[f"i(vsum{side})"] = -sign * omega * (4 * c1_units[side] + c2 + other) * 0.5
-    return data
-
-
 class CapacitanceTest(unittest.TestCase):
     def test_known_capacitances(self):
-        c1, c2, other = model.capacitances(ac_data({"p": 0.5e-12, "n": 0.5e-12}, 0.45e-12, 0.15e-12))
+        folder = tempfile.mkdtemp()
+        write_caps(folder, {side: (2.0e-12, 0.45e-12, 0.15e-12, 0.0) for side in "pn"})
+        c1, c2, other = model.capacitances(folder)
         self.assertAlmostEqual(c1, 0.5, places=6)
         self.assertAlmostEqual(c2, 0.45, places=6)
         self.assertAlmostEqual(other, 0.15, places=6)
 
     def test_sides_are_averaged(self):
-        c1, _, _ = model.capacitances(ac_data({"p": 0.48e-12, "n": 0.52e-12}, 0.5e-12, 0.15e-12))
+        folder = tempfile.mkdtemp()
+        write_caps(folder, {"p": (1.92e-12, 0.5e-12, 0.1e-12, 0.0), "n": (2.08e-12, 0.52e-12, 0.2e-12, 0.0)})
+        c1, c2, other = model.capacitances(folder)
         self.assertAlmostEqual(c1, 0.5, places=6)
+        self.assertAlmostEqual(c2, 0.51, places=6)
+        self.assertAlmostEqual(other, 0.15, places=6)
 
     def test_out_of_range_fails(self):
+        folder = tempfile.mkdtemp()
+        write_caps(folder, {side: (2.0e-9, 0.5e-12, 0.15e-12, 0.0) for side in "pn"})
         with self.assertRaisesRegex(MeasureError, "out of range"):
-            model.capacitances(ac_data({"p": 0.5e-9, "n": 0.5e-9}, 0.5e-12, 0.15e-12))
+            model.capacitances(folder)
 
-    def test_missing_plate_fails(self):
-        data = ac_data({"p": 0.5e-12, "n": 0.5e-12}, 0.5e-12, 0.15e-12)
-        del data["i(vfbn)"]
-        with self.assertRaisesRegex(MeasureError, "vfbn"):
-            model.capacitances(data)
+    def test_missing_run_fails(self):
+        folder = tempfile.mkdtemp()
+        write_caps(folder, {side: (2.0e-12, 0.5e-12, 0.15e-12, 0.0) for side in "pn"}, runs=("c1", "total", "coupling"))
+        with self.assertRaisesRegex(MeasureError, "sampler_caps_feedback"):
+            model.capacitances(folder)
 
 
 def step_waves(size, slew, tau, start=100e-9, stop=500e-9, offset=0.0):
