@@ -653,9 +653,9 @@ def sampler_capacitances(folder):
     """{side: {c1, feedback, other, coupling, total}} in F from the runs of sampler_caps.control.
 
     c1 is the four units with the input switches closed, feedback the whole
-    capacitance from the output in phase 2, total all that the summing node
-    draws in phase 2, other the total less c1 and feedback, and coupling what
-    the output reaches with every switch open.
+    capacitance from the output with C2 on it, total all that the summing
+    node draws with both closed, other the total less c1 and feedback, and
+    coupling what the output reaches with every switch open.
     """
     sides = {}
     for side in CAPS_DRIVE:

@@ -25,6 +25,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 DECKS = ("model_core", "model_caps", "model_step", "model_amplify")
 PLATEAUS = (2.495e-6, 3.995e-6)     # ends of the servo's +0.8 and -0.8 V plateaus, s
+LIMITS = (4.995e-6, 5.995e-6)       # ends of the servo's +2 and -2 V plateaus, s
 TAU_LEVELS = (30e-3, 3e-3)          # errors between which the time constant is read, V
 SLEW_GRID = 0.25e-9                 # slope grid of the step, s
 SPICEINIT = """set num_threads=1
@@ -87,6 +88,15 @@ def chord_gain(waves):
     return 10 ** (gain_db / 20)
 
 
+def swing(waves):
+    """The output's swing limit (V, differential): the smaller |V_od| where the servo asks for +-2 V."""
+    time, outp, outn = measure.need(waves, "time", "outp", "outn")
+    high, low = (measure.value_at(time, outp - outn, when) for when in LIMITS)
+    if high < 0.8 or low > -0.8:
+        raise MeasureError(f"the output reached only {high:.3g} and {low:.3g} V, not full scale")
+    return min(high, -low)
+
+
 def capacitances(folder):
     """C1 (mean unit), the whole feedback capacitance and the summing node's other capacitance, in pF.
 
@@ -143,7 +153,7 @@ def delay_ns(slew, tau, size, settled_ns, band=measure.BAND):
 
 
 def stage(full, quarter, vdd):
-    """Offset, common-mode error, slew rates, time constants and dead time from the step runs."""
+    """Offset, common-mode error, slew rates, time constants and dead times from the step runs."""
     time, outp, outn, vcmo = measure.need(full, "time", "outp", "outn", "vcmo")
     windows = measure.phase_two_windows(full, vdd, after=1.3e-6)
     if len(windows) < 2:
@@ -164,7 +174,15 @@ def stage(full, quarter, vdd):
     windows = measure.phase_two_windows(quarter, vdd, after=1.3e-6)
     if len(windows) < 2:
         raise MeasureError("the quarter-bias step run holds fewer than two phases 2 after hold")
-    parameters["slew_q_v_ns"], parameters["tau_q_ns"], _ = step(quarter, *windows[1])
+    start, stop = windows[1]
+    slew, tau, final = step(quarter, start, stop)
+    time, outp, outn = measure.need(quarter, "time", "outp", "outn")
+    settled = measure.settle_time(time, outp - outn, start, stop, final)
+    parameters.update({
+        "slew_q_v_ns": slew,
+        "tau_q_ns": tau,
+        "lag_q_ns": delay_ns(slew, tau, abs(final), settled * 1e9),
+    })
     return parameters
 
 
@@ -181,6 +199,9 @@ PARAMETERS = {
     "TAU_Q_NS": "tau_q_ns",
     "SLEW_Q_V_NS": "slew_q_v_ns",
     "LAG_NS": "lag_ns",
+    "LAG_Q_NS": "lag_q_ns",
+    "SWING_V": "swing_v",
+    "SWING_Q_V": "swing_q_v",
 }
 
 
@@ -289,6 +310,8 @@ def main():
     parameters = {
         "chord_gain": chord_gain(waves("model_core_full.txt")),
         "chord_gain_q": chord_gain(waves("model_core_quarter.txt")),
+        "swing_v": swing(waves("model_core_full.txt")),
+        "swing_q_v": swing(waves("model_core_quarter.txt")),
     }
     parameters["c1_pf"], parameters["c2_pf"], parameters["cp_pf"] = capacitances(folder)
     parameters.update(stage(waves("model_step_full.txt"), waves("model_step_quarter.txt"), vdd))

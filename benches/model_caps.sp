@@ -12,13 +12,15 @@ orcgain model_caps: sampler capacitors and summing-node capacitance, for the mod
 *----------------------------------------------------------------------------
 * The core is held in its preset, which gives it the operating point of
 * V_CMO at both outputs without a clocked CMFB, and its inputs load the
-* summing nodes.
+* summing nodes. Its outputs stay off the driven ports: a driven output
+* would reach the summing nodes through the core's own devices, which the
+* model does not count as feedback capacitance.
 ven      en       0  {vdd}
 vfast    fast     0  {vdd}
 xbias    vdd 0 en fast ibias orcgain_bias
 vlow     low      0  0
 vhigh    high     0  {vdd}
-xcore    vdd 0 sumn sump outp outn ctrl ctrl vcmo ibias low high high low high low
+xcore    vdd 0 sumn sump coreoutp coreoutn ctrl ctrl vcmo ibias low high high low high low
 +        orcgain_core
 
 * wire loads of orcgain.spice on the summing nodes

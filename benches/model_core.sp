@@ -1,6 +1,6 @@
-orcgain model_core: chord gain of the core at full and quarter bias, for the model
+orcgain model_core: chord gain and swing of the core at full and quarter bias, for the model
 *============================================================================
-* model_core.sp  core DC transfer between the full-scale outputs
+* model_core.sp  core DC transfer and output swing limits
 *============================================================================
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
@@ -41,8 +41,9 @@ rholdb   holdb_src holdb  100
 *----------------------------------------------------------------------------
 * The fixture drives the inputs so that V_od follows the target: +0.8 V,
 * then -0.8 V. Both plateaus end at the same CMFB phase, so its ripple
-* cancels in the difference.
-vtarget  target 0   pwl(0 0 1.2u 0 1.3u 0.8 2.5u 0.8 2.6u -0.8 4u -0.8)
+* cancels in the difference. Targets of +2 and -2 V then lie beyond the
+* output's reach and leave it at its swing limits.
+vtarget  target 0   pwl(0 0 1.2u 0 1.3u 0.8 2.5u 0.8 2.6u -0.8 4u -0.8 4.1u 2 5u 2 5.1u -2 6u -2)
 bvid     vid    0   v = v(target) - (v(outp) - v(outn))
 bip      inp    0   v = 0.8 + v(vid) / 2
 bin      inn    0   v = 0.8 - v(vid) / 2
@@ -58,12 +59,12 @@ xloadn   outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(inp) v(inn)
-tran 5n 4u
+tran 5n 6u
 wrdata model_core_full.txt v(outp) v(outn) v(inp) v(inn)
 alterparam quarter = 1
 reset
 save v(outp) v(outn) v(inp) v(inn)
-tran 5n 4u
+tran 5n 6u
 wrdata model_core_quarter.txt v(outp) v(outn) v(inp) v(inn)
 .endc
 .end

@@ -19,6 +19,9 @@ module orcgain_model #(
   parameter real TAU_Q_NS     = 36.59,    // quarter bias
   parameter real SLEW_Q_V_NS  = 0.01204,  // differential, quarter bias
   parameter real LAG_NS       = 8.47,     // dead time from the clk edge
+  parameter real LAG_Q_NS     = 18.00,    // the same at quarter bias
+  parameter real SWING_V      = 1.653,    // V_od limit, full bias
+  parameter real SWING_Q_V    = 1.652,    // the same at quarter bias
   parameter real STEP_NS      = 0.5       // output update interval
 ) (
   input  logic       clk,
@@ -68,11 +71,18 @@ module orcgain_model #(
     endcase
   endfunction
 
+  // An overload stops at the output's swing limit, as the transistors do.
   function automatic real settled(input real vid, input logic [1:0] code, input logic full_bias);
-    real ideal, loop_gain;
+    real ideal, loop_gain, limit, vod;
     ideal     = units(code) * C1_PF / C2_PF;
     loop_gain = (full_bias ? CHORD_GAIN : CHORD_GAIN_Q) * BETA;
-    return ideal * vid / (1.0 + 1.0 / loop_gain) + OFFSET_V;
+    limit     = full_bias ? SWING_V : SWING_Q_V;
+    vod       = ideal * vid / (1.0 + 1.0 / loop_gain) + OFFSET_V;
+    if (vod > limit)
+      return limit;
+    if (vod < -limit)
+      return -limit;
+    return vod;
   endfunction
 
   //--------------------------------------------------------------------------
@@ -129,6 +139,10 @@ module orcgain_model #(
     return fast_q ? SLEW_V_NS : SLEW_Q_V_NS;
   endfunction
 
+  function automatic real phase_lag();
+    return fast_q ? LAG_NS : LAG_Q_NS;
+  endfunction
+
   // The reset loop is in unity gain, so it is taken as 1/beta times faster
   // than phase 2. The model makes no claim about the reset waveform beyond
   // its end value.
@@ -140,7 +154,7 @@ module orcgain_model #(
   initial amplifying = 1'b0;
 
   always @(negedge clk) begin
-    #(LAG_NS);
+    #(phase_lag());
     if (run && !hold && !clk) begin
       sampled_v  = inp - inn;
       amplifying = 1'b1;
@@ -149,7 +163,7 @@ module orcgain_model #(
   end
 
   always @(posedge clk) begin
-    #(LAG_NS);
+    #(phase_lag());
     begin_reset();
   end
 

@@ -10,6 +10,7 @@ import unittest
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+sys.path.insert(0, os.path.dirname(__file__))
 import model  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from test_measure import write_caps  # noqa: E402
@@ -62,12 +63,14 @@ class NetlistTest(unittest.TestCase):
 #----------------------------------------------------------------------------
 # Parameters
 #----------------------------------------------------------------------------
-def servo_waves(gain):
-    """The core servo's ports: V_od at +0.8 V, then -0.8 V, with V_id = V_od / gain."""
-    time = np.linspace(0, 4e-6, 4001)
-    target = np.where(time < 2.55e-6, 0.8, -0.8)
-    vid = target / gain + 1e-4
-    return {"time": time, "outp": 0.8 + target / 2, "outn": 0.8 - target / 2,
+def servo_waves(gain, high=1.47, low=-1.45):
+    """The core servo's ports: V_od at +0.8 V, then -0.8 V, with V_id = V_od / gain, then at
+    the swing limits where the servo asks for +2 and -2 V."""
+    time = np.linspace(0, 6e-6, 6001)
+    target = np.select([time < 2.55e-6, time < 4.05e-6, time < 5.05e-6], [0.8, -0.8, 2.0], -2.0)
+    od = np.clip(target, low, high)
+    vid = np.where(od == target, target / gain, target - od) + 1e-4
+    return {"time": time, "outp": 0.8 + od / 2, "outn": 0.8 - od / 2,
             "inp": 0.8 + vid / 2, "inn": 0.8 - vid / 2}
 
 
@@ -88,6 +91,21 @@ class ChordGainTest(unittest.TestCase):
         del waves["inn"]
         with self.assertRaisesRegex(MeasureError, "lack inn"):
             model.chord_gain(waves)
+
+
+class SwingTest(unittest.TestCase):
+    def test_smaller_limit_either_way(self):
+        self.assertAlmostEqual(model.swing(servo_waves(1700.0, 1.47, -1.45)), 1.45, places=9)
+        self.assertAlmostEqual(model.swing(servo_waves(1700.0, 1.41, -1.45)), 1.41, places=9)
+
+    def test_limit_below_full_scale_fails(self):
+        with self.assertRaisesRegex(MeasureError, "reached only"):
+            model.swing(servo_waves(1700.0, 0.7, -1.45))
+
+    def test_short_run_fails(self):
+        waves = {name: values[:4500] for name, values in servo_waves(1700.0).items()}
+        with self.assertRaisesRegex(MeasureError, "outside the run"):
+            model.swing(waves)
 
 
 class CapacitanceTest(unittest.TestCase):
@@ -160,6 +178,32 @@ class StepTest(unittest.TestCase):
         model_ns = (0.8 - 0.6) / 0.05 + 12 * math.log(0.6 / 1e-3)
         self.assertAlmostEqual(model.delay_ns(0.05, 12.0, 0.8, model_ns + 10), 10.0, places=9)
         self.assertAlmostEqual(model.delay_ns(0.05, 12.0, 0.4, 12 * math.log(400) + 3), 3.0, places=9)
+
+
+def stage_waves(period, lag, slew, tau, offset=0.2e-3, cm_error=2e-3):
+    """Gain-stage run with clk: equal inputs in the phase 2 after 1.3 us, then a
+    +0.8 V step that starts lag (ns) after the next falling clk edge."""
+    time = np.arange(0, 1.3e-6 + 2.5 * period, 0.1e-9)
+    clk = np.where(((time - 1.3e-6) % period < period / 2) | (time < 1.3e-6), VDD, 0.0)
+    start = 1.3e-6 + 1.5 * period
+    shifted = step_waves(0.8, slew, tau, start=lag * 1e-9, stop=10)
+    od = np.interp(time - start, shifted["time"], shifted["outp"] - shifted["outn"], left=0.0)
+    od = np.where(time < start, 0.0, od) + offset
+    vcmo = np.full_like(time, 0.8)
+    return {"time": time, "clk": clk, "outp": 0.8 + cm_error + od / 2, "outn": 0.8 + cm_error - od / 2,
+            "vcmo": vcmo}
+
+
+class StageTest(unittest.TestCase):
+    def test_dead_times_of_each_bias(self):
+        full = stage_waves(500e-9, 8.0, 0.045, 11.0)
+        quarter = stage_waves(2000e-9, 20.0, 0.012, 36.0)
+        parameters = model.stage(full, quarter, VDD)
+        self.assertAlmostEqual(parameters["lag_ns"], 8.0, delta=0.5)
+        self.assertAlmostEqual(parameters["lag_q_ns"], 20.0, delta=0.5)
+        self.assertAlmostEqual(parameters["tau_q_ns"], 36.0, delta=1.0)
+        self.assertAlmostEqual(parameters["offset_v"], 0.2e-3, delta=1e-6)
+        self.assertAlmostEqual(parameters["cm_error_v"], 2e-3, delta=1e-6)
 
 
 #----------------------------------------------------------------------------
