@@ -39,36 +39,53 @@ N 1700 1000 2200 1000 {}
 N 2200 1000 2500 1000 {}
 N 2500 1000 2940 1000 {}
 N 2940 1000 3000 1000 {}
-N 3000 1000 4000 1000 {}
+N 3000 1000 3470 1000 {}
+N 3470 1000 4000 1000 {}
 N 4000 1000 4400 1000 {}
 
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 2520 750 0 1 {name=M1 L=1 W=5 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=vss}
-T {gm-setting device, 2 uA/um at
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 2520 750 0 1 {name=M1 L=1 W=5 nf=2 mult=1 ad=0.725 as=1.45 pd=5.58 ps=11.16 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=vss}
+T {gm-setting device, 2.1 uA/um at
 L 1 like the input pair, gm/Id
-13.7 (tt operating point)} 2560 790 0 0 0.2 0.2 {}
+13.5 (tt operating point); two
+2.5 um fingers, the unit of M2} 2560 790 0 0 0.2 0.2 {}
 N 2500 780 2500 1000 {}
 N 2540 750 2600 750 {}
 N 2600 750 2960 750 {}
 N 2500 650 2600 650 {}
 N 2600 650 2600 750 {}
 
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 2980 750 0 0 {name=M2 L=1 W=20 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=vss}
-T {K = 4 against M1} 3050 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 2980 750 0 0 {name=M2 L=1 W=20 nf=8 mult=1 ad=2.9 as=4.35 pd=22.32 ps=33.48 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=vss}
+T {K = 4 against M1: eight
+fingers around M1's two} 3050 790 0 0 0.2 0.2 {}
 N 3000 780 3000 815 {}
 N 3000 815 3000 850 {}
 C {lab_pin.sym} 3000 815 0 1 {name=l1 lab=degen}
 
-C {sky130_fd_pr/res_high_po.sym} 3000 880 0 0 {name=R1 W=1.41 L=30 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 3000 880 0 0 {name=R1 W=1.41 L=31 model=res_high_po spiceprefix=X mult=1}
 T {sets 10.5 uA at tt
-(startup bench)} 3080 905 0 0 0.2 0.2 {}
+(startup bench), drawn
+between two dummy bars} 3080 905 0 0 0.2 0.2 {}
 N 3000 910 3000 1000 {}
 N 2980 880 2940 880 {}
 N 2940 880 2940 1000 {}
 
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 2520 120 0 1 {name=M3 L=2 W=64 nf=1 mult=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 nrd=0.004531 nrs=0.004531 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=vdd}
-T {four 2.5 uA units, Vds 0.17
-to 0.26 V over the corners
-(operating point)} 2470 148 0 1 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 3450 850 0 0 {name=MD L=1 W=5 nf=2 mult=1 ad=0 as=0 pd=0 ps=0 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=vss}
+T {dummy fingers between M1 and
+M2 in their one diffusion, held
+off; areas are counted with
+M1 and M2} 3495 895 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3470 790 0 1 {name=l42 lab=degen}
+N 3470 790 3470 820 {}
+N 3470 880 3470 940 {}
+N 3470 940 3470 1000 {}
+N 3430 850 3400 850 {}
+N 3400 850 3400 940 {}
+N 3400 940 3470 940 {}
+
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 2520 120 0 1 {name=M3 L=2 W=64 nf=8 mult=1 ad=9.28 as=11.6 pd=66.32 ps=82.9 nrd=0.004531 nrs=0.004531 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=vdd}
+T {four 2.5 uA units in eight
+8 um fingers, Vds 0.18 to 0.29 V
+over the corners (operating point)} 2470 148 0 1 0.2 0.2 {}
 N 2500 90 2500 0 {}
 N 2540 120 2800 120 {}
 N 2800 120 2960 120 {}
@@ -76,24 +93,26 @@ N 2500 150 2500 210 {}
 N 2500 210 2500 270 {}
 C {lab_pin.sym} 2500 210 0 1 {name=l2 lab=mid3}
 
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 2480 300 0 0 {name=M3C L=1 W=32 nf=1 mult=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 nrd=0.009062 nrs=0.009062 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=vdd}
-T {four cascode units} 2530 328 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 2480 300 0 0 {name=M3C L=1 W=32 nf=4 mult=1 ad=4.64 as=6.96 pd=33.16 ps=49.74 nrd=0.009062 nrs=0.009062 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=vdd}
+T {four cascode units, four
+8 um fingers} 2530 328 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2460 300 0 0 {name=l3 lab=pcas}
 N 2500 330 2500 600 {}
 N 2500 600 2500 650 {}
 N 2500 650 2500 720 {}
 
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 2980 120 0 0 {name=M4 L=2 W=64 nf=1 mult=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 nrd=0.004531 nrs=0.004531 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=vdd}
-T {matches M3} 3030 148 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 2980 120 0 0 {name=M4 L=2 W=64 nf=8 mult=1 ad=9.28 as=11.6 pd=66.32 ps=82.9 nrd=0.004531 nrs=0.004531 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=vdd}
+T {matches M3, interleaved
+with it} 3030 148 0 0 0.2 0.2 {}
 N 3000 90 3000 0 {}
 N 3000 150 3000 210 {}
 N 3000 210 3000 270 {}
 C {lab_pin.sym} 3000 210 0 0 {name=l4 lab=mid4}
 
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 3020 300 0 1 {name=M4C L=1 W=32 nf=1 mult=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 nrd=0.009062 nrs=0.009062 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=vdd}
-T {low-voltage diode, 0.28 V
-across it at ss_hot
-(operating point)} 3050 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 3020 300 0 1 {name=M4C L=1 W=32 nf=4 mult=1 ad=4.64 as=6.96 pd=33.16 ps=49.74 nrd=0.009062 nrs=0.009062 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=vdd}
+T {low-voltage diode, 0.26 V at
+ss_hot (operating point),
+four 8 um fingers} 3050 440 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3040 300 0 1 {name=l5 lab=pcas}
 N 3000 330 3000 400 {}
 N 3000 400 3000 500 {}
@@ -102,8 +121,9 @@ N 2800 120 2800 400 {}
 N 2800 400 3000 400 {}
 
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 3980 120 0 0 {name=M5 L=2 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=vdd}
-T {W/L 1/32 of a unit, sets the
-Vds of the unit sources} 4030 148 0 0 0.2 0.2 {}
+T {W/L 1/16 of an output unit,
+sets the Vds of the unit
+sources} 4030 148 0 0 0.2 0.2 {}
 N 4000 90 4000 0 {}
 N 3960 120 3920 120 {}
 N 3920 120 3920 220 {}
@@ -114,15 +134,15 @@ N 4000 500 4000 720 {}
 C {lab_pin.sym} 4000 500 0 1 {name=l6 lab=pcas}
 
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 3980 750 0 0 {name=M6 L=1 W=1.25 nf=1 mult=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 nrd=0.232 nrs=0.232 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=vss}
-T {quarter of M1, 2.3 uA
+T {quarter of M1, 2.5 uA
 (tt operating point)} 4030 778 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3960 750 0 0 {name=l7 lab=nref}
 N 4000 780 4000 1000 {}
 
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 5580 150 0 0 {name=M7A L=2 W=16 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.01812 nrs=0.01812 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=vdd}
-T {2.5 uA unit, Vdsat 0.13 V
-at ss_hot
-(operating point)} 5630 178 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 5580 150 0 0 {name=M7A L=2 W=16 nf=2 mult=1 ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0.01812 nrs=0.01812 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=vdd}
+T {2.5 uA unit in two 8 um
+fingers, Vdsat 0.13 V at
+ss_hot (operating point)} 5630 178 0 0 0.2 0.2 {}
 C {lab_pin.sym} 5560 150 0 0 {name=l8 lab=pref}
 N 5600 120 5600 0 {}
 N 5600 180 5600 250 {}
@@ -131,13 +151,13 @@ C {lab_pin.sym} 5600 250 0 1 {name=l9 lab=leg0}
 
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 5580 350 0 0 {name=M8A L=1 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=vdd}
 T {holds the output within
-0.8% from 0.3 V to vdd
+0.7% from 0.3 V to vdd
 - 0.4 V (DC sweep, every
 corner)} 5630 378 0 0 0.2 0.2 {}
 C {lab_pin.sym} 5560 350 0 0 {name=l10 lab=pcas}
 N 5600 380 5600 600 {}
 
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 5880 150 0 0 {name=M7B L=2 W=16 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.01812 nrs=0.01812 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=vdd}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 5880 150 0 0 {name=M7B L=2 W=16 nf=2 mult=1 ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0.01812 nrs=0.01812 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=vdd}
 T {same unit as M7A} 5930 178 0 0 0.2 0.2 {}
 C {lab_pin.sym} 5860 150 0 0 {name=l11 lab=pref}
 N 5900 120 5900 0 {}
@@ -151,7 +171,7 @@ fast = 0} 5930 378 0 0 0.2 0.2 {}
 C {lab_pin.sym} 5860 350 0 0 {name=l13 lab=pcas_fast}
 N 5900 380 5900 600 {}
 
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 6180 150 0 0 {name=M7C L=2 W=16 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.01812 nrs=0.01812 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=vdd}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 6180 150 0 0 {name=M7C L=2 W=16 nf=2 mult=1 ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0.01812 nrs=0.01812 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=vdd}
 T {same unit as M7A} 6230 178 0 0 0.2 0.2 {}
 C {lab_pin.sym} 6160 150 0 0 {name=l14 lab=pref}
 N 6200 120 6200 0 {}
@@ -164,7 +184,7 @@ T {same as M8B} 6230 378 0 0 0.2 0.2 {}
 C {lab_pin.sym} 6160 350 0 0 {name=l16 lab=pcas_fast}
 N 6200 380 6200 600 {}
 
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 6480 150 0 0 {name=M7D L=2 W=16 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.01812 nrs=0.01812 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=vdd}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 6480 150 0 0 {name=M7D L=2 W=16 nf=2 mult=1 ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0.01812 nrs=0.01812 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=vdd}
 T {same unit as M7A} 6530 178 0 0 0.2 0.2 {}
 C {lab_pin.sym} 6460 150 0 0 {name=l17 lab=pref}
 N 6500 120 6500 0 {}
@@ -183,7 +203,7 @@ N 6200 600 6500 600 {}
 N 6500 600 6800 600 {}
 
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 4900 670 1 1 {name=M9 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=vss}
-T {low threshold, pcas is 0.68 V at
+T {low threshold, pcas is 0.67 V at
 ss_cold} 4960 718 0 0 0.2 0.2 {}
 N 4900 690 4900 730 {}
 N 4900 730 4820 730 {}
