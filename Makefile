@@ -77,6 +77,28 @@ picture: $(LAYOUT)
 	$(PYTHON_EXE) layout/picture.py $(LAYOUT) $(PICTURE)
 
 #----------------------------------------------------------------------------
+# Drawn bias
+#----------------------------------------------------------------------------
+BIAS_LAYOUT  := build/layout/orcgain_bias.gds
+BIAS_PICTURE := doc/orcgain_bias_layout.png
+
+.PHONY: bias-picture
+layout: $(BIAS_LAYOUT)
+picture: bias-picture
+
+$(BIAS_LAYOUT): layout/orcgain_bias.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/orcgain_bias.tcl \
+	  > build/layout/orcgain_bias.log 2>&1 < /dev/null
+	@test -f $@ || { tail -20 build/layout/orcgain_bias.log; echo "no GDS for orcgain_bias"; exit 1; }
+	@grep 'Magic DRC' build/layout/orcgain_bias.log
+
+# The committed picture of the bias is made here.
+bias-picture: $(BIAS_LAYOUT)
+	$(PYTHON_EXE) layout/picture.py $(BIAS_LAYOUT) $(BIAS_PICTURE) 800 900
+
+#----------------------------------------------------------------------------
 # Sequencer cosimulation library
 #----------------------------------------------------------------------------
 # Verilator fires no edge at time zero unless told to, and then a reset

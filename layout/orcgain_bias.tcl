@@ -1,0 +1,773 @@
+#============================================================================
+# orcgain_bias.tcl  drawn bias: beta multiplier, start-up and mirrors
+#============================================================================
+
+#----------------------------------------------------------------------------
+# Device sizes
+#----------------------------------------------------------------------------
+# Finger width and length in um, and fingers (the schematic gives W as the
+# total width).
+set devices {
+    M1      nlvt   2.5    1.0    2
+    M2      nlvt   2.5    1.0    8
+    MD      nlvt   2.5    1.0    2
+    M6      nlvt   1.25   1.0    1
+    M3      plvt   8.0    2.0    8
+    M4      plvt   8.0    2.0    8
+    M7      plvt   8.0    2.0    2
+    M3C     plvt   8.0    1.0    4
+    M4C     plvt   8.0    1.0    4
+    M8      plvt   8.0    1.0    1
+    M5      plvt   1.0    2.0    1
+    M10     plvt   0.84   0.35   1
+    M11     pfet   0.84   0.15   1
+    M13     pfet   0.84   0.5    1
+    M15     pfet   0.84   0.5    1
+    M17     pfet   0.84   0.15   1
+    M18     pfet   0.84   0.15   1
+    M19     pfet   0.42   0.15   1
+    M20     pfet   0.42   20.0   1
+    M9      nlvt   0.84   0.15   1
+    M12     nfet   0.42   0.5    1
+    M14     nfet   0.42   0.5    1
+    M16     nfet   0.84   0.15   1
+    M21     nlvt   1.0    1.0    1
+    M22     nfet   0.42   1.0    1
+    M23     nfet   0.42   1.0    1
+    M24     nfet   0.42   1.0    1
+    M25     nfet   0.42   0.15   1
+}
+
+foreach {name kind width length fingers} $devices {
+    set device($name) [list $kind $width $length $fingers]
+}
+
+# R1 is one bar between two dummy bars of the same size.
+set resistor_width   1.41
+set resistor_length  31.0
+set resistor_bars    3
+
+#----------------------------------------------------------------------------
+# Drawing rules
+#----------------------------------------------------------------------------
+# Generator geometry from the kit's sky130A.tcl: the gate pitch is l + 0.29,
+# and the gate contact centre lies 0.275 (NMOS) or 0.32 (PMOS) off the
+# diffusion edge. The resistor's bars lie 1.89 apart, and its end pads of
+# metal1 are 1.31 wide and reach 2.1 in from each end.
+array set model {
+    nfet    sky130_fd_pr__nfet_01v8
+    nlvt    sky130_fd_pr__nfet_01v8_lvt
+    pfet    sky130_fd_pr__pfet_01v8
+    plvt    sky130_fd_pr__pfet_01v8_lvt
+}
+array set contact_gap {
+    n       0.275
+    p       0.32
+}
+
+set grid          0.005   ;# manufacturing grid
+set pitch_add     0.29    ;# gate pitch beyond l
+set diff_end      0.145   ;# diffusion past the outer stripe
+set poly_end      0.13    ;# poly past the diffusion
+set stub_width    0.23    ;# metal1 stubs and gate bars
+set track_width   0.4     ;# metal2 tracks
+set track_pitch   0.8
+set trunk_width   0.4     ;# metal3 trunks
+set trunk_pitch   0.8
+set unit_gap      0.6     ;# diffusion to diffusion in a row
+set row_clear     0.6     ;# row edge to the nearest track
+set ring_width    0.5     ;# guard rings and tap strips
+set ring_clear    1.5     ;# widest row to a ring
+set well_gap      1.0     ;# ring to the n-well edge
+set bar_pitch     1.89    ;# resistor bars
+set pad_inset     0.05    ;# resistor pad edge inside its bar
+set pad_end       0.03    ;# resistor pad from the bar's end
+set pad_reach     2.135
+set resistor_end  2.08    ;# resistor body from the bar's end
+set resistor_clear 1.0    ;# resistor to a ring or a track
+set pin_length    1.0     ;# port pins above the top ring
+set pin_rise      1.0
+
+#----------------------------------------------------------------------------
+# Painting helpers
+#----------------------------------------------------------------------------
+proc on_grid {value} {
+    global grid
+    return [format %.3f [expr {round($value / $grid) * $grid}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    set left [on_grid [expr {min($x1, $x2)}]]
+    set right [on_grid [expr {max($x1, $x2)}]]
+    set bottom [on_grid [expr {min($y1, $y2)}]]
+    set top [on_grid [expr {max($y1, $y2)}]]
+    box ${left}um ${bottom}um ${right}um ${top}um
+    paint $layer
+}
+
+proc square {layer x y side} {
+    set half [expr {$side / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# via1 pads reach 0.085 past the cut in y, where the stubs and tracks run
+proc via1 {x y} {
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    square metal2 $x $y 0.32
+    square via1 $x $y 0.26
+}
+
+proc via2 {x y} {
+    square metal2 $x $y 0.38
+    square metal3 $x $y 0.38
+    square via2 $x $y 0.28
+}
+
+proc hwire {layer x1 x2 y width} {
+    set half [expr {$width / 2.0}]
+    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+}
+
+proc vwire {layer x y1 y2 width} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+
+# A port is labelled over its whole pin shape, so that the abstract's pin is
+# the shape and not a point.
+proc pin {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make
+}
+
+#----------------------------------------------------------------------------
+# Device placement
+#----------------------------------------------------------------------------
+# The generator is called once for each size. Its instance is then placed
+# again with the cell's own origin at (x, y), because the generator puts the
+# lower-left corner of the bounding box at the cursor, which depends on the
+# well and contact margins.
+#
+# The generator names a cell by a short hash of its parameters, and two sizes
+# can get the same name, which draws both into one cell. Each cell is
+# therefore renamed after its size at once.
+proc generated {kind width length fingers} {
+    global model generated_cell
+    set key "$kind $width $length $fingers"
+    if {![info exists generated_cell($key)]} {
+        set params [sky130::$model($kind)_defaults]
+        set params [dict merge $params [dict create w $width l $length nf $fingers \
+                guard 0 topc 0 botc 1]]
+        set name [string map {. p} "orcgain_bias_${kind}_w${width}_l${length}_f${fingers}"]
+        set generated_cell($key) [generate sky130::$model($kind) $params $name]
+    }
+    return $generated_cell($key)
+}
+
+proc generate {generator params name} {
+    box 0 0 0 0
+    magic::gencell $generator scratch {*}$params
+    cellname rename [instance list celldef scratch] $name
+    select cell scratch
+    delete
+    return $name
+}
+
+proc put_cell {instance cell orientation x y} {
+    getcell $cell $orientation child 0 0 parent [on_grid $x]um [on_grid $y]um
+    identify $instance
+}
+
+proc gate_pitch {length} {
+    global pitch_add
+    return [expr {$length + $pitch_add}]
+}
+
+proc unit_width {name fingers} {
+    global device diff_end
+    lassign $device($name) kind width length
+    return [expr {$fingers * [gate_pitch $length] + 2 * $diff_end}]
+}
+
+proc family {name} {
+    global device
+    return [string index [lindex $device($name) 0] 0]
+}
+
+#----------------------------------------------------------------------------
+# Rows and channels
+#----------------------------------------------------------------------------
+# Devices sit in rows whose gate contacts face one channel and whose source
+# and drain stripes face the next. In a channel, metal1 stubs run from the
+# stripes and gate bars to metal2 tracks, one track per net, and metal3 trunks
+# outside the guard rings join a net's tracks.
+#
+# A row lists its units as {instance device stripe-nets gate-nets}. An "up"
+# row has its gate contacts at the bottom and its stripes towards the channel
+# above; a "down" row is flipped. A channel holds the tracks of the row below
+# (part lo) under those of the row above (part hi), so that stubs from the two
+# sides never pass each other.
+proc row_define {name orientation sd gates units} {
+    global row
+    set row($name,orientation) $orientation
+    set row($name,sd) $sd
+    set row($name,gates) $gates
+    set row($name,units) $units
+}
+
+proc row_height {name} {
+    global row device contact_gap
+    set tallest 0
+    foreach unit $row($name,units) {
+        lassign $unit instance dev
+        set tallest [expr {max($tallest, [lindex $device($dev) 1])}]
+        set kind [family $dev]
+    }
+    return [list $tallest $contact_gap($kind)]
+}
+
+# Returns the top of the row, given the top of the channel below.
+proc row_stack {name y} {
+    global row row_clear poly_end
+    lassign [row_height $name] tallest gap
+    if {$row($name,orientation) eq "up"} {
+        set row($name,gate_y) [expr {$y + $row_clear + 0.2}]
+        return [expr {$row($name,gate_y) + $gap + $tallest + $poly_end + $row_clear}]
+    }
+    set row($name,gate_y) [expr {$y + $row_clear + $poly_end + $tallest + $gap}]
+    return [expr {$row($name,gate_y) + 0.2 + $row_clear}]
+}
+
+# Returns the top of the channel. Between its two parts a boundary channel
+# gets the side of the guard ring below, the well edge and the side of the
+# ring above; another channel may get a tap strip (p or n), which keeps every
+# diffusion within the latch-up distance of a tap. Stubs cross a strip and a
+# ring side, which have no metal1. Each part is in the p or n region, so that
+# a supply track lands only on its own ring.
+#
+# When the last lower net is also the first upper one, the two parts share
+# that track. Stubs from the two rows can't meet on it, because no other
+# track lies between their ends.
+proc channel_stack {name lower upper y {between {}}} {
+    global track track_pitch ring_width well_gap row_clear strips merged region region_now
+    set region($name,lo) $region_now
+    foreach net $lower {
+        set track($name,lo,$net) [expr {$y + $track_pitch / 2.0}]
+        set y [expr {$y + $track_pitch}]
+    }
+    if {[llength $lower] > 0 && [lindex $lower end] eq [lindex $upper 0]} {
+        set net [lindex $upper 0]
+        set track($name,hi,$net) $track($name,lo,$net)
+        set merged($name,$net) 1
+        set upper [lrange $upper 1 end]
+    }
+    if {[llength $between] == 2} {
+        lassign $between below above
+        set y [expr {$y + $row_clear}]
+        set track($name,$below) $y
+        set y [expr {$y + $ring_width + $well_gap}]
+        set track($name,well) $y
+        set y [expr {$y + $well_gap}]
+        set track($name,$above) $y
+        set y [expr {$y + $ring_width + $row_clear}]
+        set region_now [expr {$region_now eq "p" ? "n" : "p"}]
+    } elseif {$between ne {}} {
+        set y [expr {$y + $row_clear}]
+        lappend strips $between $y
+        set y [expr {$y + $ring_width + $row_clear}]
+    }
+    set region($name,hi) $region_now
+    foreach net $upper {
+        set track($name,hi,$net) [expr {$y + $track_pitch / 2.0}]
+        set y [expr {$y + $track_pitch}]
+    }
+    return $y
+}
+
+proc track_y {place net} {
+    global track
+    lassign $place name part
+    if {![info exists track($name,$part,$net)]} {
+        error "channel $name ($part) has no track for $net"
+    }
+    return $track($name,$part,$net)
+}
+
+proc reach {place net x} {
+    global reached merged arrivals
+    lassign $place name part
+    if {[info exists merged($name,$net)]} {
+        lappend arrivals($name,$net,$part) $x
+        set part lo
+    }
+    lappend reached($name,$part,$net) $x
+}
+
+proc stub {x from to} {
+    global stub_width
+    vwire metal1 $x $from $to $stub_width
+    via1 $x $to
+}
+
+# Places a row's units side by side, centred on x = 0, and draws the stubs
+# of every stripe and gate group.
+proc row_draw {name} {
+    global row device unit_gap contact_gap stub_width
+    set units $row($name,units)
+    set widths {}
+    foreach unit $units {
+        lassign $unit instance dev stripes gates
+        lappend widths [unit_width $dev [llength $gates]]
+    }
+    set total [expr {[tcl::mathop::+ {*}$widths] + $unit_gap * ([llength $widths] - 1)}]
+    set x [expr {-$total / 2.0}]
+    set up [expr {$row($name,orientation) eq "up" ? 1 : -1}]
+    set gate_y $row($name,gate_y)
+
+    foreach unit $units unit_w $widths {
+        lassign $unit instance dev stripes gates
+        lassign $device($dev) kind width length
+        set fingers [llength $gates]
+        if {[llength $stripes] != $fingers + 1} {
+            error "$instance: $fingers gates need [expr {$fingers + 1}] stripes"
+        }
+        set centre [expr {$x + $unit_w / 2.0}]
+        set x [expr {$x + $unit_w + $unit_gap}]
+        set gap $contact_gap([family $dev])
+        set pitch [gate_pitch $length]
+
+        # device, with its origin set from the gate contact line
+        set lift [expr {($gap + 0.035) / 2.0}]
+        set origin [expr {$gate_y + $up * ($gap + $width / 2.0 - $lift)}]
+        set cell [generated $kind $width $length $fingers]
+        put_cell $instance $cell [expr {$up > 0 ? 0 : "v"}] $centre $origin
+
+        # source and drain stubs
+        set edge [expr {$gate_y + $up * ($gap + $width)}]
+        set inside [expr {$edge - $up * min(0.3, $width / 2.0)}]
+        for {set k 0} {$k <= $fingers} {incr k} {
+            set stripe_x [expr {$centre + ($k - $fingers / 2.0) * $pitch}]
+            set net [lindex $stripes $k]
+            stub $stripe_x $inside [track_y $row($name,sd) $net]
+            reach $row($name,sd) $net $stripe_x
+        }
+
+        # gate groups: one bar over each run of equal nets, one stub
+        set first 0
+        for {set k 1} {$k <= $fingers} {incr k} {
+            if {$k < $fingers && [lindex $gates $k] eq [lindex $gates $first]} {
+                continue
+            }
+            set net [lindex $gates $first]
+            set left [expr {$centre + ($first + 0.5 - $fingers / 2.0) * $pitch}]
+            set right [expr {$centre + ($k - 0.5 - $fingers / 2.0) * $pitch}]
+            hwire metal1 [expr {$left - $stub_width / 2.0}] [expr {$right + $stub_width / 2.0}] \
+                $gate_y $stub_width
+            set middle [expr {$centre + (($first + $k - 1) / 2 + 0.5 - $fingers / 2.0) * $pitch}]
+            stub $middle $gate_y [track_y $row($name,gates) $net]
+            reach $row($name,gates) $net $middle
+            set first $k
+        }
+    }
+    set row($name,half) [expr {$total / 2.0}]
+    return $row($name,half)
+}
+
+# Stripe nets of a row of shared diffusion: the source between drains.
+proc shared_stripes {source drains} {
+    set stripes [list $source]
+    foreach drain $drains {
+        lappend stripes $drain $source
+    }
+    return $stripes
+}
+
+# A device of its own diffusion: stripes alternate first and second.
+proc simple {instance name first second gate} {
+    set count [fingers $name]
+    set stripes {}
+    for {set k 0} {$k <= $count} {incr k} {
+        lappend stripes [expr {$k % 2 ? $second : $first}]
+    }
+    return [list $instance $name $stripes [repeat $gate $count]]
+}
+
+proc repeat {net count} {
+    return [lrepeat $count $net]
+}
+
+proc fingers {name} {
+    global device
+    return [lindex $device($name) 3]
+}
+
+proc require {condition message} {
+    if {![uplevel 1 [list expr $condition]]} {
+        error $message
+    }
+}
+
+#----------------------------------------------------------------------------
+# Guard rings and well
+#----------------------------------------------------------------------------
+# Taps and local interconnect run all round; contacts to metal1 and metal1
+# only on the left and right sides, so that stubs cross the top and bottom.
+proc ring {kind x1 y1 x2 y2} {
+    global ring_width
+    set tap [expr {$kind eq "p" ? "psd" : "nsd"}]
+    set contact [expr {$kind eq "p" ? "psc" : "nsc"}]
+    set half [expr {$ring_width / 2.0}]
+    foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + $ring_width}] \
+                           $x1 [expr {$y2 - $ring_width}] $x2 $y2 \
+                           $x1 $y1 [expr {$x1 + $ring_width}] $y2 \
+                           [expr {$x2 - $ring_width}] $y1 $x2 $y2] {
+        rect $tap $a $b $c $d
+    }
+    set left [expr {$x1 + $half}]
+    set right [expr {$x2 - $half}]
+    set bottom [expr {$y1 + $half}]
+    set top [expr {$y2 - $half}]
+    foreach {layer width} [list $contact 0.17 locali 0.33] {
+        set extra [expr {$width / 2.0}]
+        hwire $layer [expr {$left - $extra}] [expr {$right + $extra}] $bottom $width
+        hwire $layer [expr {$left - $extra}] [expr {$right + $extra}] $top $width
+        vwire $layer $left [expr {$bottom - $extra}] [expr {$top + $extra}] $width
+        vwire $layer $right [expr {$bottom - $extra}] [expr {$top + $extra}] $width
+    }
+    foreach x [list $left $right] {
+        vwire mcon $x [expr {$bottom + 0.3}] [expr {$top - 0.3}] 0.17
+        vwire metal1 $x [expr {$bottom + 0.2}] [expr {$top - 0.2}] 0.4
+    }
+}
+
+# A tap strip across a ring, joined to its sides in local interconnect.
+proc strip {kind x1 x2 y} {
+    global ring_width
+    set tap [expr {$kind eq "p" ? "psd" : "nsd"}]
+    set contact [expr {$kind eq "p" ? "psc" : "nsc"}]
+    set middle [expr {$y + $ring_width / 2.0}]
+    rect $tap $x1 $y $x2 [expr {$y + $ring_width}]
+    set left [expr {$x1 + $ring_width / 2.0}]
+    set right [expr {$x2 - $ring_width / 2.0}]
+    hwire $contact $left $right $middle 0.17
+    hwire locali $left $right $middle 0.33
+}
+
+#----------------------------------------------------------------------------
+# Start
+#----------------------------------------------------------------------------
+set strips {}
+set region_now p
+set ports {vdd vss en fast ibias}
+set output build/layout/orcgain_bias.gds
+file mkdir [file dirname $output]
+drc off
+load orcgain_bias -silent
+
+#----------------------------------------------------------------------------
+# Beta multiplier NMOS (row na)
+#----------------------------------------------------------------------------
+# M2 and M1 share one diffusion as B B B B A A B B B B, one unit finger each,
+# so both share a centroid. M1 keeps its drain in the middle. A dummy finger
+# held off (MD) parts M1's sources from M2's, and a dummy with every terminal
+# on degen closes each end.
+require {[lrange $device(M1) 0 2] eq [lrange $device(M2) 0 2] && [lrange $device(MD) 0 2] eq [lrange $device(M1) 0 2]} \
+    "M1, M2 and MD share one unit finger"
+require {[fingers M1] == 2 && [fingers M2] == 8 && [fingers MD] == 2} "the beta row draws M1 2, M2 8 and MD 2 fingers"
+set m2_half {degen pref degen pref degen}
+set beta_stripes [concat degen $m2_half vss nref vss $m2_half degen]
+set beta_gates [concat degen [repeat nref 4] vss nref nref vss [repeat nref 4] degen]
+set device(BETA) [lreplace $device(M1) 3 3 [llength $beta_gates]]
+
+row_define na up {b lo} {a hi} [list \
+    [list xbeta BETA $beta_stripes $beta_gates] \
+    [simple xm6 M6 vss pcas nref] ]
+
+#----------------------------------------------------------------------------
+# Cascodes and the cascode bias (row pa)
+#----------------------------------------------------------------------------
+# M3C and M4C are four cascode units each, M8A to M8D one each. The output
+# cascodes share their ibias stripes in pairs.
+require {[lrange $device(M3C) 0 2] eq [lrange $device(M8) 0 2] && [lrange $device(M4C) 0 2] eq [lrange $device(M8) 0 2]} \
+    "the cascodes share one unit finger"
+require {[fingers M3C] == 4 * [fingers M8] && [fingers M4C] == 4 * [fingers M8]} "M3C and M4C are four cascode units"
+set device(M8P) [lreplace $device(M8) 3 3 2]
+
+row_define pa down {b hi} {c lo} [list \
+    [list xm8ab M8P {leg0 ibias leg1} {pcas pcas_fast}] \
+    [list xm3c  M3C [shared_stripes mid3 {nref nref}] [repeat pcas 4]] \
+    [list xm4c  M4C [shared_stripes mid4 {pref pref}] [repeat pcas 4]] \
+    [list xm8cd M8P {leg2 ibias leg3} {pcas_fast pcas_fast}] \
+    [simple xm5 M5 vdd pcas pcas] ]
+
+#----------------------------------------------------------------------------
+# Mirror sources (row pb)
+#----------------------------------------------------------------------------
+# M3, M4 and the output units M7A to M7D share one diffusion on vdd, two
+# fingers to a drain stripe: M3 and M4 share a centroid, and so do the four
+# output units. A dummy finger on vdd closes each end.
+require {[lrange $device(M3) 0 2] eq [lrange $device(M7) 0 2] && [lrange $device(M4) 0 2] eq [lrange $device(M7) 0 2]} \
+    "the mirror sources share one unit finger"
+set mirror_drains {mid3 mid4 leg2 mid3 mid4 leg0 leg1 mid4 mid3 leg3 mid4 mid3}
+foreach {net name} {mid3 M3 mid4 M4 leg0 M7 leg1 M7 leg2 M7 leg3 M7} {
+    require {2 * [llength [lsearch -all $mirror_drains $net]] == [fingers $name]} "$net drains the fingers of $name"
+}
+set mirror_stripes [concat vdd [shared_stripes vdd $mirror_drains] vdd]
+set mirror_gates [concat vdd [repeat pref [expr {2 * [llength $mirror_drains]}]] vdd]
+set device(MIRROR) [lreplace $device(M3) 3 3 [llength $mirror_gates]]
+
+row_define pb up {d lo} {c hi} [list \
+    [list xmirror MIRROR $mirror_stripes $mirror_gates] ]
+
+#----------------------------------------------------------------------------
+# PMOS logic: range switch, power-down and start-up (row pc)
+#----------------------------------------------------------------------------
+row_define pc down {d hi} {e lo} [list \
+    [simple xm10 M10 pcas pcas_fast fastb] \
+    [simple xm11 M11 vdd pcas_fast fast] \
+    [simple xm13 M13 vdd fastb fast] \
+    [simple xm15 M15 vdd enb en] \
+    [simple xm17 M17 vdd pref en] \
+    [simple xm18 M18 vdd pcas en] \
+    [simple xm19 M19 vdd kick_supply enb] \
+    [simple xm20 M20 kick_supply kick vss] ]
+
+#----------------------------------------------------------------------------
+# NMOS logic (row nd)
+#----------------------------------------------------------------------------
+row_define nd up {f lo} {e hi} [list \
+    [simple xm9  M9  pcas_fast pcas fast] \
+    [simple xm12 M12 vss fastb fast] \
+    [simple xm14 M14 vss enb en] \
+    [simple xm16 M16 vss nref enb] \
+    [simple xm25 M25 vss kick enb] \
+    [simple xm21 M21 vss kick nref] \
+    [simple xm22 M22 nref vdd kick] \
+    [simple xm23 M23 vss pref kick] \
+    [simple xm24 M24 vss pcas kick] ]
+
+#----------------------------------------------------------------------------
+# Vertical stack
+#----------------------------------------------------------------------------
+set y 0
+set ring_bottom $y
+set resistor_bottom [expr {$y + $ring_width + $resistor_clear}]
+set resistor_top [expr {$resistor_bottom + ($resistor_bars - 1) * $bar_pitch + $resistor_width}]
+set y [expr {$resistor_top + $resistor_clear - $row_clear}]
+set y [channel_stack a {degen} {degen nref vss} $y]
+set y [row_stack na $y]
+set y [channel_stack b {degen vss pcas pref nref} {nref pref mid3 mid4 leg0 leg1 leg2 leg3 ibias vdd pcas} \
+                       $y {ring_top ring_bottom}]
+set y [row_stack pa $y]
+set y [channel_stack c {pcas pcas_fast} {pref vdd} $y n]
+set y [row_stack pb $y]
+set y [channel_stack d {mid3 mid4 leg0 leg1 leg2 leg3 vdd} {vdd pcas pcas_fast fastb enb pref kick_supply kick} $y n]
+set y [row_stack pc $y]
+set y [channel_stack e {fastb fast en vss enb} {enb fast en nref kick} $y {ring_top ring_bottom}]
+set y [row_stack nd $y]
+set y [channel_stack f {pcas_fast pcas vss fastb enb nref kick vdd pref} {} $y]
+set y [expr {$y + $row_clear}]
+set ring_top $y
+
+#----------------------------------------------------------------------------
+# Rows
+#----------------------------------------------------------------------------
+set widest 0
+foreach name {na pa pb pc nd} {
+    set widest [expr {max($widest, [row_draw $name])}]
+}
+
+# Stubs that meet a shared track from both sides can land closer than the
+# metal1 spacing without touching. Such pairs get one joined pad.
+foreach key [lsort [array names merged]] {
+    lassign [split $key ,] name net
+    if {![info exists arrivals($name,$net,lo)] || ![info exists arrivals($name,$net,hi)]} {
+        continue
+    }
+    set y $track($name,lo,$net)
+    foreach low $arrivals($name,$net,lo) {
+        foreach high $arrivals($name,$net,hi) {
+            set apart [expr {abs($low - $high)}]
+            if {$apart > $grid / 2 && $apart < 0.4} {
+                rect metal1 [expr {min($low, $high) - 0.13}] [expr {$y - 0.16}] \
+                    [expr {max($low, $high) + 0.13}] [expr {$y + 0.16}]
+            }
+        }
+    }
+}
+
+#----------------------------------------------------------------------------
+# Resistor
+#----------------------------------------------------------------------------
+# The bars lie along x, below the beta row and as far as the block allows
+# from the logic rows. The middle bar is R1; the outer two are dummies with
+# both ends on vss. R1's vss end and the dummies' ends join the ring sides in
+# metal1. R1's degen end rises in metal2 over the top dummy's pad to the
+# lowest track of channel a.
+require {$resistor_bars == 3} "the resistor's wiring takes R1 between two dummy bars"
+set params [dict merge [sky130::sky130_fd_pr__res_high_po_1p41_defaults] \
+                [dict create w $resistor_width l $resistor_length nx $resistor_bars guard 0]]
+set cell [generate sky130::sky130_fd_pr__res_high_po_1p41 $params \
+              [string map {. p} "orcgain_bias_res_w${resistor_width}_l${resistor_length}"]]
+set bar_length [expr {$resistor_length + 2 * $resistor_end}]
+set resistor_left [expr {-$bar_length / 2.0}]
+set resistor_middle [expr {($resistor_bottom + $resistor_top) / 2.0}]
+put_cell xr1 $cell 90 0 $resistor_middle
+set widest [expr {max($widest, $bar_length / 2.0)}]
+
+set ring_in [expr {$widest + $ring_clear}]
+set ring_out [expr {$ring_in + $ring_width}]
+set ring_x [expr {$ring_in + $ring_width / 2.0}]
+
+# The generator's cell has its origin at its centre. Bar k counts down from
+# the top.
+proc pad_y {bar} {
+    global resistor_middle bar_pitch resistor_bars
+    return [expr {$resistor_middle + (($resistor_bars - 1) / 2.0 - $bar) * $bar_pitch}]
+}
+set pad_left [expr {$resistor_left + $pad_end}]
+set pad_right [expr {-$resistor_left - $pad_end}]
+set pad_middle [expr {$resistor_left + $pad_reach / 2.0}]
+set pad_half [expr {$resistor_width / 2.0 - $pad_inset}]
+
+foreach bar [list 0 [expr {$resistor_bars - 1}]] {
+    hwire metal1 [expr {-$ring_x}] [expr {$pad_left + 0.5}] [pad_y $bar] 0.4
+}
+vwire metal1 [expr {$pad_right - 0.5}] [expr {[pad_y [expr {$resistor_bars - 1}]] - $pad_half}] \
+    [expr {[pad_y 0] + $pad_half}] 0.4
+hwire metal1 [expr {$pad_right - 0.7}] $ring_x [pad_y 1] 0.4
+
+set riser_x [expr {$pad_middle + 0.4}]
+via1 $riser_x [pad_y 1]
+vwire metal2 $riser_x [pad_y 1] [expr {[track_y {a lo} degen] + 0.2}] 0.32
+reach {a lo} degen $riser_x
+
+#----------------------------------------------------------------------------
+# Guard rings and n-well
+#----------------------------------------------------------------------------
+ring p -$ring_out $ring_bottom $ring_out [expr {$track(b,ring_top) + $ring_width}]
+ring n -$ring_out $track(b,ring_bottom) $ring_out [expr {$track(e,ring_top) + $ring_width}]
+ring p -$ring_out $track(e,ring_bottom) $ring_out [expr {$ring_top + $ring_width}]
+rect nwell [expr {-$ring_out - 0.5}] $track(b,well) [expr {$ring_out + 0.5}] $track(e,well)
+foreach {kind y} $strips {
+    strip $kind -$ring_out $ring_out $y
+}
+
+#----------------------------------------------------------------------------
+# Trunks
+#----------------------------------------------------------------------------
+# Metal3 outside the rings; nets that never share a channel range share an
+# x. Ports have an x of their own, because their trunks rise to the pins.
+# kick runs inside, beside the NMOS logic row: the start-up's weak pull-up
+# charges every femtofarad of it when en rises.
+#   side   position  nets
+set trunk_plan {
+    -1     1         {vss}
+    -1     2         {nref}
+    -1     3         {mid3}
+    -1     4         {mid4}
+    -1     5         {pcas}
+    -1     6         {degen fastb}
+    -1     7         {enb}
+    -1     8         {en}
+     1     1         {vdd}
+     1     2         {pref}
+     1     3         {leg0}
+     1     4         {leg1}
+     1     5         {leg2}
+     1     6         {leg3}
+     1     7         {pcas_fast}
+     1     8         {ibias}
+     1     9         {fast}
+}
+foreach {side position nets} $trunk_plan {
+    foreach net $nets {
+        set trunk($net) [expr {$side * ($ring_out + $trunk_pitch * ($position + 0.5))}]
+    }
+}
+set trunk(kick) [expr {$row(nd,half) + 1.0}]
+
+#----------------------------------------------------------------------------
+# Tracks
+#----------------------------------------------------------------------------
+# Each track runs from its farthest stub to its trunk. A supply track also
+# reaches both sides of its own guard ring.
+foreach key [lsort [array names reached]] {
+    lassign [split $key ,] name part net
+    set y $track($name,$part,$net)
+    set xs $reached($key)
+    if {[info exists trunk($net)]} {
+        lappend xs $trunk($net)
+        lappend trunk_y($net) $y
+    }
+    if {($net eq "vss" && $region($name,$part) eq "p") || ($net eq "vdd" && $region($name,$part) eq "n")} {
+        lappend xs -$ring_x $ring_x
+        via1 -$ring_x $y
+        via1 $ring_x $y
+    }
+    hwire metal2 [expr {min(0, [tcl::mathfunc::min {*}$xs]) - 0.35}] \
+        [expr {max(0, [tcl::mathfunc::max {*}$xs]) + 0.35}] $y $track_width
+}
+foreach key [lsort [array names reached]] {
+    lassign [split $key ,] name part net
+    if {[llength [lsort -unique $reached($key)]] < 2 && ![info exists trunk($net)]} {
+        error "track $key reaches one point and no trunk"
+    }
+}
+
+# Ports rise past the top ring to their pins.
+set pin_top [expr {$ring_top + $ring_width + $pin_rise + $pin_length}]
+foreach net $ports {
+    lappend trunk_y($net) [expr {$pin_top - 0.35}]
+}
+
+foreach net [lsort [array names trunk_y]] {
+    set ys $trunk_y($net)
+    set x $trunk($net)
+    vwire metal3 $x [expr {[tcl::mathfunc::min {*}$ys] - 0.35}] \
+        [expr {[tcl::mathfunc::max {*}$ys] + 0.35}] $trunk_width
+    foreach y $ys {
+        if {$y < $ring_top} {
+            via2 $x $y
+        }
+    }
+}
+
+# Trunks that share an x must not overlap.
+foreach {side position nets} $trunk_plan {
+    set spans {}
+    foreach net $nets {
+        if {[info exists trunk_y($net)]} {
+            lappend spans [list [tcl::mathfunc::min {*}$trunk_y($net)] [tcl::mathfunc::max {*}$trunk_y($net)] $net]
+        }
+    }
+    set spans [lsort -real -index 0 $spans]
+    for {set k 1} {$k < [llength $spans]} {incr k} {
+        if {[lindex $spans $k 0] - [lindex $spans [expr {$k - 1}] 1] < $track_pitch} {
+            error "trunks [lindex $spans [expr {$k - 1}] 2] and [lindex $spans $k 2] overlap"
+        }
+    }
+}
+
+#----------------------------------------------------------------------------
+# Ports
+#----------------------------------------------------------------------------
+foreach net $ports {
+    set x $trunk($net)
+    set half [expr {$trunk_width / 2.0}]
+    box values 0 0 0 0
+    pin $net metal3 [expr {$x - $half}] [expr {$pin_top - $pin_length}] [expr {$x + $half}] $pin_top
+}
+
+#----------------------------------------------------------------------------
+# Check and write
+#----------------------------------------------------------------------------
+select top cell
+drc on
+drc catchup
+puts "orcgain_bias: Magic DRC errors [drc list count total]"
+box values 0 0 0 0
+gds write $output
+puts "orcgain_bias: wrote $output"
+quit -noprompt
