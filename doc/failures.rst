@@ -143,6 +143,32 @@ brought up, with its cause and the fix that the design now carries.
    pfet_01v8 at L 40 um lies outside the model bins ("could not find a valid
    modelname"), so the weak pull-up is L 20 um.
 
+2.9 Bias current 4% high once the fingers were drawn
+   With M1 and M2 in 2.5 um fingers and the mirror sources in 8 um fingers,
+   as the layout draws them, the startup bench gave 10.92 uA at tt for
+   10.50 uA (schematic). The model takes its width terms from the finger
+   width, so a fingered device is not the one-finger device of the same W.
+   The NMOS pair alone moved the current to 10.57 uA and the PMOS sources
+   alone to 10.85 uA. Before, M1 (5 um) and M2 (20 um) also sat in
+   different model bins, and M3 (64 um) and the output units (16 um) took
+   different width terms; now each pair is built from one finger. R1 is
+   now 31 um long (was 30), for 10.49 uA at tt. The current moved from
+   7.72 to 7.33 uA at ss_cold, from 9.46 to 9.63 uA at ss_hot and from
+   11.64 to 11.31 uA at ff_cold (startup bench, schematic). With the
+   extracted bias, amplify_500k at ss_cold settles in 412 ns (390 ns in the
+   CI run) with a gain error of -0.558% (-0.548%).
+
+2.10 Start-up two to three times slower on the extracted bias
+   The first drawn bias started in 0.16 us at tt and 0.24 us at ss_cold
+   (bias_startup, extracted), against 0.05 and 0.12 us on the schematic.
+   When en rises, kick_supply jumps to vdd, and the channel that forms
+   under M20's long gate pulls kick to about -0.6 V. The weak pull-up
+   (0.3 to 0.9 uA) then has to charge kick back, and the first layout gave
+   kick 23 fF of wiring, most of it in tracks that ran out to a trunk
+   beyond the guard ring. kick's trunk now runs inside the ring beside the
+   NMOS logic row, for 10 fF of wiring, and the bias starts in 0.09 us at
+   tt and 0.18 us at ss_cold.
+
 3. Switches and clock generator
 ===============================
 
@@ -294,6 +320,13 @@ brought up, with its cause and the fix that the design now carries.
    found 21 LU.3 errors in the middle of that row, which lies between the
    guard ring and the next tap strip. The cascodes now have 16 fingers of
    11.25 um, and the row keeps its old height.
+
+5.11 Bias resistor drawn across its guard ring
+   The kit's resistor generator gives its cell the origin at the middle of
+   the bars, where the transistor generators put it at a corner. The first
+   bias layout placed R1 by its corner, so the bars lay half their length
+   to the left, over the guard ring, and Magic found 15 errors there. R1 is
+   now placed by its centre.
 
 6. Open misses
 ==============
