@@ -143,8 +143,9 @@ typical: all
 	signoff sim $(CONFIG) amplify_2m --corner tt
 
 signoff: all
-	signoff run $(CONFIG)
-	signoff run signoff/orcgain_core.toml
+	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	  signoff run $$config || status=1; \
+	done; exit $$status
 
 #----------------------------------------------------------------------------
 # Sequencer flow
