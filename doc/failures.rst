@@ -258,6 +258,22 @@ brought up, with its cause and the fix that the design now carries.
    the late ready, and its clock now slows to 500 kHz as hold falls at
    1.75 us.
 
+4.8 Input switches open in the capacitance run at ss_cold
+   The port-only capacitance run first held every port at 0.8 V with the
+   phases at static levels. A closed bootstrapped switch has no defined gate
+   voltage at DC, because its bootstrap capacitor holds the gate, and at
+   ss_cold the operating point left the input switches open, so C1 read
+   3 fF. The inputs and outputs now sit at 1.5 V in that run, where the
+   switches' PMOS halves conduct whatever the NMOS gates do.
+
+4.9 Feedback capacitance 1.2% high with the core on the driven outputs
+   With the outputs held at 1.5 V the core's PMOS cascodes fell into triode,
+   and the driven outputs reached the summing nodes through the folding
+   nodes and the input devices' Cgd, adding 2 fF at tt and 6 fF at ss_cold
+   to C2. model_gain rose to 1.07% at ss_cold. The core in the model's
+   capacitance run keeps its outputs on nets of their own, held by its
+   preset, and still loads the summing nodes with its inputs.
+
 5. Layout
 =========
 
