@@ -484,14 +484,35 @@ def chord_gain_db(time, outp, outn, inp, inn, plus, minus):
 
 
 DEVICE = re.compile(r"@m\.x(ota|cmfb)\.x(\w+)\.m\w+\[(vds|vdsat)\]")
+GM = re.compile(r"@m\.xota\.x(\w+)\.m\w+\[gm\]")
 OTA_POINTS = {"cm": 2.995e-6, "plus": 4.995e-6, "minus": 6.995e-6}
+
+# input device, folding source and sink of each half, by the output they reach
+HALVES = {"outp": ("min", "mpsp", "mnsp"), "outn": ("mip", "mpsn", "mnsn")}
+
+
+def noise_factor(gm):
+    """(larger factor, {half: factor}): the thermal-noise factor 1 + (gm_source + gm_sink) / gm_input of each half.
+
+    gm maps the devices of HALVES to their gm.
+    """
+    missing = sorted({device for half in HALVES.values() for device in half} - set(gm))
+    if missing:
+        raise MeasureError(f"the waveforms lack the gm of {', '.join(missing)}")
+    halves = {}
+    for output, (input_device, source, sink) in HALVES.items():
+        if gm[input_device] <= 0 or gm[source] <= 0 or gm[sink] <= 0:
+            raise MeasureError(f"a gm of the {output} half is not positive")
+        halves[output] = 1 + (gm[source] + gm[sink]) / gm[input_device]
+    return max(halves.values()), halves
 
 
 def ota_op(waves, vdd):
-    """The OTA's and CMFB's saturation margins at V_CMO and at both ends of the swing, chord gain and current.
+    """The OTA's and CMFB's saturation margins at V_CMO and at both ends of the swing, chord gain, noise factor and current.
 
     The bench's servo holds V_od at 0, +0.8 and -0.8 V at the three instants
-    of OTA_POINTS; the margin of a device is |Vds| - |Vdsat| there.
+    of OTA_POINTS; the margin of a device is |Vds| - |Vdsat| there. The noise
+    factor and the gm figures (of the outn half) are taken at V_CMO.
     """
     time, outp, outn, inp, inn, vcmo, current = need(waves, "time", "outp", "outn", "inp", "inn", "vcmo", "i(vdd)")
     devices = {}
@@ -510,10 +531,17 @@ def ota_op(waves, vdd):
             margins.append(margin)
     figures["margin_min_mv"] = min(margins)
     figures["gain_db"], _, _ = chord_gain_db(time, outp, outn, inp, inn, OTA_POINTS["plus"], OTA_POINTS["minus"])
-    gm = [values for name, values in waves.items() if name.endswith("[gm]")]
-    if len(gm) != 1:
-        raise MeasureError(f"the waveforms hold {len(gm)} gm columns, not the input device's one")
-    figures["gm_ms"] = value_at(time, gm[0], OTA_POINTS["cm"]) * 1e3
+    gm = {}
+    for name, values in waves.items():
+        match = GM.fullmatch(name)
+        if match:
+            gm[match[1]] = value_at(time, values, OTA_POINTS["cm"])
+    figures["noise_factor"], halves = noise_factor(gm)
+    for output, factor in halves.items():
+        figures[f"noise_factor_{output}"] = factor
+    figures["gm_ms"] = gm["mip"] * 1e3
+    figures["gm_source_ms"] = gm["mpsn"] * 1e3
+    figures["gm_sink_ms"] = gm["mnsn"] * 1e3
     figures["idd_ua"] = mean_over(time, -current, 2.0e-6, OTA_POINTS["cm"]) * 1e6
     figures["vocm_offset_mv"] = ((value_at(time, outp, OTA_POINTS["cm"]) + value_at(time, outn, OTA_POINTS["cm"])) / 2
                                  - value_at(time, vcmo, OTA_POINTS["cm"])) * 1e3

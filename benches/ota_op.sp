@@ -68,7 +68,19 @@ set ota_nfet = ( mncp mncn mnsp mnsn mnbc )
 set cmfb_pfet = ( mq5 mq5c )
 set cmfb_nfet = ( mq6 mq7 )
 
-set vectors = ( v(outp) v(outn) v(inp) v(inn) v(vcmo) v(ibias) v(ctrl) v(xcmfb.vbcm) i(vdd) @m.xota.xmip.m{$lvt}[gm] )
+set vectors = ( v(outp) v(outn) v(inp) v(inn) v(vcmo) v(ibias) v(ctrl) v(xcmfb.vbcm) i(vdd) )
+
+* gm of the input devices, folding sources and sinks, for the noise factor
+foreach d mip min
+  set vectors = ( $vectors @m.xota.x{$d}.m{$lvt}[gm] )
+end
+foreach d mpsp mpsn
+  set vectors = ( $vectors @m.xota.x{$d}.m{$pfet}[gm] )
+end
+foreach d mnsp mnsn
+  set vectors = ( $vectors @m.xota.x{$d}.m{$nfet}[gm] )
+end
+
 foreach d $ota_lvt
   set vectors = ( $vectors @m.xota.x{$d}.m{$lvt}[vds] @m.xota.x{$d}.m{$lvt}[vdsat] )
 end

@@ -402,15 +402,22 @@ class Blocks(unittest.TestCase):
         write_waves(self.folder, name, waves)
         return function(measure.read_waves(os.path.join(self.folder, name)), VDD)
 
-    def ota_waves(self, gain=2000.0, tight=("ota", "mpsp", "minus", 0.03)):
+    # gm of each half's input device, folding source and sink, S
+    GM = {"mip": 1.05e-3, "min": 0.95e-3, "mpsp": 1.7e-3, "mpsn": 1.9e-3, "mnsp": 1.2e-3, "mnsn": 1.1e-3}
+    GM_MODELS = {"mi": "nfet_01v8_lvt", "mp": "pfet_01v8", "mn": "nfet_01v8"}
+
+    def ota_waves(self, gain=2000.0, tight=("ota", "mpsp", "minus", 0.03), gm=None):
         time = np.arange(0, 7.2e-6, 5e-9)
         target = np.select([time < 3e-6, time < 5e-6], [0.0, 0.8], -0.8)
         waves = {"time": time, "v(outp)": 0.8 + target / 2, "v(outn)": 0.8 - target / 2,
                  "v(inp)": 0.8 + target / gain / 2, "v(inn)": 0.8 - target / gain / 2,
                  "v(vcmo)": np.full_like(time, 0.8), "i(vdd)": np.full_like(time, -320e-6),
                  "v(ctrl)": np.full_like(time, 0.68), "v(xcmfb.vbcm)": np.full_like(time, 0.67),
-                 "v(ibias)": np.full_like(time, 0.56),
-                 "@m.xota.xmip.msky130_fd_pr__nfet_01v8_lvt[gm]": np.full_like(time, 1.05e-3)}
+                 "v(ibias)": np.full_like(time, 0.56)}
+        for device, value in (gm or self.GM).items():
+            # the operating point drifts after V_CMO, where the figure is read
+            drift = np.where(time < 3e-6, value, 2 * value)
+            waves[f"@m.xota.x{device}.msky130_fd_pr__{self.GM_MODELS[device[:2]]}[gm]"] = drift
         for block, device in (("ota", "mpsp"), ("ota", "mnsn"), ("cmfb", "mq7")):
             margin = np.full_like(time, 0.1)
             if (block, device) == tight[:2]:
@@ -431,6 +438,36 @@ class Blocks(unittest.TestCase):
         self.assertAlmostEqual(figures["ctrl_v"], 0.68, places=6)
         self.assertAlmostEqual(figures["vbcm_v"], 0.67, places=6)
         self.assertAlmostEqual(figures["ibias_v"], 0.56, places=6)
+
+    def test_noise_factor_of_the_worse_half(self):
+        figures = self.measured("ota_op", self.ota_waves())
+        self.assertAlmostEqual(figures["noise_factor_outp"], 1 + (1.7 + 1.2) / 0.95, places=6)
+        self.assertAlmostEqual(figures["noise_factor_outn"], 1 + (1.9 + 1.1) / 1.05, places=6)
+        self.assertAlmostEqual(figures["noise_factor"], 1 + (1.7 + 1.2) / 0.95, places=6)
+        self.assertAlmostEqual(figures["gm_source_ms"], 1.9, places=6)
+        self.assertAlmostEqual(figures["gm_sink_ms"], 1.1, places=6)
+
+    def test_noise_factor_of_the_worse_half_in_the_other_order(self):
+        gm = {"mip": 0.95e-3, "min": 1.05e-3, "mpsp": 1.9e-3, "mpsn": 1.7e-3, "mnsp": 1.1e-3, "mnsn": 1.2e-3}
+        figures = self.measured("ota_op", self.ota_waves(gm=gm))
+        self.assertAlmostEqual(figures["noise_factor"], 1 + (1.7 + 1.2) / 0.95, places=6)
+        self.assertAlmostEqual(figures["noise_factor_outn"], 1 + (1.7 + 1.2) / 0.95, places=6)
+
+    def test_noise_factor_pairs_each_input_with_its_own_fold(self):
+        crossed = dict(self.GM, mpsp=self.GM["mpsn"], mpsn=self.GM["mpsp"])
+        figures = self.measured("ota_op", self.ota_waves(gm=crossed))
+        self.assertAlmostEqual(figures["noise_factor"], 1 + (1.9 + 1.2) / 0.95, places=6)
+
+    def test_noise_factor_without_a_gm_fails(self):
+        for device in self.GM:
+            with self.subTest(device=device):
+                gm = {key: value for key, value in self.GM.items() if key != device}
+                with self.assertRaises(measure.MeasureError):
+                    self.measured("ota_op", self.ota_waves(gm=gm))
+
+    def test_noise_factor_with_a_gm_of_zero_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            self.measured("ota_op", self.ota_waves(gm=dict(self.GM, mip=0.0)))
 
     def test_ota_margin_finds_any_device_and_point(self):
         figures = self.measured("ota_op", self.ota_waves(tight=("cmfb", "mq7", "cm", -0.02)))
