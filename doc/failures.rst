@@ -309,3 +309,67 @@ brought up, with its cause and the fix that the design now carries.
    gm/Id (longer devices at the same current), and to narrow the phase-1
    bandwidth with the reset switch's resistance, while settling keeps its
    margin. The row is a stretch row and gates nothing.
+
+6.2 Noise estimate held up by the reset switches
+   A lower noise factor was to bring the estimate to 180 uVrms. The noise
+   testbench's deck, rerun at ss_hot with ngspice's per-device noise output
+   (extracted core), shows why it cannot. The phase-1 term integrates
+   v(sump, sumn) from 100 kHz to 10 GHz, 183.3 uV in all, of which 104.5 uV
+   lie below 100 MHz and 150.6 uV above. The OTA gives 125.8 uV and the
+   other blocks 133.8 uV, most of it the four devices of the two reset
+   switches (117 uV), whose thermal noise stays flat up to a few GHz. Above
+   about 100 MHz the C1 bottom plates and the C2 plates float behind their
+   switches, so the reset switch works into little more than Cp. In the same
+   deck with ideal capacitors added, 50 fF on each summing node lowered the
+   phase-1 term by 7% and 1.8 pF on each output by 8% (schematic core).
+   That band moves the summing node together with the floating plates, so
+   little of it is charge held on C1 and C2, but the estimate refers all of
+   it to the input. With a noiseless OTA the phase-1 term would still print
+   167 uVrms at ss_hot, and the total would be 192 uVrms once that term is
+   referred with (C1 + C2 + Cp)/C1 in place of (G + 1)/G (1.066 times more
+   at gain 4).
+
+   Three designs were run on the schematic leaves with `signoff sim` of the
+   ota_op and noise testbenches. The corrected figure takes the phase-1 term
+   1.066 times. None of them was drawn, and the leaves keep their sizes.
+
+   1. Sources and sinks at lower gm/Id: MPSP, MPSN, MPB and MQ5 with 8 um
+      fingers at L 2 um, MNSP, MNSN and MQ7 with 5 um fingers at L 2 um,
+      the cascodes and their replicas with twice their finger width, and the
+      input pair at L 0.35 um with 12 um fingers. The noise factor was 2.82
+      to 2.85, the least margin 18 mV (ss_cold) and the chord gain at least
+      66.4 dB. The estimate at ss_hot was 233.6 uVrms, 247.2 corrected.
+   2. As 1, with a 0.9 pF capacitor (21 um MIM) switched across the outputs
+      by LVT gates on c2b and c2, which adds 1.8 pF to each side's phase-1
+      node (about 4.6 pF at tt) in differential mode. c1 falls 0.05 to
+      0.07 ns before p1e at every corner (clkgen testbench), so c1 cannot
+      hold the capacitor on while the reset switch opens. c2 rises 2.2 to
+      4.9 ns after p1e and 1.2 to 2.6 ns before p2. The estimate at ss_hot
+      was 232.3 uVrms, 245.8 corrected. The OTA's share fell, and the reset
+      switches' share rose, because their noise divides between the summing
+      node and a larger output capacitance.
+   3. As 2, with folded branches at the input current: 24 source fingers,
+      sinks of 12 fingers of 2.5 um with MQ7 at 4 fingers so that the
+      replica keeps the sinks' density, NMOS cascodes of 6 fingers and PMOS
+      cascodes of 12, and the input pair with 18 um fingers, whose 105 to
+      110 fF of gate capacitance takes Cp to about 0.2 pF. The noise factor
+      was 2.39 to 2.42, the least margin 18 mV (ss_cold), the chord gain at
+      least 68.1 dB and the core's supply current 263 uA at ss_hot (301 uA
+      for the landed leaves, ota_op testbench).
+
+   The table gives the third design's estimate from the noise testbench on
+   the schematic core.
+
+   ==========================  ======  =======  ======  =======
+   Figure (uVrms)              tt      ss_cold  ss_hot  ff_cold
+   ==========================  ======  =======  ======  =======
+   Estimate, as printed        179.0   178.6    217.1   142.9
+   Corrected                   189.0   188.8    229.5   150.6
+   ==========================  ======  =======  ======  =======
+
+   The core alone cannot bring the estimate under 180 uVrms at ss_hot, nor
+   under 200 uVrms once the phase-1 term is corrected. That takes the
+   summing nodes' noise above 100 MHz, either in the way the estimate
+   counts it or in the sampler. The noise factor that the ota_op testbench
+   now prints is 4.04 at tt, 4.17 at ss_cold, 4.04 at ss_hot and 4.14 at
+   ff_cold for the landed leaves.
