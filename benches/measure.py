@@ -735,25 +735,24 @@ def integrated_noise(path, low=NOISE_FLOOR):
 
 
 def noise(folder, temperature):
-    """noise_uvrms: input-referred estimate at gain 4 from the held phases and kT/C.
+    """noise_uvrms: input-referred estimate at gain 4 from the held charge and the output noise.
 
-    Sampling leaves kT/C on C1 of each side. The noise held on the summing
-    nodes at the end of phase 1 reaches the output as charge on C1 + C2 + Cp,
-    so it is referred to the input with (C1 + C2 + Cp) / C1, and the phase-2
-    output noise with the gain C1 / C2. The capacitances are the mean of the
-    two sides from the sampler_caps runs in the same folder.
+    noise_p1 is the spectrum of the charge that each summing node holds when
+    p1e opens, over C1, so it is in input terms already and carries the
+    kT/C of every switch that opens then. noise_p2 is the output noise of
+    phase 2, referred with the gain C1 / C2. The capacitances are the mean of
+    the two sides from the sampler_caps runs in the same folder, and the
+    kT/C of C1 alone is printed beside them.
     """
     sides = sampler_capacitances(folder).values()
-    c1, feedback, other = (sum(values[name] for values in sides) / 2 for name in ("c1", "feedback", "other"))
-    sampled = 2 * BOLTZMANN * (temperature + 273.15) / c1
-    phase_one = integrated_noise(os.path.join(folder, "noise_p1.txt")) * (c1 + feedback + other) / c1
-    phase_two = integrated_noise(os.path.join(folder, "noise_p2.txt")) * feedback / c1
+    c1, feedback = (sum(values[name] for values in sides) / 2 for name in ("c1", "feedback"))
+    held = integrated_noise(os.path.join(folder, "noise_p1.txt"))
+    output = integrated_noise(os.path.join(folder, "noise_p2.txt")) * feedback / c1
     return {
-        "noise_uvrms": math.sqrt(sampled + phase_one ** 2 + phase_two ** 2) * 1e6,
-        "noise_ktc_uvrms": math.sqrt(sampled) * 1e6,
-        "noise_phase1_uvrms": phase_one * 1e6,
-        "noise_phase2_uvrms": phase_two * 1e6,
-        "noise_referral": (c1 + feedback + other) / c1,
+        "noise_uvrms": math.sqrt(held ** 2 + output ** 2) * 1e6,
+        "noise_phase1_uvrms": held * 1e6,
+        "noise_phase2_uvrms": output * 1e6,
+        "noise_ktc_uvrms": math.sqrt(2 * BOLTZMANN * (temperature + 273.15) / c1) * 1e6,
     }
 
 

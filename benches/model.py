@@ -284,8 +284,11 @@ def setting(name):
     return os.environ[name]
 
 
-def run_decks(decks):
-    """Runs each deck in $SIGNOFF_DIR with the cells' netlist, after checking that it holds the extracted core."""
+def run_decks(decks, values=None):
+    """Runs each deck in $SIGNOFF_DIR with the cells' netlist, after checking that it holds the extracted core.
+
+    The decks' $NAMEs are the header, the netlist, the project's root and the given values.
+    """
     folder = setting("SIGNOFF_DIR")
     header, netlist = setting("SIGNOFF_HEADER"), setting("SIGNOFF_NETLIST")
     with open(netlist) as stream:
@@ -293,7 +296,7 @@ def run_decks(decks):
     with open(os.path.join(folder, ".spiceinit"), "w") as stream:
         stream.write(SPICEINIT)
 
-    values = {"SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": netlist, "ROOT": ROOT}
+    values = {"SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": netlist, "ROOT": ROOT, **(values or {})}
     for deck in decks:
         spice(deck, folder, values)
     return folder

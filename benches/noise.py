@@ -17,8 +17,15 @@ import model  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 
+def held_ratios(sides):
+    """The noise deck's C2 / C1 and Cp / C1, each from the mean of the two sides."""
+    c1, feedback, other = (sum(values[name] for values in sides.values()) / 2 for name in ("c1", "feedback", "other"))
+    return {"FEEDBACK_RATIO": f"{feedback / c1:.9g}", "OTHER_RATIO": f"{other / c1:.9g}"}
+
+
 def main():
-    folder = model.run_decks(("model_caps", "noise"))
+    folder = model.run_decks(("model_caps",))
+    model.run_decks(("noise",), held_ratios(measure.sampler_capacitances(folder)))
     figures = measure.noise(folder, float(model.setting("SIGNOFF_TEMP")))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

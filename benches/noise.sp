@@ -1,10 +1,23 @@
-orcgain noise: output noise with the switches held in phase 1 and phase 2, gain 4
+orcgain noise: held charge and output noise with the switches held in phase 1 and phase 2, gain 4
 *============================================================================
 * noise.sp  noise spectra of the held gain stage for the kT/C estimate
 *============================================================================
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $ROOT/benches/held_stage.spice
+
+*----------------------------------------------------------------------------
+* Held charge
+*----------------------------------------------------------------------------
+* p1e isolates each summing node with the charge C1 (v_s - v_b) +
+* C2 (v_s - v_f) + Cp v_s, and the output of phase 2 follows that charge
+* over C1 in input terms. Noise that moves a summing node together with
+* the plates behind it is not held. The ratios are the corner's, from the
+* sampler's capacitance runs.
+bheldp   heldp    0  v = v(sump) - (v(xsampler.bottomp0) + v(xsampler.bottomp1) + 2 * v(xsampler.bottomp2)) / 4
++                      + $FEEDBACK_RATIO * (v(sump) - v(xsampler.feedbackp)) + $OTHER_RATIO * v(sump)
+bheldn   heldn    0  v = v(sumn) - (v(xsampler.bottomn0) + v(xsampler.bottomn1) + 2 * v(xsampler.bottomn2)) / 4
++                      + $FEEDBACK_RATIO * (v(sumn) - v(xsampler.feedbackn)) + $OTHER_RATIO * v(sumn)
 
 .control
 set wr_singlescale
@@ -26,15 +39,15 @@ foreach config p1 p2
 
   .include $ROOT/benches/held_stage.control
 
-  * phase 1 leaves its noise on the summing nodes, phase 2 at the outputs
+  * phase 1 leaves its noise in the held charge, phase 2 at the outputs
   alter vinp acmag = 1
   save all
   if number = 1
-    noise v(sump, sumn) vinp dec 20 1k 10g
+    noise v(heldp, heldn) vinp dec 20 1k 100g
   else
-    noise v(outp, outn) vinp dec 20 1k 10g
+    noise v(outp, outn) vinp dec 20 1k 100g
   end
-  setplot noise1
+  setplot previous
   wrdata noise_{$config}.txt onoise_spectrum
 end
 .endc

@@ -344,8 +344,8 @@ brought up, with its cause and the fix that the design now carries.
    to the left, over the guard ring, and Magic found 15 errors there. R1 is
    now placed by its centre.
 
-6. Open misses
-==============
+6. Noise estimate
+=================
 
 6.1 Noise estimate above the stretch limit
    The estimate is 176 to 242 uVrms against 200 uVrms, ss_hot worst (CI
@@ -422,3 +422,24 @@ brought up, with its cause and the fix that the design now carries.
    counts it or in the sampler. The noise factor that the ota_op testbench
    now prints is 4.04 at tt, 4.17 at ss_cold, 4.04 at ss_hot and 4.14 at
    ff_cold for the landed leaves.
+
+6.3 Phase-2 spectrum that was phase 1's
+   The noise testbench wrote its second spectrum with setplot noise1, which
+   names the first noise analysis of the run, so noise_p2.txt held the
+   phase-1 spectrum and the phase-2 term was the summing nodes' noise over
+   four (45.8 uVrms at ss_hot). Each spectrum is now written from the plot
+   before the noise analysis's summary (setplot previous). The phase-2
+   output noise is 395 uVrms at ss_hot, 98.8 uVrms in input terms.
+
+6.4 Estimate that counted noise no switch holds
+   The phase-1 term integrated v(sump, sumn), so the reset switches' noise
+   above about 100 MHz, which moves each summing node together with the
+   plates behind it, was referred to the input as if C1 and C2 held it
+   (6.2). The testbench now integrates the charge that each summing node
+   holds when p1e opens, C1 (v_s - v_b) + C2 (v_s - v_f) + Cp v_s over C1,
+   formed from node voltages by a noiseless source with the corner's
+   capacitance ratios. That charge carries the kT/C of every switch that
+   opens with p1e and of the input network, so no kT/C term is added beside
+   it. The estimate is 158, 135, 164 and 144 uVrms at tt, ss_cold, ss_hot
+   and ff_cold (extracted core, the other blocks schematic, signoff sim),
+   with the noise factor still 4.0, so the core keeps its devices.

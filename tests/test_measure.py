@@ -791,31 +791,30 @@ class Noise(unittest.TestCase):
         # white noise through one pole: density^2 * corner * (atan(f_hi / corner) - atan(f_lo / corner))
         return density * math.sqrt(corner * (math.atan(1e10 / corner) - math.atan(100e3 / corner)))
 
-    def test_noise_adds_the_three_parts(self):
+    def test_noise_adds_the_held_charge_and_the_referred_output(self):
         folder = tempfile.mkdtemp()
-        one = self.write_spectrum(folder, "noise_p1.txt", 10e-9, 20e6)
-        two = self.write_spectrum(folder, "noise_p2.txt", 30e-9, 10e6)
-        # C1 2.2 pF, C2 0.55 pF and Cp 0.15 pF: the held noise reaches the
-        # input 2.9 / 2.2 times, the output noise a quarter
+        held = self.write_spectrum(folder, "noise_p1.txt", 10e-9, 20e6)
+        output = self.write_spectrum(folder, "noise_p2.txt", 30e-9, 10e6)
+        # C1 2.2 pF and C2 0.55 pF: the output noise reaches the input a
+        # quarter
         write_caps(folder, {side: (2.2e-12, 0.55e-12, 0.15e-12, 0.0) for side in "pn"})
         figures = measure.noise(folder, 27.0)
+        self.assertAlmostEqual(figures["noise_phase1_uvrms"], held * 1e6, delta=0.02 * held * 1e6)
+        self.assertAlmostEqual(figures["noise_phase2_uvrms"], output / 4 * 1e6, delta=0.02 * output / 4 * 1e6)
+        total = math.sqrt(held ** 2 + (output / 4) ** 2) * 1e6
+        self.assertAlmostEqual(figures["noise_uvrms"], total, delta=0.02 * total)
         ktc = math.sqrt(2 * 1.380649e-23 * 300.15 / 2.2e-12)
         self.assertAlmostEqual(figures["noise_ktc_uvrms"], ktc * 1e6, delta=0.01)
-        self.assertAlmostEqual(figures["noise_referral"], 2.9 / 2.2, delta=1e-6)
-        self.assertAlmostEqual(figures["noise_phase1_uvrms"], one * 2.9 / 2.2 * 1e6, delta=0.02 * one * 1.32e6)
-        self.assertAlmostEqual(figures["noise_phase2_uvrms"], two / 4 * 1e6, delta=0.02 * two / 4 * 1e6)
-        total = math.sqrt(ktc ** 2 + (one * 2.9 / 2.2) ** 2 + (two / 4) ** 2) * 1e6
-        self.assertAlmostEqual(figures["noise_uvrms"], total, delta=0.02 * total)
 
-    def test_summing_node_capacitance_raises_the_held_noise(self):
+    def test_output_noise_follows_the_gain(self):
         folder = tempfile.mkdtemp()
         self.write_spectrum(folder, "noise_p1.txt", 10e-9, 20e6)
         self.write_spectrum(folder, "noise_p2.txt", 30e-9, 10e6)
-        held = []
-        for other in (0.05e-12, 0.55e-12):
-            write_caps(folder, {side: (2.0e-12, 0.5e-12, other, 0.0) for side in "pn"})
-            held.append(measure.noise(folder, 27.0)["noise_phase1_uvrms"])
-        self.assertAlmostEqual(held[1] / held[0], 3.05 / 2.55, delta=1e-6)
+        referred = []
+        for feedback in (0.5e-12, 0.25e-12):
+            write_caps(folder, {side: (2.0e-12, feedback, 0.05e-12, 0.0) for side in "pn"})
+            referred.append(measure.noise(folder, 27.0)["noise_phase2_uvrms"])
+        self.assertAlmostEqual(referred[0] / referred[1], 2, delta=1e-6)
 
     def test_missing_phase_fails(self):
         folder = tempfile.mkdtemp()
