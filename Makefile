@@ -14,11 +14,14 @@ CONFIG     := signoff/orcgain.toml
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT     := build/layout/orcgain_core.gds
 PICTURE    := doc/orcgain_core_layout.png
+SAMPLER    := build/sampler/orcgain_sampler.spice
+SAMPLER_GDS := build/layout/orcgain_sampler.gds
+SAMPLER_PICTURE := doc/orcgain_sampler_layout.png
 
-.PHONY: all schematics netlists core cosim layout picture test signoff typical crossings fast-change model-records curves datasheet flow clean
+.PHONY: all schematics netlists core sampler cosim layout picture test signoff typical crossings fast-change model-records curves datasheet flow clean
 comma      := ,
 
-all: schematics netlists core cosim layout
+all: schematics netlists core sampler cosim layout
 
 #----------------------------------------------------------------------------
 # Leaf schematics
@@ -62,7 +65,7 @@ $(CORE): build/xschem/orcgain_ota.spice build/xschem/orcgain_cmfb.spice spice/or
 #----------------------------------------------------------------------------
 # Magic reads commands from stdin after a script error, hence /dev/null; a
 # failed script leaves no GDS.
-layout: $(LAYOUT)
+layout: $(LAYOUT) $(SAMPLER_GDS)
 
 $(LAYOUT): layout/orcgain_core.tcl
 	@mkdir -p build/layout
@@ -72,9 +75,32 @@ $(LAYOUT): layout/orcgain_core.tcl
 	@test -f $@ || { tail -20 build/layout/magic.log; echo "no GDS for orcgain_core"; exit 1; }
 	@grep 'Magic DRC' build/layout/magic.log
 
-# The committed picture of the core is made here.
-picture: $(LAYOUT)
+# The committed pictures of the drawn blocks are made here.
+picture: $(LAYOUT) $(SAMPLER_GDS)
 	$(PYTHON_EXE) layout/picture.py $(LAYOUT) $(PICTURE)
+	$(PYTHON_EXE) layout/picture.py $(SAMPLER_GDS) $(SAMPLER_PICTURE) 1400 500
+
+#----------------------------------------------------------------------------
+# Sampler schematic and layout
+#----------------------------------------------------------------------------
+# As the core's: the hand-written level and the three switch leaves, with
+# the leaves' own .subckt lines restored.
+sampler: $(SAMPLER)
+
+SWITCHES := $(addprefix build/xschem/,orcgain_swboot.spice orcgain_swreset.spice orcgain_swtg.spice)
+
+$(SAMPLER): $(SWITCHES) spice/orcgain_sampler.spice
+	@mkdir -p build/sampler
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $(SWITCHES) > $@
+	cat spice/orcgain_sampler.spice >> $@
+
+$(SAMPLER_GDS): layout/orcgain_sampler.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/orcgain_sampler.tcl \
+	  > build/layout/sampler.log 2>&1 < /dev/null
+	@test -f $@ || { tail -20 build/layout/sampler.log; echo "no GDS for orcgain_sampler"; exit 1; }
+	@grep 'Magic DRC' build/layout/sampler.log
 
 #----------------------------------------------------------------------------
 # Sequencer cosimulation library

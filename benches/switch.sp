@@ -8,6 +8,7 @@ orcgain switch: on-resistance of the three switch leaves
 * Supply and switch drive
 *----------------------------------------------------------------------------
 vdd      vdd   0  {vdd}
+vvcmo    vcmo  0  0.8
 * off 100 ns from a discharged bootstrap, on 2.3 us, off 250 ns, on 250 ns
 von      ons   0  pwl(0 0 100n 0 101n {vdd} 2400n {vdd} 2401n 0 2650n 0 2651n {vdd})
 vonb     onbs  0  pwl(0 {vdd} 100n {vdd} 101n 0 2400n 0 2401n {vdd} 2650n {vdd} 2651n 0)
@@ -61,19 +62,19 @@ xboot150     vdd 0 a_boot150   b_boot150   on onb orcgain_swboot
 * orcgain_swreset
 va_reset076  a_reset076  0          0.76
 vb_reset076  b_reset076  a_reset076  10m
-xreset076    vdd 0 a_reset076  b_reset076  on onb orcgain_swreset
+xreset076    vdd 0 a_reset076  b_reset076  on onb vcmo orcgain_swreset
 va_reset078  a_reset078  0          0.78
 vb_reset078  b_reset078  a_reset078  10m
-xreset078    vdd 0 a_reset078  b_reset078  on onb orcgain_swreset
+xreset078    vdd 0 a_reset078  b_reset078  on onb vcmo orcgain_swreset
 va_reset080  a_reset080  0          0.80
 vb_reset080  b_reset080  a_reset080  10m
-xreset080    vdd 0 a_reset080  b_reset080  on onb orcgain_swreset
+xreset080    vdd 0 a_reset080  b_reset080  on onb vcmo orcgain_swreset
 va_reset082  a_reset082  0          0.82
 vb_reset082  b_reset082  a_reset082  10m
-xreset082    vdd 0 a_reset082  b_reset082  on onb orcgain_swreset
+xreset082    vdd 0 a_reset082  b_reset082  on onb vcmo orcgain_swreset
 va_reset084  a_reset084  0          0.84
 vb_reset084  b_reset084  a_reset084  10m
-xreset084    vdd 0 a_reset084  b_reset084  on onb orcgain_swreset
+xreset084    vdd 0 a_reset084  b_reset084  on onb vcmo orcgain_swreset
 
 * orcgain_swtg
 va_tg040     a_tg040     0          0.40
@@ -104,10 +105,10 @@ vb_offboot030080  b_offboot030080  0 0.80
 xoffboot030080    vdd 0 a_offboot030080  b_offboot030080  0 vdd orcgain_swboot
 va_offreset080120 a_offreset080120 0 0.80
 vb_offreset080120 b_offreset080120 0 1.20
-xoffreset080120   vdd 0 a_offreset080120 b_offreset080120 0 vdd orcgain_swreset
+xoffreset080120   vdd 0 a_offreset080120 b_offreset080120 0 vdd vcmo orcgain_swreset
 va_offreset080040 a_offreset080040 0 0.80
 vb_offreset080040 b_offreset080040 0 0.40
-xoffreset080040   vdd 0 a_offreset080040 b_offreset080040 0 vdd orcgain_swreset
+xoffreset080040   vdd 0 a_offreset080040 b_offreset080040 0 vdd vcmo orcgain_swreset
 va_offtg080150    a_offtg080150    0 0.80
 vb_offtg080150    b_offtg080150    0 1.50
 xofftg080150      vdd 0 a_offtg080150    b_offtg080150    0 vdd orcgain_swtg

@@ -3,8 +3,9 @@
 *============================================================================
 * Capacitor units are 15.65 um square cap_mim_m3_1, 0.50 pF each, so every
 * gain is a ratio of identical units. The top plate (c0) faces the summing
-* node; the bottom plate (met3) faces the driven side and carries the
-* substrate capacitance, estimated as 6 fF per unit.
+* node; the bottom plate (met3) faces the driven side. Its capacitance to
+* substrate, which the kit's model leaves out, comes from the extracted
+* layout.
 
 .subckt orcgain_sampler vdd vss inp inn sump sumn outp outn vcmo
 + p1e p1eb p1 p1b p2 p2b p1g1 p1g1b p2g1 p2g1b p1g2 p1g2b p2g2 p2g2b
@@ -27,18 +28,14 @@ xc1p0    sump bottomp0 sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
 xc1p1    sump bottomp1 sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
 xc1p2a   sump bottomp2 sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
 xc1p2b   sump bottomp2 sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
-cplatep0 bottomp0 vss 6f
-cplatep1 bottomp1 vss 6f
-cplatep2 bottomp2 vss 12f
 
 * C2 with its plate on V_CMO in phase 1 and on outp in phase 2
 xc2p     sump feedbackp sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
-cplatefp feedbackp vss 6f
 xc2cmp   vdd vss vcmo feedbackp p1e p1eb orcgain_swtg
 xc2outp  vdd vss outp feedbackp p2  p2b  orcgain_swboot
 
 * reset
-xresetp  vdd vss sump outp p1e p1eb orcgain_swreset
+xresetp  vdd vss sump outp p1e p1eb vcmo orcgain_swreset
 
 *----------------------------------------------------------------------------
 * Side n: inn samples onto sumn, C2 closes the loop to outn
@@ -54,16 +51,12 @@ xc1n0    sumn bottomn0 sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
 xc1n1    sumn bottomn1 sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
 xc1n2a   sumn bottomn2 sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
 xc1n2b   sumn bottomn2 sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
-cplaten0 bottomn0 vss 6f
-cplaten1 bottomn1 vss 6f
-cplaten2 bottomn2 vss 12f
 
 xc2n     sumn feedbackn sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
-cplatefn feedbackn vss 6f
 xc2cmn   vdd vss vcmo feedbackn p1e p1eb orcgain_swtg
 xc2outn  vdd vss outn feedbackn p2  p2b  orcgain_swboot
 
-xresetn  vdd vss sumn outn p1e p1eb orcgain_swreset
+xresetn  vdd vss sumn outn p1e p1eb vcmo orcgain_swreset
 
 *----------------------------------------------------------------------------
 * Bottom-plate shorts in phase 2

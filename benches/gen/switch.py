@@ -14,6 +14,8 @@ TG = [0.4, 0.5, 0.6, 0.7, 0.8]
 OFF = [("boot", "orcgain_swboot", 1.5, 0.8), ("boot", "orcgain_swboot", 0.3, 0.8),
        ("reset", "orcgain_swreset", 0.8, 1.2), ("reset", "orcgain_swreset", 0.8, 0.4),
        ("tg", "orcgain_swtg", 0.8, 1.5), ("tg", "orcgain_swtg", 0.8, 0.3)]
+# the reset switch's middle rests on V_CMO while it is open
+TIE = {"reset": " vcmo"}
 
 
 def tag(v):
@@ -40,6 +42,7 @@ def main():
     w("* Supply and switch drive")
     w("*----------------------------------------------------------------------------")
     w("vdd      vdd   0  {vdd}")
+    w("vvcmo    vcmo  0  0.8")
     w("* off 100 ns from a discharged bootstrap, on 2.3 us, off 250 ns, on 250 ns")
     w("von      ons   0  pwl(0 0 100n 0 101n {vdd} 2400n {vdd} 2401n 0 2650n 0 2651n {vdd})")
     w("vonb     onbs  0  pwl(0 {vdd} 100n {vdd} 101n 0 2400n 0 2401n {vdd} 2650n {vdd} 2651n 0)")
@@ -56,7 +59,7 @@ def main():
             t = kind + tag(v)
             w("va_%-9s a_%-9s 0          %.2f" % (t, t, v))
             w("vb_%-9s b_%-9s a_%-9s 10m" % (t, t, t))
-            w("x%-11s vdd 0 a_%-9s b_%-9s on onb %s" % (t, t, t, cell))
+            w("x%-11s vdd 0 a_%-9s b_%-9s on onb%s %s" % (t, t, t, TIE.get(kind, ""), cell))
         w("")
     w("*----------------------------------------------------------------------------")
     w("* Switches held open, terminals at the ends of their ranges")
@@ -66,7 +69,7 @@ def main():
         t = "off%s%s%s" % (kind, tag(a_level), tag(b_level))
         w("va_%-14s a_%-14s 0 %.2f" % (t, t, a_level))
         w("vb_%-14s b_%-14s 0 %.2f" % (t, t, b_level))
-        w("x%-16s vdd 0 a_%-14s b_%-14s 0 vdd %s" % (t, t, t, cell))
+        w("x%-16s vdd 0 a_%-14s b_%-14s 0 vdd%s %s" % (t, t, t, TIE.get(kind, ""), cell))
     w("")
     w(".ic " + " ".join("v(xboot%s.boost)=0" % tag(v) for v in BOOT[:5]))
     w(".ic " + " ".join("v(xboot%s.boost)=0" % tag(v) for v in BOOT[5:]))
