@@ -103,6 +103,28 @@ $(SAMPLER_GDS): layout/orcgain_sampler.tcl
 	@grep 'Magic DRC' build/layout/sampler.log
 
 #----------------------------------------------------------------------------
+# Drawn bias
+#----------------------------------------------------------------------------
+BIAS_LAYOUT  := build/layout/orcgain_bias.gds
+BIAS_PICTURE := doc/orcgain_bias_layout.png
+
+.PHONY: bias-picture
+layout: $(BIAS_LAYOUT)
+picture: bias-picture
+
+$(BIAS_LAYOUT): layout/orcgain_bias.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/orcgain_bias.tcl \
+	  > build/layout/orcgain_bias.log 2>&1 < /dev/null
+	@test -f $@ || { tail -20 build/layout/orcgain_bias.log; echo "no GDS for orcgain_bias"; exit 1; }
+	@grep 'Magic DRC' build/layout/orcgain_bias.log
+
+# The committed picture of the bias is made here.
+bias-picture: $(BIAS_LAYOUT)
+	$(PYTHON_EXE) layout/picture.py $(BIAS_LAYOUT) $(BIAS_PICTURE) 800 900
+
+#----------------------------------------------------------------------------
 # Sequencer cosimulation library
 #----------------------------------------------------------------------------
 # Verilator fires no edge at time zero unless told to, and then a reset
@@ -147,8 +169,9 @@ typical: all
 	signoff sim $(CONFIG) amplify_2m --corner tt
 
 signoff: all
-	signoff run $(CONFIG)
-	signoff run signoff/orcgain_core.toml
+	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	  signoff run $$config || status=1; \
+	done; exit $$status
 
 #----------------------------------------------------------------------------
 # Sequencer flow

@@ -484,14 +484,35 @@ def chord_gain_db(time, outp, outn, inp, inn, plus, minus):
 
 
 DEVICE = re.compile(r"@m\.x(ota|cmfb)\.x(\w+)\.m\w+\[(vds|vdsat)\]")
+GM = re.compile(r"@m\.xota\.x(\w+)\.m\w+\[gm\]")
 OTA_POINTS = {"cm": 2.995e-6, "plus": 4.995e-6, "minus": 6.995e-6}
+
+# input device, folding source and sink of each half, by the output they reach
+HALVES = {"outp": ("min", "mpsp", "mnsp"), "outn": ("mip", "mpsn", "mnsn")}
+
+
+def noise_factor(gm):
+    """(larger factor, {half: factor}): the thermal-noise factor 1 + (gm_source + gm_sink) / gm_input of each half.
+
+    gm maps the devices of HALVES to their gm.
+    """
+    missing = sorted({device for half in HALVES.values() for device in half} - set(gm))
+    if missing:
+        raise MeasureError(f"the waveforms lack the gm of {', '.join(missing)}")
+    halves = {}
+    for output, (input_device, source, sink) in HALVES.items():
+        if gm[input_device] <= 0 or gm[source] <= 0 or gm[sink] <= 0:
+            raise MeasureError(f"a gm of the {output} half is not positive")
+        halves[output] = 1 + (gm[source] + gm[sink]) / gm[input_device]
+    return max(halves.values()), halves
 
 
 def ota_op(waves, vdd):
-    """The OTA's and CMFB's saturation margins at V_CMO and at both ends of the swing, chord gain and current.
+    """The OTA's and CMFB's saturation margins at V_CMO and at both ends of the swing, chord gain, noise factor and current.
 
     The bench's servo holds V_od at 0, +0.8 and -0.8 V at the three instants
-    of OTA_POINTS; the margin of a device is |Vds| - |Vdsat| there.
+    of OTA_POINTS; the margin of a device is |Vds| - |Vdsat| there. The noise
+    factor and the gm figures (of the outn half) are taken at V_CMO.
     """
     time, outp, outn, inp, inn, vcmo, current = need(waves, "time", "outp", "outn", "inp", "inn", "vcmo", "i(vdd)")
     devices = {}
@@ -510,10 +531,17 @@ def ota_op(waves, vdd):
             margins.append(margin)
     figures["margin_min_mv"] = min(margins)
     figures["gain_db"], _, _ = chord_gain_db(time, outp, outn, inp, inn, OTA_POINTS["plus"], OTA_POINTS["minus"])
-    gm = [values for name, values in waves.items() if name.endswith("[gm]")]
-    if len(gm) != 1:
-        raise MeasureError(f"the waveforms hold {len(gm)} gm columns, not the input device's one")
-    figures["gm_ms"] = value_at(time, gm[0], OTA_POINTS["cm"]) * 1e3
+    gm = {}
+    for name, values in waves.items():
+        match = GM.fullmatch(name)
+        if match:
+            gm[match[1]] = value_at(time, values, OTA_POINTS["cm"])
+    figures["noise_factor"], halves = noise_factor(gm)
+    for output, factor in halves.items():
+        figures[f"noise_factor_{output}"] = factor
+    figures["gm_ms"] = gm["mip"] * 1e3
+    figures["gm_source_ms"] = gm["mpsn"] * 1e3
+    figures["gm_sink_ms"] = gm["mnsn"] * 1e3
     figures["idd_ua"] = mean_over(time, -current, 2.0e-6, OTA_POINTS["cm"]) * 1e6
     figures["vocm_offset_mv"] = ((value_at(time, outp, OTA_POINTS["cm"]) + value_at(time, outn, OTA_POINTS["cm"])) / 2
                                  - value_at(time, vcmo, OTA_POINTS["cm"])) * 1e3
@@ -629,6 +657,69 @@ def clkgen(waves, vdd):
     }
 
 
+#----------------------------------------------------------------------------
+# Sampler capacitances
+#----------------------------------------------------------------------------
+# Each summing node's source sees the driven ports swing 0.5 V, side n in
+# antiphase (sampler_caps.control).
+CAPS_DRIVE = {"p": 0.5, "n": -0.5}
+CAPS_RUNS = ("c1", "feedback", "total", "coupling")
+
+
+def port_capacitance(path, side, driven=False):
+    """Capacitance (F) on one summing node's source: the charge that the driven
+    ports move onto it, or with driven set, that the node itself draws."""
+    data = read_ac(path)
+    frequency, current = need(data, "frequency", f"i(vsum{side})")
+    if np.any(frequency <= 0):
+        raise MeasureError(f"{path}: a frequency is not positive")
+    farads = (current / (2j * np.pi * frequency * CAPS_DRIVE[side])).real
+    return float(np.mean(-farads if driven else farads))
+
+
+def sampler_capacitances(folder):
+    """{side: {c1, feedback, other, coupling, total}} in F from the runs of sampler_caps.control.
+
+    c1 is the four units with the input switches closed, feedback the whole
+    capacitance from the output with C2 on it, total all that the summing
+    node draws with both closed, other the total less c1 and feedback, and
+    coupling what the output reaches with every switch open.
+    """
+    sides = {}
+    for side in CAPS_DRIVE:
+        values = {name: port_capacitance(os.path.join(folder, f"sampler_caps_{name}.txt"), side,
+                                         driven=(name == "total"))
+                  for name in CAPS_RUNS}
+        values["other"] = values["total"] - values["c1"] - values["feedback"]
+        if not (1e-12 < values["c1"] < 4e-12 and 0.2e-12 < values["feedback"] < 1e-12
+                and 0 < values["other"] < 1e-12):
+            raise MeasureError(f"side {side}: capacitances out of range (C1 {values['c1'] * 1e12:.3g} pF, "
+                               f"feedback {values['feedback'] * 1e12:.3g} pF, other {values['other'] * 1e12:.3g} pF)")
+        sides[side] = values
+    return sides
+
+
+def sampler(folder):
+    """ratio_error_pct: the signed worse side of C1 / (4 C_feedback) - 1, with each side's capacitances."""
+    sides = sampler_capacitances(folder)
+    figures = {}
+    errors = []
+    for side, values in sides.items():
+        figures[f"c1_{side}_pf"] = values["c1"] * 1e12
+        figures[f"feedback_{side}_pf"] = values["feedback"] * 1e12
+        figures[f"other_{side}_ff"] = values["other"] * 1e15
+        figures[f"coupling_{side}_ff"] = values["coupling"] * 1e15
+        errors.append((values["c1"] / (4 * values["feedback"]) - 1) * 100)
+        figures[f"ratio_error_{side}_pct"] = errors[-1]
+    figures["ratio_error_pct"] = larger_magnitude(errors)
+    figures["total_match_ff"] = (sides["p"]["total"] - sides["n"]["total"]) * 1e15
+    figures["coupling_match_ff"] = (sides["p"]["coupling"] - sides["n"]["coupling"]) * 1e15
+    return figures
+
+
+#----------------------------------------------------------------------------
+# Noise estimate
+#----------------------------------------------------------------------------
 BOLTZMANN = 1.380649e-23
 NOISE_FLOOR = 100e3   # correlated double sampling removes the noise below, Hz
 
@@ -643,23 +734,26 @@ def integrated_noise(path, low=NOISE_FLOOR):
     return math.sqrt(np.trapezoid(density[keep] ** 2, frequency[keep]))
 
 
-def noise(folder, temperature, gain=4, unit=0.5e-12):
+def noise(folder, temperature):
     """noise_uvrms: input-referred estimate at gain 4 from the held phases and kT/C.
 
-    Sampling leaves kT/C on C1 of each side. The OTA and switch noise held on
-    the summing nodes at the end of phase 1 reaches the output (G + 1) times,
-    and the phase-2 output noise G times, in input terms.
+    Sampling leaves kT/C on C1 of each side. The noise held on the summing
+    nodes at the end of phase 1 reaches the output as charge on C1 + C2 + Cp,
+    so it is referred to the input with (C1 + C2 + Cp) / C1, and the phase-2
+    output noise with the gain C1 / C2. The capacitances are the mean of the
+    two sides from the sampler_caps runs in the same folder.
     """
-    capacitance = gain * unit
-    sampled = 2 * BOLTZMANN * (temperature + 273.15) / capacitance
-    phase_one = integrated_noise(os.path.join(folder, "noise_p1.txt"))
-    phase_two = integrated_noise(os.path.join(folder, "noise_p2.txt"))
-    total = sampled + (phase_one * (gain + 1) / gain) ** 2 + (phase_two / gain) ** 2
+    sides = sampler_capacitances(folder).values()
+    c1, feedback, other = (sum(values[name] for values in sides) / 2 for name in ("c1", "feedback", "other"))
+    sampled = 2 * BOLTZMANN * (temperature + 273.15) / c1
+    phase_one = integrated_noise(os.path.join(folder, "noise_p1.txt")) * (c1 + feedback + other) / c1
+    phase_two = integrated_noise(os.path.join(folder, "noise_p2.txt")) * feedback / c1
     return {
-        "noise_uvrms": math.sqrt(total) * 1e6,
+        "noise_uvrms": math.sqrt(sampled + phase_one ** 2 + phase_two ** 2) * 1e6,
         "noise_ktc_uvrms": math.sqrt(sampled) * 1e6,
-        "noise_phase1_uvrms": phase_one * (gain + 1) / gain * 1e6,
-        "noise_phase2_uvrms": phase_two / gain * 1e6,
+        "noise_phase1_uvrms": phase_one * 1e6,
+        "noise_phase2_uvrms": phase_two * 1e6,
+        "noise_referral": (c1 + feedback + other) / c1,
     }
 
 
@@ -705,6 +799,7 @@ FOLDERS = {
     "wake": lambda folder: wake_runs(folder, setting("SIGNOFF_VDD")),
     "loop": loop,
     "noise": lambda folder: noise(folder, setting("SIGNOFF_TEMP")),
+    "sampler": sampler,
 }
 
 

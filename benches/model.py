@@ -25,6 +25,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 DECKS = ("model_core", "model_caps", "model_step", "model_amplify")
 PLATEAUS = (2.495e-6, 3.995e-6)     # ends of the servo's +0.8 and -0.8 V plateaus, s
+LIMITS = (4.995e-6, 5.995e-6)       # ends of the servo's +2 and -2 V plateaus, s
 TAU_LEVELS = (30e-3, 3e-3)          # errors between which the time constant is read, V
 SLEW_GRID = 0.25e-9                 # slope grid of the step, s
 SPICEINIT = """set num_threads=1
@@ -87,28 +88,24 @@ def chord_gain(waves):
     return 10 ** (gain_db / 20)
 
 
-def capacitances(data):
-    """C1 (mean unit), C2 and the summing node's other capacitance, in pF, from the AC run.
+def swing(waves):
+    """The output's swing limit (V, differential): the smaller |V_od| where the servo asks for +-2 V."""
+    time, outp, outn = measure.need(waves, "time", "outp", "outn")
+    high, low = (measure.value_at(time, outp - outn, when) for when in LIMITS)
+    if high < 0.8 or low > -0.8:
+        raise MeasureError(f"the output reached only {high:.3g} and {low:.3g} V, not full scale")
+    return min(high, -low)
 
-    The summing nodes are driven in antiphase with 0.5 V each, and every
-    plate of C1 and C2 is held by its own source.
+
+def capacitances(folder):
+    """C1 (mean unit), the whole feedback capacitance and the summing node's other capacitance, in pF.
+
+    Each is the mean of the two sides from the sampler_caps runs, which
+    reach the sampler through its ports alone.
     """
-    frequency, = measure.need(data, "frequency")
-    omega = 2 * np.pi * frequency
-    sides = []
-    for side in ("p", "n"):
-        def farads(name):
-            current, = measure.need(data, f"i({name})")
-            return float(np.mean(np.abs(current.imag) / (omega * 0.5)))
-
-        c1 = farads(f"vb{side}0") + farads(f"vb{side}1") + farads(f"vb{side}2")
-        c2 = farads(f"vfb{side}")
-        total = farads(f"vsum{side}")
-        sides.append((c1 / 4, c2, total - c1 - c2))
-    c1_unit, c2, other = (float(np.mean(values)) * 1e12 for values in zip(*sides))
-    if not (0.1 < c1_unit < 2 and 0.1 < c2 < 2 and 0 < other < 1):
-        raise MeasureError(f"capacitances out of range: C1 {c1_unit:.3g}, C2 {c2:.3g}, Cp {other:.3g} pF")
-    return c1_unit, c2, other
+    sides = measure.sampler_capacitances(folder).values()
+    c1, feedback, other = (sum(values[name] for values in sides) / 2 * 1e12 for name in ("c1", "feedback", "other"))
+    return c1 / 4, feedback, other
 
 
 def step(waves, start, stop):
@@ -156,7 +153,7 @@ def delay_ns(slew, tau, size, settled_ns, band=measure.BAND):
 
 
 def stage(full, quarter, vdd):
-    """Offset, common-mode error, slew rates, time constants and dead time from the step runs."""
+    """Offset, common-mode error, slew rates, time constants and dead times from the step runs."""
     time, outp, outn, vcmo = measure.need(full, "time", "outp", "outn", "vcmo")
     windows = measure.phase_two_windows(full, vdd, after=1.3e-6)
     if len(windows) < 2:
@@ -177,7 +174,15 @@ def stage(full, quarter, vdd):
     windows = measure.phase_two_windows(quarter, vdd, after=1.3e-6)
     if len(windows) < 2:
         raise MeasureError("the quarter-bias step run holds fewer than two phases 2 after hold")
-    parameters["slew_q_v_ns"], parameters["tau_q_ns"], _ = step(quarter, *windows[1])
+    start, stop = windows[1]
+    slew, tau, final = step(quarter, start, stop)
+    time, outp, outn = measure.need(quarter, "time", "outp", "outn")
+    settled = measure.settle_time(time, outp - outn, start, stop, final)
+    parameters.update({
+        "slew_q_v_ns": slew,
+        "tau_q_ns": tau,
+        "lag_q_ns": delay_ns(slew, tau, abs(final), settled * 1e9),
+    })
     return parameters
 
 
@@ -194,6 +199,9 @@ PARAMETERS = {
     "TAU_Q_NS": "tau_q_ns",
     "SLEW_Q_V_NS": "slew_q_v_ns",
     "LAG_NS": "lag_ns",
+    "LAG_Q_NS": "lag_q_ns",
+    "SWING_V": "swing_v",
+    "SWING_Q_V": "swing_q_v",
 }
 
 
@@ -276,18 +284,25 @@ def setting(name):
     return os.environ[name]
 
 
-def main():
+def run_decks(decks):
+    """Runs each deck in $SIGNOFF_DIR with the cells' netlist, after checking that it holds the extracted core."""
     folder = setting("SIGNOFF_DIR")
-    header, netlist, corner = setting("SIGNOFF_HEADER"), setting("SIGNOFF_NETLIST"), setting("SIGNOFF_CORNER")
-    vdd = float(setting("SIGNOFF_VDD"))
+    header, netlist = setting("SIGNOFF_HEADER"), setting("SIGNOFF_NETLIST")
     with open(netlist) as stream:
         extracted_core(stream.read())
     with open(os.path.join(folder, ".spiceinit"), "w") as stream:
         stream.write(SPICEINIT)
 
     values = {"SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": netlist, "ROOT": ROOT}
-    for deck in DECKS:
+    for deck in decks:
         spice(deck, folder, values)
+    return folder
+
+
+def main():
+    folder = run_decks(DECKS)
+    corner = setting("SIGNOFF_CORNER")
+    vdd = float(setting("SIGNOFF_VDD"))
 
     def waves(name):
         return measure.read_waves(os.path.join(folder, name))
@@ -295,9 +310,10 @@ def main():
     parameters = {
         "chord_gain": chord_gain(waves("model_core_full.txt")),
         "chord_gain_q": chord_gain(waves("model_core_quarter.txt")),
+        "swing_v": swing(waves("model_core_full.txt")),
+        "swing_q_v": swing(waves("model_core_quarter.txt")),
     }
-    parameters["c1_pf"], parameters["c2_pf"], parameters["cp_pf"] = capacitances(
-        measure.read_ac(os.path.join(folder, "model_caps.txt")))
+    parameters["c1_pf"], parameters["c2_pf"], parameters["cp_pf"] = capacitances(folder)
     parameters.update(stage(waves("model_step_full.txt"), waves("model_step_quarter.txt"), vdd))
     with open(os.path.join(folder, "orcgain_params.svh"), "w") as stream:
         stream.write(parameter_file(parameters, corner))

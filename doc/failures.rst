@@ -143,6 +143,32 @@ brought up, with its cause and the fix that the design now carries.
    pfet_01v8 at L 40 um lies outside the model bins ("could not find a valid
    modelname"), so the weak pull-up is L 20 um.
 
+2.9 Bias current 4% high once the fingers were drawn
+   With M1 and M2 in 2.5 um fingers and the mirror sources in 8 um fingers,
+   as the layout draws them, the startup bench gave 10.92 uA at tt for
+   10.50 uA (schematic). The model takes its width terms from the finger
+   width, so a fingered device is not the one-finger device of the same W.
+   The NMOS pair alone moved the current to 10.57 uA and the PMOS sources
+   alone to 10.85 uA. Before, M1 (5 um) and M2 (20 um) also sat in
+   different model bins, and M3 (64 um) and the output units (16 um) took
+   different width terms; now each pair is built from one finger. R1 is
+   now 31 um long (was 30), for 10.49 uA at tt. The current moved from
+   7.72 to 7.33 uA at ss_cold, from 9.46 to 9.63 uA at ss_hot and from
+   11.64 to 11.31 uA at ff_cold (startup bench, schematic). With the
+   extracted bias, amplify_500k at ss_cold settles in 412 ns (390 ns in the
+   CI run) with a gain error of -0.558% (-0.548%).
+
+2.10 Start-up two to three times slower on the extracted bias
+   The first drawn bias started in 0.16 us at tt and 0.24 us at ss_cold
+   (bias_startup, extracted), against 0.05 and 0.12 us on the schematic.
+   When en rises, kick_supply jumps to vdd, and the channel that forms
+   under M20's long gate pulls kick to about -0.6 V. The weak pull-up
+   (0.3 to 0.9 uA) then has to charge kick back, and the first layout gave
+   kick 23 fF of wiring, most of it in tracks that ran out to a trunk
+   beyond the guard ring. kick's trunk now runs inside the ring beside the
+   NMOS logic row, for 10 fF of wiring, and the bias starts in 0.09 us at
+   tt and 0.18 us at ss_cold.
+
 3. Switches and clock generator
 ===============================
 
@@ -232,6 +258,22 @@ brought up, with its cause and the fix that the design now carries.
    the late ready, and its clock now slows to 500 kHz as hold falls at
    1.75 us.
 
+4.8 Input switches open in the capacitance run at ss_cold
+   The port-only capacitance run first held every port at 0.8 V with the
+   phases at static levels. A closed bootstrapped switch has no defined gate
+   voltage at DC, because its bootstrap capacitor holds the gate, and at
+   ss_cold the operating point left the input switches open, so C1 read
+   3 fF. The inputs and outputs now sit at 1.5 V in that run, where the
+   switches' PMOS halves conduct whatever the NMOS gates do.
+
+4.9 Feedback capacitance 1.2% high with the core on the driven outputs
+   With the outputs held at 1.5 V the core's PMOS cascodes fell into triode,
+   and the driven outputs reached the summing nodes through the folding
+   nodes and the input devices' Cgd, adding 2 fF at tt and 6 fF at ss_cold
+   to C2. model_gain rose to 1.07% at ss_cold. The core in the model's
+   capacitance run keeps its outputs on nets of their own, held by its
+   preset, and still loads the summing nodes with its inputs.
+
 5. Layout
 =========
 
@@ -295,6 +337,13 @@ brought up, with its cause and the fix that the design now carries.
    guard ring and the next tap strip. The cascodes now have 16 fingers of
    11.25 um, and the row keeps its old height.
 
+5.11 Bias resistor drawn across its guard ring
+   The kit's resistor generator gives its cell the origin at the middle of
+   the bars, where the transistor generators put it at a corner. The first
+   bias layout placed R1 by its corner, so the bars lay half their length
+   to the left, over the guard ring, and Magic found 15 errors there. R1 is
+   now placed by its centre.
+
 6. Open misses
 ==============
 
@@ -309,3 +358,67 @@ brought up, with its cause and the fix that the design now carries.
    gm/Id (longer devices at the same current), and to narrow the phase-1
    bandwidth with the reset switch's resistance, while settling keeps its
    margin. The row is a stretch row and gates nothing.
+
+6.2 Noise estimate held up by the reset switches
+   A lower noise factor was to bring the estimate to 180 uVrms. The noise
+   testbench's deck, rerun at ss_hot with ngspice's per-device noise output
+   (extracted core), shows why it cannot. The phase-1 term integrates
+   v(sump, sumn) from 100 kHz to 10 GHz, 183.3 uV in all, of which 104.5 uV
+   lie below 100 MHz and 150.6 uV above. The OTA gives 125.8 uV and the
+   other blocks 133.8 uV, most of it the four devices of the two reset
+   switches (117 uV), whose thermal noise stays flat up to a few GHz. Above
+   about 100 MHz the C1 bottom plates and the C2 plates float behind their
+   switches, so the reset switch works into little more than Cp. In the same
+   deck with ideal capacitors added, 50 fF on each summing node lowered the
+   phase-1 term by 7% and 1.8 pF on each output by 8% (schematic core).
+   That band moves the summing node together with the floating plates, so
+   little of it is charge held on C1 and C2, but the estimate refers all of
+   it to the input. With a noiseless OTA the phase-1 term would still print
+   167 uVrms at ss_hot, and the total would be 192 uVrms once that term is
+   referred with (C1 + C2 + Cp)/C1 in place of (G + 1)/G (1.066 times more
+   at gain 4).
+
+   Three designs were run on the schematic leaves with `signoff sim` of the
+   ota_op and noise testbenches. The corrected figure takes the phase-1 term
+   1.066 times. None of them was drawn, and the leaves keep their sizes.
+
+   1. Sources and sinks at lower gm/Id: MPSP, MPSN, MPB and MQ5 with 8 um
+      fingers at L 2 um, MNSP, MNSN and MQ7 with 5 um fingers at L 2 um,
+      the cascodes and their replicas with twice their finger width, and the
+      input pair at L 0.35 um with 12 um fingers. The noise factor was 2.82
+      to 2.85, the least margin 18 mV (ss_cold) and the chord gain at least
+      66.4 dB. The estimate at ss_hot was 233.6 uVrms, 247.2 corrected.
+   2. As 1, with a 0.9 pF capacitor (21 um MIM) switched across the outputs
+      by LVT gates on c2b and c2, which adds 1.8 pF to each side's phase-1
+      node (about 4.6 pF at tt) in differential mode. c1 falls 0.05 to
+      0.07 ns before p1e at every corner (clkgen testbench), so c1 cannot
+      hold the capacitor on while the reset switch opens. c2 rises 2.2 to
+      4.9 ns after p1e and 1.2 to 2.6 ns before p2. The estimate at ss_hot
+      was 232.3 uVrms, 245.8 corrected. The OTA's share fell, and the reset
+      switches' share rose, because their noise divides between the summing
+      node and a larger output capacitance.
+   3. As 2, with folded branches at the input current: 24 source fingers,
+      sinks of 12 fingers of 2.5 um with MQ7 at 4 fingers so that the
+      replica keeps the sinks' density, NMOS cascodes of 6 fingers and PMOS
+      cascodes of 12, and the input pair with 18 um fingers, whose 105 to
+      110 fF of gate capacitance takes Cp to about 0.2 pF. The noise factor
+      was 2.39 to 2.42, the least margin 18 mV (ss_cold), the chord gain at
+      least 68.1 dB and the core's supply current 263 uA at ss_hot (301 uA
+      for the landed leaves, ota_op testbench).
+
+   The table gives the third design's estimate from the noise testbench on
+   the schematic core.
+
+   ==========================  ======  =======  ======  =======
+   Figure (uVrms)              tt      ss_cold  ss_hot  ff_cold
+   ==========================  ======  =======  ======  =======
+   Estimate, as printed        179.0   178.6    217.1   142.9
+   Corrected                   189.0   188.8    229.5   150.6
+   ==========================  ======  =======  ======  =======
+
+   The core alone cannot bring the estimate under 180 uVrms at ss_hot, nor
+   under 200 uVrms once the phase-1 term is corrected. That takes the
+   summing nodes' noise above 100 MHz, either in the way the estimate
+   counts it or in the sampler. The noise factor that the ota_op testbench
+   now prints is 4.04 at tt, 4.17 at ss_cold, 4.04 at ss_hot and 4.14 at
+   ff_cold for the landed leaves.

@@ -402,15 +402,22 @@ class Blocks(unittest.TestCase):
         write_waves(self.folder, name, waves)
         return function(measure.read_waves(os.path.join(self.folder, name)), VDD)
 
-    def ota_waves(self, gain=2000.0, tight=("ota", "mpsp", "minus", 0.03)):
+    # gm of each half's input device, folding source and sink, S
+    GM = {"mip": 1.05e-3, "min": 0.95e-3, "mpsp": 1.7e-3, "mpsn": 1.9e-3, "mnsp": 1.2e-3, "mnsn": 1.1e-3}
+    GM_MODELS = {"mi": "nfet_01v8_lvt", "mp": "pfet_01v8", "mn": "nfet_01v8"}
+
+    def ota_waves(self, gain=2000.0, tight=("ota", "mpsp", "minus", 0.03), gm=None):
         time = np.arange(0, 7.2e-6, 5e-9)
         target = np.select([time < 3e-6, time < 5e-6], [0.0, 0.8], -0.8)
         waves = {"time": time, "v(outp)": 0.8 + target / 2, "v(outn)": 0.8 - target / 2,
                  "v(inp)": 0.8 + target / gain / 2, "v(inn)": 0.8 - target / gain / 2,
                  "v(vcmo)": np.full_like(time, 0.8), "i(vdd)": np.full_like(time, -320e-6),
                  "v(ctrl)": np.full_like(time, 0.68), "v(xcmfb.vbcm)": np.full_like(time, 0.67),
-                 "v(ibias)": np.full_like(time, 0.56),
-                 "@m.xota.xmip.msky130_fd_pr__nfet_01v8_lvt[gm]": np.full_like(time, 1.05e-3)}
+                 "v(ibias)": np.full_like(time, 0.56)}
+        for device, value in (gm or self.GM).items():
+            # the operating point drifts after V_CMO, where the figure is read
+            drift = np.where(time < 3e-6, value, 2 * value)
+            waves[f"@m.xota.x{device}.msky130_fd_pr__{self.GM_MODELS[device[:2]]}[gm]"] = drift
         for block, device in (("ota", "mpsp"), ("ota", "mnsn"), ("cmfb", "mq7")):
             margin = np.full_like(time, 0.1)
             if (block, device) == tight[:2]:
@@ -431,6 +438,36 @@ class Blocks(unittest.TestCase):
         self.assertAlmostEqual(figures["ctrl_v"], 0.68, places=6)
         self.assertAlmostEqual(figures["vbcm_v"], 0.67, places=6)
         self.assertAlmostEqual(figures["ibias_v"], 0.56, places=6)
+
+    def test_noise_factor_of_the_worse_half(self):
+        figures = self.measured("ota_op", self.ota_waves())
+        self.assertAlmostEqual(figures["noise_factor_outp"], 1 + (1.7 + 1.2) / 0.95, places=6)
+        self.assertAlmostEqual(figures["noise_factor_outn"], 1 + (1.9 + 1.1) / 1.05, places=6)
+        self.assertAlmostEqual(figures["noise_factor"], 1 + (1.7 + 1.2) / 0.95, places=6)
+        self.assertAlmostEqual(figures["gm_source_ms"], 1.9, places=6)
+        self.assertAlmostEqual(figures["gm_sink_ms"], 1.1, places=6)
+
+    def test_noise_factor_of_the_worse_half_in_the_other_order(self):
+        gm = {"mip": 0.95e-3, "min": 1.05e-3, "mpsp": 1.9e-3, "mpsn": 1.7e-3, "mnsp": 1.1e-3, "mnsn": 1.2e-3}
+        figures = self.measured("ota_op", self.ota_waves(gm=gm))
+        self.assertAlmostEqual(figures["noise_factor"], 1 + (1.7 + 1.2) / 0.95, places=6)
+        self.assertAlmostEqual(figures["noise_factor_outn"], 1 + (1.7 + 1.2) / 0.95, places=6)
+
+    def test_noise_factor_pairs_each_input_with_its_own_fold(self):
+        crossed = dict(self.GM, mpsp=self.GM["mpsn"], mpsn=self.GM["mpsp"])
+        figures = self.measured("ota_op", self.ota_waves(gm=crossed))
+        self.assertAlmostEqual(figures["noise_factor"], 1 + (1.9 + 1.2) / 0.95, places=6)
+
+    def test_noise_factor_without_a_gm_fails(self):
+        for device in self.GM:
+            with self.subTest(device=device):
+                gm = {key: value for key, value in self.GM.items() if key != device}
+                with self.assertRaises(measure.MeasureError):
+                    self.measured("ota_op", self.ota_waves(gm=gm))
+
+    def test_noise_factor_with_a_gm_of_zero_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            self.measured("ota_op", self.ota_waves(gm=dict(self.GM, mip=0.0)))
 
     def test_ota_margin_finds_any_device_and_point(self):
         figures = self.measured("ota_op", self.ota_waves(tight=("cmfb", "mq7", "cm", -0.02)))
@@ -668,6 +705,81 @@ class Loop(unittest.TestCase):
 
 
 #----------------------------------------------------------------------------
+# Sampler capacitances
+#----------------------------------------------------------------------------
+def write_caps(folder, sides, runs=("c1", "feedback", "total", "coupling")):
+    """The sampler_caps runs for {side: (c1, feedback, other, coupling)} in F.
+
+    Each summing node's source takes j w C v from a driven port, side n in
+    antiphase, and gives j w C v to the summing node that it drives.
+    """
+    frequency = np.array([1e4, 1e5])
+    for name in runs:
+        data = {"frequency": frequency}
+        for side, drive in (("p", 0.5), ("n", -0.5)):
+            c1, feedback, other, coupling = sides[side]
+            farads = {"c1": c1, "feedback": feedback, "total": -(c1 + feedback + other), "coupling": coupling}[name]
+            data[f"i(vsum{side})"] = 2j * np.pi * frequency * drive * farads
+        write_ac(folder, f"sampler_caps_{name}.txt", data)
+
+
+class Sampler(unittest.TestCase):
+
+    def test_capacitances_of_both_sides(self):
+        folder = tempfile.mkdtemp()
+        write_caps(folder, {"p": (2.0e-12, 0.5e-12, 0.05e-12, 0.3e-15),
+                            "n": (2.1e-12, 0.52e-12, 0.06e-12, 0.1e-15)})
+        figures = measure.sampler(folder)
+        self.assertAlmostEqual(figures["c1_p_pf"], 2.0, delta=1e-6)
+        self.assertAlmostEqual(figures["c1_n_pf"], 2.1, delta=1e-6)
+        self.assertAlmostEqual(figures["feedback_n_pf"], 0.52, delta=1e-6)
+        self.assertAlmostEqual(figures["other_p_ff"], 50, delta=1e-3)
+        self.assertAlmostEqual(figures["other_n_ff"], 60, delta=1e-3)
+        self.assertAlmostEqual(figures["coupling_p_ff"], 0.3, delta=1e-6)
+        self.assertAlmostEqual(figures["coupling_match_ff"], 0.2, delta=1e-6)
+        self.assertAlmostEqual(figures["total_match_ff"], -130, delta=1e-3)
+
+    def test_ratio_error_keeps_the_sign_of_the_worse_side_either_way(self):
+        good = (2.0e-12, 0.5e-12, 0.05e-12, 0.0)
+        bad = (2.0e-12, 0.502e-12, 0.05e-12, 0.0)
+        expected = (2.0 / (4 * 0.502) - 1) * 100
+        for sides in ({"p": good, "n": bad}, {"p": bad, "n": good}):
+            folder = tempfile.mkdtemp()
+            write_caps(folder, sides)
+            figures = measure.sampler(folder)
+            self.assertAlmostEqual(figures["ratio_error_pct"], expected, delta=1e-6)
+        folder = tempfile.mkdtemp()
+        write_caps(folder, {"p": (2.0e-12, 0.4995e-12, 0.05e-12, 0.0), "n": bad})
+        self.assertAlmostEqual(measure.sampler(folder)["ratio_error_pct"], expected, delta=1e-6)
+
+    def test_half_the_feedback_capacitance_doubles_the_ratio(self):
+        folder = tempfile.mkdtemp()
+        write_caps(folder, {"p": (2.0e-12, 0.25e-12, 0.05e-12, 0.0), "n": (2.0e-12, 0.5e-12, 0.05e-12, 0.0)})
+        self.assertAlmostEqual(measure.sampler(folder)["ratio_error_pct"], 100, delta=1e-6)
+
+    def test_a_summing_node_drawing_the_wrong_way_fails(self):
+        folder = tempfile.mkdtemp()
+        write_caps(folder, {"p": (2.0e-12, 0.5e-12, -2.6e-12, 0.0), "n": (2.0e-12, 0.5e-12, 0.05e-12, 0.0)})
+        with self.assertRaises(measure.MeasureError):
+            measure.sampler(folder)
+
+    def test_missing_run_fails(self):
+        folder = tempfile.mkdtemp()
+        write_caps(folder, {side: (2.0e-12, 0.5e-12, 0.05e-12, 0.0) for side in "pn"}, runs=("c1", "feedback", "total"))
+        with self.assertRaises(measure.MeasureError):
+            measure.sampler(folder)
+
+    def test_missing_side_fails(self):
+        folder = tempfile.mkdtemp()
+        write_caps(folder, {side: (2.0e-12, 0.5e-12, 0.05e-12, 0.0) for side in "pn"})
+        data = measure.read_ac(os.path.join(folder, "sampler_caps_feedback.txt"))
+        del data["i(vsumn)"]
+        write_ac(folder, "sampler_caps_feedback.txt", data)
+        with self.assertRaises(measure.MeasureError):
+            measure.sampler(folder)
+
+
+#----------------------------------------------------------------------------
 # Noise estimate
 #----------------------------------------------------------------------------
 class Noise(unittest.TestCase):
@@ -683,17 +795,39 @@ class Noise(unittest.TestCase):
         folder = tempfile.mkdtemp()
         one = self.write_spectrum(folder, "noise_p1.txt", 10e-9, 20e6)
         two = self.write_spectrum(folder, "noise_p2.txt", 30e-9, 10e6)
+        # C1 2.2 pF, C2 0.55 pF and Cp 0.15 pF: the held noise reaches the
+        # input 2.9 / 2.2 times, the output noise a quarter
+        write_caps(folder, {side: (2.2e-12, 0.55e-12, 0.15e-12, 0.0) for side in "pn"})
         figures = measure.noise(folder, 27.0)
-        ktc = math.sqrt(2 * 1.380649e-23 * 300.15 / 2e-12)
-        self.assertAlmostEqual(figures["noise_ktc_uvrms"], ktc * 1e6, delta=0.1)
-        self.assertAlmostEqual(figures["noise_phase1_uvrms"], one * 5 / 4 * 1e6, delta=0.02 * one * 1.25e6)
+        ktc = math.sqrt(2 * 1.380649e-23 * 300.15 / 2.2e-12)
+        self.assertAlmostEqual(figures["noise_ktc_uvrms"], ktc * 1e6, delta=0.01)
+        self.assertAlmostEqual(figures["noise_referral"], 2.9 / 2.2, delta=1e-6)
+        self.assertAlmostEqual(figures["noise_phase1_uvrms"], one * 2.9 / 2.2 * 1e6, delta=0.02 * one * 1.32e6)
         self.assertAlmostEqual(figures["noise_phase2_uvrms"], two / 4 * 1e6, delta=0.02 * two / 4 * 1e6)
-        total = math.sqrt(ktc ** 2 + (one * 5 / 4) ** 2 + (two / 4) ** 2) * 1e6
+        total = math.sqrt(ktc ** 2 + (one * 2.9 / 2.2) ** 2 + (two / 4) ** 2) * 1e6
         self.assertAlmostEqual(figures["noise_uvrms"], total, delta=0.02 * total)
+
+    def test_summing_node_capacitance_raises_the_held_noise(self):
+        folder = tempfile.mkdtemp()
+        self.write_spectrum(folder, "noise_p1.txt", 10e-9, 20e6)
+        self.write_spectrum(folder, "noise_p2.txt", 30e-9, 10e6)
+        held = []
+        for other in (0.05e-12, 0.55e-12):
+            write_caps(folder, {side: (2.0e-12, 0.5e-12, other, 0.0) for side in "pn"})
+            held.append(measure.noise(folder, 27.0)["noise_phase1_uvrms"])
+        self.assertAlmostEqual(held[1] / held[0], 3.05 / 2.55, delta=1e-6)
 
     def test_missing_phase_fails(self):
         folder = tempfile.mkdtemp()
         self.write_spectrum(folder, "noise_p1.txt", 10e-9, 20e6)
+        write_caps(folder, {side: (2.2e-12, 0.55e-12, 0.15e-12, 0.0) for side in "pn"})
+        with self.assertRaises(measure.MeasureError):
+            measure.noise(folder, 27.0)
+
+    def test_missing_capacitances_fail(self):
+        folder = tempfile.mkdtemp()
+        self.write_spectrum(folder, "noise_p1.txt", 10e-9, 20e6)
+        self.write_spectrum(folder, "noise_p2.txt", 30e-9, 10e6)
         with self.assertRaises(measure.MeasureError):
             measure.noise(folder, 27.0)
 
