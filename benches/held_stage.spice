@@ -5,8 +5,9 @@
 * core's inputs and between its two control ports, and with elements that
 * act only at DC so that the switches can be held for AC and noise analyses.
 * Every probe sits at a port of the core, so that the extracted core can
-* stand in for its schematic.
-.include ../spice/orcgain_sampler.spice
+* stand in for its schematic. The sampler comes from sign-off too, as its
+* flat extraction, whose inner nets are named after the schematic's with
+* the instance joined by an underscore (xinp0_boost for xinp0.boost).
 
 
 .param   held_two = 0
@@ -61,32 +62,10 @@ xloadp   outp 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xloadn   outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 
 * wire loads of orcgain.spice
-cwsump   sump    0 15f
-cwsumn   sumn    0 15f
 cwoutp   outp    0 25f
 cwoutn   outn    0 25f
-cwinp    inp     0 20f
-cwinn    inn     0 20f
 cwvcmo   vcmo    0 30f
 cwibias  ibias   0 20f
-cwp1e    p1e     0 20f
-cwp1eb   p1eb    0 20f
-cwp1     p1      0 20f
-cwp1b    p1b     0 20f
-cwp2     p2      0 20f
-cwp2b    p2b     0 20f
-cwp1g1   p1g1    0 20f
-cwp1g1b  p1g1b   0 20f
-cwp2g1   p2g1    0 20f
-cwp2g1b  p2g1b   0 20f
-cwp1g2   p1g2    0 20f
-cwp1g2b  p1g2b   0 20f
-cwp2g2   p2g2    0 20f
-cwp2g2b  p2g2b   0 20f
-cwd1     d1      0 10f
-cwd1b    d1b     0 10f
-cwd2     d2      0 10f
-cwd2b    d2b     0 10f
 cwc1     c1      0 15f
 cwc1b    c1b     0 15f
 cwc2     c2      0 15f
@@ -140,35 +119,35 @@ rdcb2    dcb2a dcb2b 1e15
 ldcb2    dcb2b xsampler.bottomp2 1e9
 vdcg1    dcg1a 0 dc 0
 rdcg1    dcg1a dcg1b 1e15
-ldcg1    dcg1b xsampler.xinp0.boost 1e9
+ldcg1    dcg1b xsampler.xinp0_boost 1e9
 vdcg2    dcg2a 0 dc 0
 rdcg2    dcg2a dcg2b 1e15
-ldcg2    dcg2b xsampler.xinn0.boost 1e9
+ldcg2    dcg2b xsampler.xinn0_boost 1e9
 vdcg3    dcg3a 0 dc 0
 rdcg3    dcg3a dcg3b 1e15
-ldcg3    dcg3b xsampler.xinp1.boost 1e9
+ldcg3    dcg3b xsampler.xinp1_boost 1e9
 vdcg4    dcg4a 0 dc 0
 rdcg4    dcg4a dcg4b 1e15
-ldcg4    dcg4b xsampler.xinn1.boost 1e9
+ldcg4    dcg4b xsampler.xinn1_boost 1e9
 vdcg5    dcg5a 0 dc 0
 rdcg5    dcg5a dcg5b 1e15
-ldcg5    dcg5b xsampler.xinp2.boost 1e9
+ldcg5    dcg5b xsampler.xinp2_boost 1e9
 vdcg6    dcg6a 0 dc 0
 rdcg6    dcg6a dcg6b 1e15
-ldcg6    dcg6b xsampler.xinn2.boost 1e9
+ldcg6    dcg6b xsampler.xinn2_boost 1e9
 vdcg7    dcg7a 0 dc 0
 rdcg7    dcg7a dcg7b 1e15
-ldcg7    dcg7b xsampler.xshort0.boost 1e9
+ldcg7    dcg7b xsampler.xshort0_boost 1e9
 vdcg8    dcg8a 0 dc 0
 rdcg8    dcg8a dcg8b 1e15
-ldcg8    dcg8b xsampler.xshort1.boost 1e9
+ldcg8    dcg8b xsampler.xshort1_boost 1e9
 vdcg9    dcg9a 0 dc 0
 rdcg9    dcg9a dcg9b 1e15
-ldcg9    dcg9b xsampler.xshort2.boost 1e9
+ldcg9    dcg9b xsampler.xshort2_boost 1e9
 vdcg10   dcg10a 0 dc 0
 rdcg10   dcg10a dcg10b 1e15
-ldcg10   dcg10b xsampler.xc2outp.boost 1e9
+ldcg10   dcg10b xsampler.xc2outp_boost 1e9
 vdcg11   dcg11a 0 dc 0
 rdcg11   dcg11a dcg11b 1e15
-ldcg11   dcg11b xsampler.xc2outn.boost 1e9
+ldcg11   dcg11b xsampler.xc2outn_boost 1e9
 

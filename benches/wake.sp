@@ -60,11 +60,12 @@ xloadp   outp 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xloadn   outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 
 * Every bootstrap capacitor starts discharged, as after a long power-down
-* in which it has leaked away.
-.ic v(xdut.xsampler.xinp0.boost)=0 v(xdut.xsampler.xinp1.boost)=0 v(xdut.xsampler.xinp2.boost)=0
-.ic v(xdut.xsampler.xinn0.boost)=0 v(xdut.xsampler.xinn1.boost)=0 v(xdut.xsampler.xinn2.boost)=0
-.ic v(xdut.xsampler.xshort0.boost)=0 v(xdut.xsampler.xshort1.boost)=0 v(xdut.xsampler.xshort2.boost)=0
-.ic v(xdut.xsampler.xc2outp.boost)=0 v(xdut.xsampler.xc2outn.boost)=0
+* in which it has leaked away. The sampler is the flat extraction, whose
+* inner nets take the instance's name and an underscore.
+.ic v(xdut.xsampler.xinp0_boost)=0 v(xdut.xsampler.xinp1_boost)=0 v(xdut.xsampler.xinp2_boost)=0
+.ic v(xdut.xsampler.xinn0_boost)=0 v(xdut.xsampler.xinn1_boost)=0 v(xdut.xsampler.xinn2_boost)=0
+.ic v(xdut.xsampler.xshort0_boost)=0 v(xdut.xsampler.xshort1_boost)=0 v(xdut.xsampler.xshort2_boost)=0
+.ic v(xdut.xsampler.xc2outp_boost)=0 v(xdut.xsampler.xc2outn_boost)=0
 
 .control
 set wr_singlescale

@@ -61,6 +61,7 @@ set well_margin   0.5     ;# n-well past its ring
 set group_gap     2.5     ;# ring to ring across a well edge
 set track_end     0.5     ;# cell edge to the nearest track end
 set cap_gap       1.2     ;# between MIM bottom plates
+set unit_space    3.0     ;# between units, round a vss shield
 
 #----------------------------------------------------------------------------
 # Painting helpers
@@ -639,14 +640,37 @@ proc riser {net x y1 y2} {
 # Each side's channel between its switch row and its capacitor row carries
 # one metal2 track for each net that runs along it, packed left edge first.
 # stops(side,net) lists the x where the net's risers and drops meet it.
-proc pack_channel {side base} {
-    global stops track_pitch track_width channel_y
+#
+# C2's bottom plate is the output in phase 2, so its track runs lowest,
+# between two vdd shields, and no bottom-plate track lies beside it. The
+# shields meet the vdd rail below, the upper one past the track's end.
+proc pack_channel {side base feedback} {
+    global stops track_pitch track_width channel_y rail_vdd
     set spans {}
     foreach key [array names stops $side,*] {
         set net [lindex [split $key ,] 1]
         set xs $stops($key)
-        lappend spans [list $net [expr {[tcl::mathfunc::min {*}$xs] - 0.35}] [expr {[tcl::mathfunc::max {*}$xs] + 0.35}]]
+        set span [list $net [expr {[tcl::mathfunc::min {*}$xs] - 0.35}] [expr {[tcl::mathfunc::max {*}$xs] + 0.35}]]
+        if {$net eq $feedback} {
+            set kept $span
+        } else {
+            lappend spans $span
+        }
     }
+    lassign $kept net x1 x2
+    set channel_y($side,$net) [expr {$side * ($base + $track_pitch)}]
+    hwire metal2 $x1 $x2 $channel_y($side,$net) $track_width
+    set shield_end [expr {$x2 + 1.2}]
+    foreach slot {0 2} {
+        hwire metal2 [expr {$x1 - 1.2}] $shield_end [expr {$side * ($base + $track_pitch * $slot)}] $track_width
+    }
+    set lower [expr {$side * $base}]
+    set upper [expr {$side * ($base + 2 * $track_pitch)}]
+    riser vdd $shield_end [expr {$side * $rail_vdd}] $upper
+    foreach y [list [expr {$side * $rail_vdd}] $lower $upper] {
+        via2 $shield_end $y
+    }
+
     set ends {}
     foreach span [lsort -real -index 1 $spans] {
         lassign $span net x1 x2
@@ -659,11 +683,11 @@ proc pack_channel {side base} {
         } else {
             lset ends $slot $x2
         }
-        set y [expr {$side * ($base + $track_pitch * $slot)}]
+        set y [expr {$side * ($base + $track_pitch * ($slot + 3))}]
         set channel_y($side,$net) $y
         hwire metal2 [expr {max(0, $x1)}] $x2 $y $track_width
     }
-    return [llength $ends]
+    return [expr {[llength $ends] + 3}]
 }
 
 #----------------------------------------------------------------------------
@@ -758,12 +782,12 @@ lassign [layer_box $unit_cell mimcap] ucx1 ucy1 ucx2 ucy2
 set unit_across [expr {$uy2 - $uy1}]
 set unit_along [expr {$ux2 - $ux1}]
 set plate_offset [expr {-($ucx1 + $ucx2) / 2.0}]
-set unit_pitch [expr {$unit_across + $cap_gap}]
+set unit_pitch [expr {$unit_across + $unit_space}]
 set strip 3.0
 set strip_width [expr {$strip + 0.4 + 1.46}]
 set units {bottom2 bottom0 feedback bottom1 bottom2}
 set array_east [expr {$east_start - 3.0}]
-set unit_west [expr {$array_east - $strip_width - $cap_gap - [llength $units] * $unit_pitch + $cap_gap}]
+set unit_west [expr {$array_east - $strip_width - $cap_gap - [llength $units] * $unit_pitch + $unit_space}]
 set k 0
 foreach net $units {
     set unit_x($k) [expr {$unit_west + $k * $unit_pitch + $unit_across / 2.0}]
@@ -808,8 +832,8 @@ foreach group {0 1 2} {
     stop 1 bottom${group}p xshort$group a
     stop -1 bottom${group}n xshort$group b bus
 }
-foreach side {1 -1} {
-    set channel_count($side) [pack_channel $side $channel_base]
+foreach {side sfx} {1 p -1 n} {
+    set channel_count($side) [pack_channel $side $channel_base feedback$sfx]
 }
 set channel_top [expr {$channel_base + $track_pitch * (max($channel_count(1), $channel_count(-1)) - 1) + 0.2}]
 
@@ -858,13 +882,18 @@ foreach side {1 -1} {
     set s [expr {$side > 0 ? "p" : "n"}]
     set plate [expr {$side * $plate_y}]
 
-    # units and the summing-node straps between their top plates
+    # units, the summing-node straps between their top plates, and a vss
+    # shield between each two bottom plates, tied to the dummy chain
     set k 0
     foreach net $units {
         put_cell xc$s$k $unit_cell [expr {$side > 0 ? "270" : "90"}] $unit_x($k) [expr {$side * $row_centre}]
         if {$k > 0} {
             hwire metal4 [expr {$unit_x([expr {$k - 1}]) + $unit_across / 2.0 - 1.5}] \
                 [expr {$unit_x($k) - $unit_across / 2.0 + 1.5}] $plate 1.0
+            set shield [expr {$unit_x($k) - ($unit_across + $unit_space) / 2.0}]
+            set north [expr {$north_bottom + $strip / 2.0 + 0.2}]
+            vwire metal3 $shield [expr {$side * ($row_centre - $unit_along / 2.0)}] [expr {$side * $north}] 0.4
+            via3 $shield [expr {$side * $north}]
         }
         incr k
     }

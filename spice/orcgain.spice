@@ -1,8 +1,6 @@
 *============================================================================
 * orcgain.spice  analog top of the programmable-gain amplifier
 *============================================================================
-.include orcgain_sampler.spice
-
 .subckt orcgain vdd vss inp inn outp outn vcmo clk en run hold gain0 gain1 fast
 
 *----------------------------------------------------------------------------
@@ -26,35 +24,14 @@ xcore    vdd vss sumn sump outp outn ctrl ctrl vcmo ibias c1 c1b c2 c2b preset p
 *----------------------------------------------------------------------------
 * Estimated wire loads
 *----------------------------------------------------------------------------
-* The core's own wiring comes from its extracted layout. These are the runs
-* between the blocks: summing nodes and outputs from the core's edge to the
-* capacitor array, and the phase lines from the clock generator.
-cwsump   sump    vss 15f
-cwsumn   sumn    vss 15f
+* The core, bias and sampler bring their own wiring from their extracted
+* layouts. The sampler's reaches its edges and carries the inputs, the
+* summing nodes and the gain stage's phase lines. What remains are the runs
+* between the blocks (outputs, V_CMO, bias current and CMFB phases).
 cwoutp   outp    vss 25f
 cwoutn   outn    vss 25f
-cwinp    inp     vss 20f
-cwinn    inn     vss 20f
 cwvcmo   vcmo    vss 30f
 cwibias  ibias   vss 20f
-cwp1e    p1e     vss 20f
-cwp1eb   p1eb    vss 20f
-cwp1     p1      vss 20f
-cwp1b    p1b     vss 20f
-cwp2     p2      vss 20f
-cwp2b    p2b     vss 20f
-cwp1g1   p1g1    vss 20f
-cwp1g1b  p1g1b   vss 20f
-cwp2g1   p2g1    vss 20f
-cwp2g1b  p2g1b   vss 20f
-cwp1g2   p1g2    vss 20f
-cwp1g2b  p1g2b   vss 20f
-cwp2g2   p2g2    vss 20f
-cwp2g2b  p2g2b   vss 20f
-cwd1     d1      vss 10f
-cwd1b    d1b     vss 10f
-cwd2     d2      vss 10f
-cwd2b    d2b     vss 10f
 cwc1     c1      vss 15f
 cwc1b    c1b     vss 15f
 cwc2     c2      vss 15f
