@@ -26,6 +26,7 @@ set devices {
     BTLIFT  pfet   1.0    0.25   1
     CBOOT   mim    8.0    8.0    1
     UNIT    mim    15.65  15.65  1
+    C2      mim    15.65  15.65  1
 }
 
 foreach {name kind width length fingers} $devices {
@@ -776,11 +777,21 @@ set east_edge [expr {$x - $cell_gap + 1.5}]
 # group 0 alone lies one unit from it. The units are turned so that the
 # bottom plate's contact strip faces the channel; each plate drops from the
 # middle of that edge. The n row is the p row mirrored about the axis.
+# Each unit takes a slot as large as the larger of C1's unit and C2.
 set unit_cell [mim orcgain_mim_unit {*}[lrange $device(UNIT) 1 2]]
-lassign [layer_box $unit_cell metal3] ux1 uy1 ux2 uy2
-lassign [layer_box $unit_cell mimcap] ucx1 ucy1 ucx2 ucy2
-set unit_across [expr {$uy2 - $uy1}]
-set unit_along [expr {$ux2 - $ux1}]
+if {[lrange $device(C2) 1 2] eq [lrange $device(UNIT) 1 2]} {
+    set c2_cell $unit_cell
+} else {
+    set c2_cell [mim orcgain_mim_c2 {*}[lrange $device(C2) 1 2]]
+}
+set unit_across 0
+set unit_along 0
+foreach cell [list $unit_cell $c2_cell] {
+    lassign [layer_box $cell metal3] ux1 uy1 ux2 uy2
+    lassign [layer_box $cell mimcap] ucx1 ucy1 ucx2 ucy2
+    set unit_across [expr {max($unit_across, $uy2 - $uy1)}]
+    set unit_along [expr {max($unit_along, $ux2 - $ux1)}]
+}
 set plate_offset [expr {-($ucx1 + $ucx2) / 2.0}]
 set unit_pitch [expr {$unit_across + $unit_space}]
 set strip 3.0
@@ -886,7 +897,8 @@ foreach side {1 -1} {
     # shield between each two bottom plates, tied to the dummy chain
     set k 0
     foreach net $units {
-        put_cell xc$s$k $unit_cell [expr {$side > 0 ? "270" : "90"}] $unit_x($k) [expr {$side * $row_centre}]
+        set cell [expr {$net eq "feedback" ? $c2_cell : $unit_cell}]
+        put_cell xc$s$k $cell [expr {$side > 0 ? "270" : "90"}] $unit_x($k) [expr {$side * $row_centre}]
         if {$k > 0} {
             hwire metal4 [expr {$unit_x([expr {$k - 1}]) + $unit_across / 2.0 - 1.5}] \
                 [expr {$unit_x($k) - $unit_across / 2.0 + 1.5}] $plate 1.0
