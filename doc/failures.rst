@@ -208,6 +208,21 @@ brought up, with its cause and the fix that the design now carries.
    phase margin at ss_cold (64 deg against 82), so that PMOS still carries
    part of the current there. It is now 4 um wide, for 72 deg.
 
+3.8 Reset switch across C2 once drawn
+   The reset switch was one transmission gate (22 um NMOS, 80 um PMOS)
+   from the summing node to the output. Drawn with the kit's generator and
+   extracted by Magic, every finger pair put its source and drain stripes
+   side by side in local interconnect and metal1, about 0.11 fF per um of
+   width (1.14 fF for each 10 um finger of a test device), so the open
+   switch would have added about 10 fF to C2, 2% of gain at every setting
+   and twenty times the ratio row's 0.1%. The reset switch is now two gates
+   in series (36 um NMOS in six units, 128 um PMOS in 16 fingers each),
+   whose middle node an LVT NMOS ties to V_CMO while they are open. The
+   stripe capacitance of the first gate (31.5 fF extracted) then loads the
+   summing node instead, and the extracted sampler has 0.012 fF from each
+   summing node to its output. The series pair reads 457 ohm at ss_cold
+   against 500 (switch testbench).
+
 4. Integration and testbenches
 ==============================
 
@@ -343,6 +358,16 @@ brought up, with its cause and the fix that the design now carries.
    bias layout placed R1 by its corner, so the bars lay half their length
    to the left, over the guard ring, and Magic found 15 errors there. R1 is
    now placed by its centre.
+
+5.12 Capacitor ratio 0.44% low from the bottom plates' neighbours
+   The first drawn sampler read -0.443% in the ratio row at tt (sampler
+   testbench, extracted). C2's bottom plate, which is the output in phase 2,
+   had 4.4 fF to the C1 bottom plates: 0.8 fF to each neighbouring unit
+   across the 1.2 um gap in metal3, and the rest along the channel, where
+   its metal2 track ran beside the bottom-plate tracks. The units now stand
+   3 um apart with a vss shield in metal3 between each two, and C2's track
+   runs lowest in its channel between two vdd shields. The row reads
+   -0.053% at tt, -0.058% at ss_hot and -0.059% at ff_cold.
 
 6. Open misses
 ==============
