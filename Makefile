@@ -14,14 +14,11 @@ CONFIG     := signoff/orcgain.toml
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT     := build/layout/orcgain_core.gds
 PICTURE    := doc/orcgain_core_layout.png
-SAMPLER    := build/sampler/orcgain_sampler.spice
-SAMPLER_GDS := build/layout/orcgain_sampler.gds
-SAMPLER_PICTURE := doc/orcgain_sampler_layout.png
 
-.PHONY: all schematics netlists core sampler cosim layout picture test signoff typical crossings fast-change model-records curves datasheet flow clean
+.PHONY: all schematics netlists core cosim layout picture test signoff typical crossings fast-change model-records curves datasheet flow clean
 comma      := ,
 
-all: schematics netlists core sampler cosim layout
+all: schematics netlists core cosim layout
 
 #----------------------------------------------------------------------------
 # Leaf schematics
@@ -65,7 +62,7 @@ $(CORE): build/xschem/orcgain_ota.spice build/xschem/orcgain_cmfb.spice spice/or
 #----------------------------------------------------------------------------
 # Magic reads commands from stdin after a script error, hence /dev/null; a
 # failed script leaves no GDS.
-layout: $(LAYOUT) $(SAMPLER_GDS)
+layout: $(LAYOUT)
 
 $(LAYOUT): layout/orcgain_core.tcl
 	@mkdir -p build/layout
@@ -75,19 +72,27 @@ $(LAYOUT): layout/orcgain_core.tcl
 	@test -f $@ || { tail -20 build/layout/magic.log; echo "no GDS for orcgain_core"; exit 1; }
 	@grep 'Magic DRC' build/layout/magic.log
 
-# The committed pictures of the drawn blocks are made here.
-picture: $(LAYOUT) $(SAMPLER_GDS)
+# The committed picture of the core is made here.
+picture: $(LAYOUT)
 	$(PYTHON_EXE) layout/picture.py $(LAYOUT) $(PICTURE)
-	$(PYTHON_EXE) layout/picture.py $(SAMPLER_GDS) $(SAMPLER_PICTURE) 1400 500
 
 #----------------------------------------------------------------------------
 # Sampler schematic and layout
 #----------------------------------------------------------------------------
 # As the core's: the hand-written level and the three switch leaves, with
-# the leaves' own .subckt lines restored.
-sampler: $(SAMPLER)
+# the leaves' own .subckt lines restored. The drawn sampler joins layout and
+# picture.
+SAMPLER         := build/sampler/orcgain_sampler.spice
+SAMPLER_GDS     := build/layout/orcgain_sampler.gds
+SAMPLER_PICTURE := doc/orcgain_sampler_layout.png
+SWITCHES        := $(addprefix build/xschem/,orcgain_swboot.spice orcgain_swreset.spice orcgain_swtg.spice)
 
-SWITCHES := $(addprefix build/xschem/,orcgain_swboot.spice orcgain_swreset.spice orcgain_swtg.spice)
+.PHONY: sampler sampler-picture
+all: sampler
+layout: $(SAMPLER_GDS)
+picture: sampler-picture
+
+sampler: $(SAMPLER)
 
 $(SAMPLER): $(SWITCHES) spice/orcgain_sampler.spice
 	@mkdir -p build/sampler
@@ -98,9 +103,12 @@ $(SAMPLER_GDS): layout/orcgain_sampler.tcl
 	@mkdir -p build/layout
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/orcgain_sampler.tcl \
-	  > build/layout/sampler.log 2>&1 < /dev/null
-	@test -f $@ || { tail -20 build/layout/sampler.log; echo "no GDS for orcgain_sampler"; exit 1; }
-	@grep 'Magic DRC' build/layout/sampler.log
+	  > build/layout/orcgain_sampler.log 2>&1 < /dev/null
+	@test -f $@ || { tail -20 build/layout/orcgain_sampler.log; echo "no GDS for orcgain_sampler"; exit 1; }
+	@grep 'Magic DRC' build/layout/orcgain_sampler.log
+
+sampler-picture: $(SAMPLER_GDS)
+	$(PYTHON_EXE) layout/picture.py $(SAMPLER_GDS) $(SAMPLER_PICTURE) 1400 500
 
 #----------------------------------------------------------------------------
 # Drawn bias
