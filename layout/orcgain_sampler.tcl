@@ -567,13 +567,14 @@ proc draw_swboot {} {
 # Where a riser of the level above meets each pin track, in um from the
 # cell's left edge: a, b and vcmo from the side away from the bus, on and
 # onb from the bus side. They keep clear of the cells' trunks and of the
-# bootstrap capacitor. b_bus is a riser from the bus side.
+# bootstrap capacitor. b_bus is a riser from the bus side, kept away from
+# the cell's own gate stubs.
 array set access {
     orcgain_swboot,a        6.0
     orcgain_swboot,b        8.0
-    orcgain_swboot,b_bus    14.0
-    orcgain_swboot,on       10.0
-    orcgain_swboot,onb      12.0
+    orcgain_swboot,b_bus    16.0
+    orcgain_swboot,on       4.6
+    orcgain_swboot,onb      6.6
     orcgain_swtg,a          3.0
     orcgain_swtg,b          5.0
     orcgain_swtg,on         6.5
@@ -967,11 +968,23 @@ foreach side {1 -1} {
 #----------------------------------------------------------------------------
 # Risers from the switches
 #----------------------------------------------------------------------------
+# A riser from the other side crosses the bus in metal4, which couples a
+# quarter as much to the phase lines as metal3 would.
 proc connect {side net instance pin {which ""}} {
-    global channel_y
+    global channel_y rail_vss
     lassign [pin_at $instance $pin $which] x y
     set to $channel_y($side,$net)
-    riser $net $x $y $to
+    if {$which ne "bus"} {
+        riser $net $x $y $to
+    } else {
+        set low [expr {-$rail_vss + 0.5}]
+        set high [expr {$rail_vss - 0.5}]
+        riser $net $x $to $low
+        riser $net $x $high $y
+        via3 $x $low
+        via3 $x $high
+        vwire metal4 $x $low $high 0.4
+    }
     via2 $x $y
     via2 $x $to
 }
