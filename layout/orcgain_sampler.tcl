@@ -314,7 +314,6 @@ proc switch_cell {name groups pins labels {extra 0}} {
     set cell_width [expr {$x + 0.6 + $extra}]
 
     # stubs, collected per channel and net
-    set lower_count [llength [lsort -unique [concat vss $lower]]]
     set ring_bottom [expr {$track_pitch * $cell_height(lower) + 0.3}]
     set gate_y [expr {$ring_bottom + $ring_width + $row_clear + 0.2}]
     set ring_top [expr {$gate_y + $tallest + 0.13 + $row_clear}]
@@ -754,7 +753,6 @@ foreach {name twin cell phases} $row_plan {
     }
     set x [expr {$right + $cell_gap}]
 }
-set row_end $x
 set x [expr {$x + 4.0}]
 set east_start $x
 foreach {instance cell mirror phases} {
