@@ -21,8 +21,8 @@ C {lab_pin.sym} 1200 300 0 0 {name=l9 lab=mid}
 
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 700 500 1 1 {name=Mn1 L=0.15 W=36 nf=6 mult=1 ad=10.44 as=10.44 pd=75.48 ps=75.48 nrd=0.008056 nrs=0.008056 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=vss}
 T {six 6 um units; with Mp1 and the second
-gate in series, Ron 427 ohm at 0.84 V,
-ss_cold (switch bench)} 760 548 0 0 0.2 0.2 {}
+gate in series, Ron 457 ohm at worst over
+0.76 to 0.84 V, ss_cold (switch bench)} 760 548 0 0 0.2 0.2 {}
 N 700 520 700 560 {}
 N 700 560 620 560 {}
 C {lab_pin.sym} 620 560 0 0 {name=l1 lab=on}
