@@ -77,6 +77,40 @@ picture: $(LAYOUT)
 	$(PYTHON_EXE) layout/picture.py $(LAYOUT) $(PICTURE)
 
 #----------------------------------------------------------------------------
+# Sampler schematic and layout
+#----------------------------------------------------------------------------
+# As the core's: the hand-written level and the three switch leaves, with
+# the leaves' own .subckt lines restored. The drawn sampler joins layout and
+# picture.
+SAMPLER         := build/sampler/orcgain_sampler.spice
+SAMPLER_GDS     := build/layout/orcgain_sampler.gds
+SAMPLER_PICTURE := doc/orcgain_sampler_layout.png
+SWITCHES        := $(addprefix build/xschem/,orcgain_swboot.spice orcgain_swreset.spice orcgain_swtg.spice)
+
+.PHONY: sampler sampler-picture
+all: sampler
+layout: $(SAMPLER_GDS)
+picture: sampler-picture
+
+sampler: $(SAMPLER)
+
+$(SAMPLER): $(SWITCHES) spice/orcgain_sampler.spice
+	@mkdir -p build/sampler
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $(SWITCHES) > $@
+	cat spice/orcgain_sampler.spice >> $@
+
+$(SAMPLER_GDS): layout/orcgain_sampler.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/orcgain_sampler.tcl \
+	  > build/layout/orcgain_sampler.log 2>&1 < /dev/null
+	@test -f $@ || { tail -20 build/layout/orcgain_sampler.log; echo "no GDS for orcgain_sampler"; exit 1; }
+	@grep 'Magic DRC' build/layout/orcgain_sampler.log
+
+sampler-picture: $(SAMPLER_GDS)
+	$(PYTHON_EXE) layout/picture.py $(SAMPLER_GDS) $(SAMPLER_PICTURE) 1400 500
+
+#----------------------------------------------------------------------------
 # Drawn bias
 #----------------------------------------------------------------------------
 BIAS_LAYOUT  := build/layout/orcgain_bias.gds
