@@ -62,6 +62,8 @@ xloadp   outp 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xloadn   outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 
 * wire loads of orcgain.spice
+cwsump   sump    0 10f
+cwsumn   sumn    0 10f
 cwoutp   outp    0 25f
 cwoutn   outn    0 25f
 cwvcmo   vcmo    0 30f

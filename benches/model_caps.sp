@@ -4,7 +4,6 @@ orcgain model_caps: sampler capacitors and summing-node capacitance, for the mod
 *============================================================================
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
-.include $ROOT/spice/orcgain_sampler.spice
 .include $ROOT/benches/sampler_caps.spice
 
 *----------------------------------------------------------------------------
@@ -24,8 +23,8 @@ xcore    vdd 0 sumn sump coreoutp coreoutn ctrl ctrl vcmo ibias low high high lo
 +        orcgain_core
 
 * wire loads of orcgain.spice on the summing nodes
-cwsump   sump     0  15f
-cwsumn   sumn     0  15f
+cwsump   sump     0  10f
+cwsumn   sumn     0  10f
 
 .control
 .include $ROOT/benches/sampler_caps.control

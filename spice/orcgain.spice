@@ -27,7 +27,10 @@ xcore    vdd vss sumn sump outp outn ctrl ctrl vcmo ibias c1 c1b c2 c2b preset p
 * The core, bias and sampler bring their own wiring from their extracted
 * layouts. The sampler's reaches its edges and carries the inputs, the
 * summing nodes and the gain stage's phase lines. What remains are the runs
-* between the blocks (outputs, V_CMO, bias current and CMFB phases).
+* between the blocks (summing nodes from the sampler's edge to the core,
+* outputs, V_CMO, bias current and CMFB phases).
+cwsump   sump    vss 10f
+cwsumn   sumn    vss 10f
 cwoutp   outp    vss 25f
 cwoutn   outn    vss 25f
 cwvcmo   vcmo    vss 30f
