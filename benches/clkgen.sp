@@ -32,9 +32,9 @@ xclkgen  vdd 0 clk en run hold gain0 gain1 p1e p1eb p1 p1b p2 p2b
 * Switch terminals sit on mid-range sources, with 0.5 pF on the far side.
 vcmo     vcmo   0  0.8
 vin      vin    0  1.2
-xreset1     vdd 0 vcmo  far_reset1    p1e   p1eb   orcgain_swreset
+xreset1     vdd 0 vcmo  far_reset1    p1e   p1eb   vcmo orcgain_swreset
 creset1     far_reset1    0 0.5p
-xreset2     vdd 0 vcmo  far_reset2    p1e   p1eb   orcgain_swreset
+xreset2     vdd 0 vcmo  far_reset2    p1e   p1eb   vcmo orcgain_swreset
 creset2     far_reset2    0 0.5p
 xc2cmo1     vdd 0 vcmo  far_c2cmo1    p1e   p1eb   orcgain_swtg
 cc2cmo1     far_c2cmo1    0 0.5p

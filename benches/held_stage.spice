@@ -14,6 +14,10 @@
 .param   gain_four = 1
 .param   last_fall = 10u
 
+* The transient only settles the held state for the AC and noise runs. With
+* the trapezoidal rule it stalled where hold falls at ss_hot, gain 4.
+.option  method=gear
+
 *----------------------------------------------------------------------------
 * Supplies, clock and control
 *----------------------------------------------------------------------------

@@ -293,3 +293,77 @@ names before it was fixed.
        bits are skewed.
      - The fast-change record, row ``output_cm_quarter``, the README's
        port table.
+
+4. Findings on the signed-off amplifier
+=======================================
+
+The signed-off amplifier was read as netlists, layout and waveforms, the
+OTA's operating point was read at tt, and the plan for drawing the rest of
+the amplifier was then read by a reviewer who had no part in it. The
+findings below that concern the sampler, the bias and the noise estimate
+are covered here. D11 and D12 concern the clock generator and the drawn
+top, which are not drawn yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D10
+     - Noise estimate of 244 uVrms at ss_hot against the 200 uVrms stretch
+       limit, with the folded cascode's noise factor at 4.0.
+     - medium
+     - The estimate now integrates the charge that each summing node holds
+       when p1e opens, so noise that moves a summing node together with
+       the plates behind its switches no longer counts, and the phase-2
+       spectrum comes from its own analysis (design failures 6.3 and
+       6.4). Three sizings with a noise factor of 2.4 to 2.8 were run and
+       recorded (6.2). With the corrected estimate the landed devices meet
+       180 uVrms at every corner, so the core keeps them.
+     - Row ``noise`` at every corner on the extracted core, sampler and
+       bias; ``ota_op`` prints ``noise_factor`` at every corner.
+   * - D13
+     - c2_size patched only the sampler's SPICE level, which moves nothing
+       once the sampler is extracted.
+     - high
+     - The patch changes C2 in the sampler's layout script and its SPICE
+       level together, and the fault builds with make, passes LVS and is
+       caught by a transistor row.
+     - Fault ``c2_size`` (row ``function_typical``) in the main
+       configuration; LVS of the sampler configuration.
+   * - D14
+     - Capacitance between a summing node and its output adds to C2, 1 fF
+       being 0.2% of gain at gain 4, and the plan budgeted only
+       capacitance to ground.
+     - high
+     - The reset switch is two gates in series with their middle tied to
+       V_CMO while open, C2's plate track runs between vdd shields and
+       each unit between vss shields (design failures 3.8 and 5.12). The
+       capacitance runs reach the sampler through its ports only, and the
+       model takes C1, the whole feedback capacitance and Cp from them on
+       the extracted blocks.
+     - Row ``ratio`` of the sampler configuration (C1 against 4 times the
+       whole feedback capacitance, within 0.1%), which also prints the
+       coupling per side; ``model_gain`` and ``gain_error`` on the
+       extracted sampler.
+   * - D15
+     - The first noise budget (factor 2.5) gave about 197 uVrms at ss_hot,
+       not the 180 uVrms that 10% margin needs, and a resistive reset
+       switch breaks switch_reset and the phase-1 margin.
+     - medium
+     - As D10. The reset switch keeps its budget.
+     - As D10; row ``switch_reset``.
+   * - D16
+     - The estimate referred the held noise with (G + 1)/G in place of
+       (C1 + C2 + Cp)/C1, and took kT/C with the nominal unit.
+     - medium
+     - The held charge is formed with the corner's C2/C1 and Cp/C1 from
+       the sampler's capacitance runs, which the model bench uses too,
+       and the output noise is referred with the measured C1/C2. The
+       kT/C of the sampling lies inside the held charge's spectrum.
+     - Row ``noise``; tests/test_measure.py (capacitances and the noise
+       estimate) and tests/test_noise.py (the held charge's ratios).

@@ -289,6 +289,14 @@ brought up, with its cause and the fix that the design now carries.
    capacitance run keeps its outputs on nets of their own, held by its
    preset, and still loads the summing nodes with its inputs.
 
+4.10 Held-stage transient that stalled where hold falls
+   With the extracted sampler, the loop testbench's transient stopped with
+   "timestep too small" at 252 ns, where hold falls, at ss_hot and gain 4,
+   in both phases, and its two loops gave no margin there. The same deck ran
+   with any small change of the solver's settings, so the stall was one of
+   the trapezoidal rule's, not the circuit's. That transient only settles the
+   held state for the AC and noise runs, and it now uses Gear integration.
+
 5. Layout
 =========
 

@@ -61,10 +61,12 @@ def main():
         ("unit1", "orcgain_swtg", "d1", 2, "vcmo"),
         ("unit2", "orcgain_swtg", "d2", 2, "vcmo"),
     ]
+    # the reset switch ties its middle to V_CMO while open
     for label, cell, phase, count, source in loads:
         for k in range(count):
             name = "%s%d" % (label, k + 1) if count > 1 else label
-            w("x%-10s vdd 0 %-5s far_%-9s %-5s %-6s %s" % (name, source, name, phase, phase + "b", cell))
+            tie = " vcmo" if cell == "orcgain_swreset" else ""
+            w("x%-10s vdd 0 %-5s far_%-9s %-5s %-6s%s %s" % (name, source, name, phase, phase + "b", tie, cell))
             w("c%-10s far_%-9s 0 0.5p" % (name, name))
     w("")
     w("* CMFB gate loads and wire")
