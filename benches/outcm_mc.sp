@@ -40,11 +40,13 @@ xdut     vdd 0 inp inn outp outn vcmo clk en run hold gain0 gain1 fast orcgain
 xloadp   outp 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xloadn   outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 
+* Thirty samples run at a step of at most 1 ns, which costs half the CPU
+* of 0.5 ns and moved this figure by 0.2 mV or less in three samples at tt.
 .control
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(hold) v(vcmo) v(outp) v(outn)
-tran 0.5n 2.76u
+tran 0.5n 2.76u 0 1n
 wrdata outcm_mc.txt v(clk) v(hold) v(vcmo) v(outp) v(outn)
 .endc
 .end
