@@ -41,7 +41,7 @@ xloadp   outp 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xloadn   outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 
 * Thirty samples run at a step of at most 1 ns, which costs half the CPU
-* of 0.5 ns and moved this figure by 0.007% or less in three samples at tt.
+* of 0.5 ns and moved this figure by 0.007% or less in two samples at tt.
 .control
 set wr_singlescale
 set wr_vecnames
