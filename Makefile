@@ -15,7 +15,7 @@ MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT     := build/layout/orcgain_core.gds
 PICTURE    := doc/orcgain_core_layout.png
 
-.PHONY: all schematics netlists core cosim layout picture test signoff typical crossings fast-change model-records curves datasheet flow clean
+.PHONY: all schematics netlists core cosim layout picture test signoff typical crossings fast-change gain-mismatch model-records curves datasheet flow clean
 comma      := ,
 
 all: schematics netlists core cosim layout
@@ -218,6 +218,16 @@ fast-change: all
 	  echo "== $$corner =="; cat build/fast_change/spec/fast_change/$$corner/post.log; \
 	done
 	python3 benches/record.py fast-change
+
+#----------------------------------------------------------------------------
+# Gain error over mismatch at every corner
+#----------------------------------------------------------------------------
+# The sign-off run takes the thirty samples at tt only. The record is typed
+# out whatever the result, misses included.
+gain-mismatch: all
+	@status=0; signoff sim $(CONFIG) gain_mc --corner $(MODEL_CORNERS) --samples 30 -j $(JOBS) \
+	  --out build/gain_mismatch || status=1; \
+	python3 benches/record.py gain-mismatch && exit $$status
 
 #----------------------------------------------------------------------------
 # Records through the model

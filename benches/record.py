@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
 #============================================================================
-# record.py  types out the crossing and fast-change records
+# record.py  types out the records made outside CI
 #============================================================================
-"""Writes doc/crossings.rst or doc/fast_change.rst from the run folders that
-`make crossings` and `make fast-change` leave in build/.
+"""Writes doc/crossings.rst, doc/fast_change.rst or doc/gain_mismatch.rst from
+the run folders that `make crossings`, `make fast-change` and
+`make gain-mismatch` leave in build/.
 
-    python3 benches/record.py crossings|fast-change
+    python3 benches/record.py crossings|fast-change|gain-mismatch
 """
 
 import csv
@@ -16,6 +17,8 @@ import tomllib
 
 CROSSINGS = "build/crossings"
 FAST_CHANGE = "build/fast_change/spec/fast_change"
+GAIN_MISMATCH = "build/gain_mismatch/spec/gain_mc"
+CORNER_ORDER = ("tt", "ss_cold", "ss_hot", "ff_cold")
 CROSSING_CONFIG = "benches/crossings.toml"
 
 # block, testbench and why it is the block's shortest
@@ -279,8 +282,70 @@ def fast_change():
     return out
 
 
+def sample_statistics(values):
+    """(mean, sigma, mean - 3 sigma, mean + 3 sigma) of the samples, sigma with n - 1."""
+    if len(values) < 2:
+        raise RecordError(f"{len(values)} samples, too few for a sigma")
+    mean = sum(values) / len(values)
+    sigma = (sum((value - mean) ** 2 for value in values) / (len(values) - 1)) ** 0.5
+    return mean, sigma, mean - 3 * sigma, mean + 3 * sigma
+
+
+def gain_samples(folder=GAIN_MISMATCH):
+    """{corner: [gain4_error_pct of each sample]} from the sample folders of gain_mc."""
+    found = {}
+    names = sorted(os.listdir(folder)) if os.path.isdir(folder) else []
+    for name in names:
+        match = re.fullmatch(r"(\w+?)_sample_(\d+)", name)
+        if not match:
+            raise RecordError(f"{folder}/{name} is not a sample folder")
+        figures = read_figures(os.path.join(folder, name, "post.log"))
+        if "gain4_error_pct" not in figures:
+            raise RecordError(f"{folder}/{name} has no gain4_error_pct")
+        found.setdefault(match[1], []).append(figures["gain4_error_pct"])
+    if not found:
+        raise RecordError(f"no sample under {folder}")
+    return found
+
+
+def gain_mismatch(folder=GAIN_MISMATCH):
+    samples = gain_samples(folder)
+    corners = sorted(samples, key=lambda name: (CORNER_ORDER.index(name) if name in CORNER_ORDER
+                                                else len(CORNER_ORDER), name))
+    out = banner("gain_mismatch.rst", "gain error over mismatch at every corner")
+    out += ["=" * 29, "orcgain gain error, mismatch", "=" * 29, ""]
+    out += ["Typed out by benches/record.py from the folders that ``make gain-mismatch``",
+            "leaves in build/gain_mismatch. The core, the sampler and the bias are",
+            "simulated from their extracted layouts, the clock generator and the switch",
+            "leaves from their schematics.", ""]
+    out += title("1. Run", "=")
+    out += ["The testbench benches/gain_mc.sp places the analog top with run, hold and",
+            "gain from the bench and reads the gain error at gain 4 at the end of two",
+            "full-scale phases 2, one of each sign, keeping the signed error of larger",
+            "magnitude. ``make gain-mismatch`` runs it with ``signoff sim`` and the same",
+            f"fixed-seed samples at each corner ({len(samples[corners[0]])} at {corners[0]}).", ""]
+    out += title("2. Results", "=")
+    out += ["The table gives the mean, the sigma and the mean plus and minus three sigma",
+            "of the gain error in percent, against the specification's 1%.", ""]
+    body = []
+    misses = []
+    for corner in corners:
+        mean, sigma, low, high = sample_statistics(samples[corner])
+        body.append([corner, str(len(samples[corner])), f"{mean:.3f}", f"{sigma:.3f}", f"{low:.3f}", f"{high:.3f}"])
+        if low < -1 or high > 1:
+            misses.append(f"{corner}: {low:.3f} to {high:.3f}%")
+    out += table(["Corner", "Samples", "Mean (%)", "Sigma (%)", "Mean - 3 sigma (%)", "Mean + 3 sigma (%)"], body)
+    if misses:
+        out += ["At these corners mean plus or minus three sigma lies beyond 1%.", ""]
+        out += [f"- {miss}" for miss in misses] + [""]
+    else:
+        out += ["Mean plus and minus three sigma lies within 1% at every corner.", ""]
+    return out
+
+
 def main(argv):
-    writers = {"crossings": (crossings, "doc/crossings.rst"), "fast-change": (fast_change, "doc/fast_change.rst")}
+    writers = {"crossings": (crossings, "doc/crossings.rst"), "fast-change": (fast_change, "doc/fast_change.rst"),
+               "gain-mismatch": (gain_mismatch, "doc/gain_mismatch.rst")}
     if len(argv) != 2 or argv[1] not in writers:
         print(f"usage: record.py {{{'|'.join(writers)}}}", file=sys.stderr)
         return 2

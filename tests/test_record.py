@@ -52,5 +52,49 @@ class Readers(unittest.TestCase):
             record.read_table(os.path.join(self.folder, "absent.md"))
 
 
+class GainMismatch(unittest.TestCase):
+
+    def samples(self, corners):
+        folder = tempfile.mkdtemp()
+        for corner, values in corners.items():
+            for index, value in enumerate(values, start=1):
+                os.makedirs(os.path.join(folder, f"{corner}_sample_{index}"))
+                with open(os.path.join(folder, f"{corner}_sample_{index}", "post.log"), "w") as stream:
+                    stream.write(f"gain4_error_pct = {value}\n")
+        return folder
+
+    def test_statistics_of_known_samples(self):
+        mean, sigma, low, high = record.sample_statistics([-0.2, -0.4, -0.6])
+        self.assertAlmostEqual(mean, -0.4, places=9)
+        self.assertAlmostEqual(sigma, 0.2, places=9)
+        self.assertAlmostEqual(low, -1.0, places=9)
+        self.assertAlmostEqual(high, 0.2, places=9)
+
+    def test_samples_are_grouped_by_corner(self):
+        folder = self.samples({"ss_cold": [-0.5, -0.7], "tt": [-0.3, -0.2, -0.1]})
+        samples = record.gain_samples(folder)
+        self.assertEqual(sorted(samples["tt"]), [-0.3, -0.2, -0.1])
+        self.assertEqual(sorted(samples["ss_cold"]), [-0.7, -0.5])
+
+    def test_a_corner_beyond_the_limit_is_listed_either_way(self):
+        for spread in ([-0.2, -0.4, -0.6, -0.8], [-0.8, -0.6, -0.4, -0.2]):
+            lines = record.gain_mismatch(self.samples({"tt": [-0.2, -0.25, -0.3], "ss_cold": spread}))
+            text = "\n".join(lines)
+            self.assertIn("- ss_cold:", text)
+            self.assertNotIn("- tt:", text)
+            self.assertLess(text.index("tt  "), text.index("ss_cold  "))
+
+    def test_missing_figure_or_folder_fails(self):
+        folder = self.samples({"tt": [-0.2, -0.3]})
+        with open(os.path.join(folder, "tt_sample_2", "post.log"), "w") as stream:
+            stream.write("offset_mv = 0.1\n")
+        with self.assertRaises(record.RecordError):
+            record.gain_samples(folder)
+        with self.assertRaises(record.RecordError):
+            record.gain_samples(os.path.join(folder, "absent"))
+        with self.assertRaises(record.RecordError):
+            record.sample_statistics([-0.2])
+
+
 if __name__ == "__main__":
     unittest.main()
