@@ -10,8 +10,10 @@
 set devices {
     TGN     nlvt   3.0    0.15   1
     TGP     pfet   3.0    0.35   1
-    RSN     nlvt   6.0    0.15   1
+    RSN     nlvt   6.0    0.15   6
+    RSNA    nlvt   6.0    0.15   6
     RSP     plvt   8.0    0.35   16
+    RSPA    plvt   8.0    0.35   16
     RST     nlvt   1.0    0.15   1
     BTN     nlvt   1.0    0.15   1
     BTP     pfet   4.0    0.35   1
@@ -32,6 +34,18 @@ set devices {
 foreach {name kind width length fingers} $devices {
     set device($name) [list $kind $width $length $fingers]
 }
+
+# Short devices whose fingers must share their stripes are drawn as
+# single-finger cells abutted on one diffusion, because the generator
+# staggers the gate contacts of a short multi-finger device above and below.
+set chained {RSN RSNA}
+
+# The reset switch's gate on the summing node (RSNA, RSPA) carries the
+# metal1 of its source stripes, the summing node's, over the top half of
+# each finger only. Metal1 beside metal1 across a gate adds about 0.11 fF
+# per um of width, and the local interconnect that is left alone on the
+# lower half adds about 6 ohm to the NMOS and 3 ohm to the PMOS.
+set top_half {RSNA RSPA}
 
 #----------------------------------------------------------------------------
 # Drawing rules
@@ -156,26 +170,46 @@ proc layer_box {cell layer} {
 }
 
 # One transistor cell for each size: its gate contacts below the diffusion.
-# The geometry that the stubs need is read back from the cell.
+# The geometry that the stubs need is read back from the cell, and kept
+# per device, since a chained device places its cell once per finger.
 proc transistor {name} {
-    global device model transistor_cell geometry
+    global device model transistor_cell geometry chained top_half
     lassign $device($name) kind width length fingers
-    set key "$kind $width $length $fingers"
-    if {[info exists transistor_cell($key)]} {
-        return $transistor_cell($key)
+    set copies [expr {$name in $chained ? $fingers : 1}]
+    set drawn [expr {$fingers / $copies}]
+    set half [expr {$name in $top_half}]
+    set key "$kind $width $length $drawn $half"
+    if {![info exists transistor_cell($key)]} {
+        set params [dict merge [sky130::$model($kind)_defaults] \
+                        [dict create w $width l $length nf $drawn guard 0 topc 0 botc 1]]
+        set cell [string map {. p} "orcgain_${kind}_w${width}_l${length}_f${drawn}"]
+        if {$half} {
+            dict set params viasrc -50
+            append cell _half
+        }
+        generate sky130::$model($kind) $params $cell
+        set transistor_cell($key) $cell
     }
-    set params [dict merge [sky130::$model($kind)_defaults] \
-                    [dict create w $width l $length nf $fingers guard 0 topc 0 botc 1]]
-    set cell [string map {. p} "orcgain_${kind}_w${width}_l${length}_f${fingers}"]
-    generate sky130::$model($kind) $params $cell
-    set diffusion [expr {[string index $kind 0] eq "n" ? "ndiff" : "pdiff"}]
-    lassign [layer_box $cell $diffusion] x1 y1 x2 y2
-    lassign [layer_box $cell polycont] px1 py1 px2 py2
-    set pitch [expr {($x2 - $x1 - 0.29) / $fingers}]
-    set geometry($cell) [dict create left $x1 bottom $y1 top $y2 \
-                             gate [expr {($py1 + $py2) / 2.0}] pitch $pitch width [expr {$x2 - $x1}]]
-    set transistor_cell($key) $cell
+    set cell $transistor_cell($key)
+    if {![info exists geometry($name)]} {
+        set diffusion [expr {[string index $kind 0] eq "n" ? "ndiff" : "pdiff"}]
+        lassign [layer_box $cell $diffusion] x1 y1 x2 y2
+        lassign [layer_box $cell polycont] px1 py1 px2 py2
+        set pitch [expr {($x2 - $x1 - 0.29) / $drawn}]
+        set chain [expr {($copies - 1) * $pitch}]
+        set geometry($name) [dict create left [expr {$x1 - $chain / 2.0}] bottom $y1 top $y2 \
+                                 gate [expr {($py1 + $py2) / 2.0}] pitch $pitch \
+                                 width [expr {$x2 - $x1 + $chain}] copies $copies]
+    }
     return $cell
+}
+
+# The gate pads of a chain are too close to stand apart, so poly and local
+# interconnect run through from the first pad to the last. Pad sizes are
+# the generator's for a 0.17 um contact.
+proc join_pads {first last gate_y} {
+    rect poly [expr {$first - 0.165}] [expr {$gate_y - 0.165}] [expr {$last + 0.165}] [expr {$gate_y + 0.165}]
+    rect locali [expr {$first - 0.165}] [expr {$gate_y - 0.085}] [expr {$last + 0.165}] [expr {$gate_y + 0.085}]
 }
 
 proc mim {name width length} {
@@ -301,8 +335,8 @@ proc switch_cell {name groups pins labels {extra 0}} {
         set placed {}
         foreach unit $units {
             lassign $unit instance dev stripes gate
-            set cell [transistor $dev]
-            set width [dict get $geometry($cell) width]
+            transistor $dev
+            set width [dict get $geometry($dev) width]
             lappend placed [list $instance $dev $stripes $gate [expr {$x + $width / 2.0}]]
             set x [expr {$x + $width + $unit_gap}]
         }
@@ -324,10 +358,23 @@ proc switch_cell {name groups pins labels {extra 0}} {
             lassign $unit instance dev stripes gate centre
             lassign $device($dev) kind width length fingers
             set cell [transistor $dev]
-            set shape $geometry($cell)
+            set shape $geometry($dev)
             set gap $contact_gap([string index $kind 0])
-            put_cell $instance $cell 0 $centre [expr {$gate_y - [dict get $shape gate]}]
             set pitch [dict get $shape pitch]
+            set copies [dict get $shape copies]
+            set cell_y [expr {$gate_y - [dict get $shape gate]}]
+            if {$copies == 1} {
+                put_cell $instance $cell 0 $centre $cell_y
+            } else {
+                set start [expr {$centre - ($copies - 1) * $pitch / 2.0}]
+                # every other cell turned, so that each cell's source
+                # stripe is an odd stripe of the chain
+                for {set k 0} {$k < $copies} {incr k} {
+                    put_cell ${instance}_[expr {$k + 1}] $cell [expr {$k % 2 ? "h" : "0"}] \
+                        [expr {$start + $k * $pitch}] $cell_y
+                }
+                join_pads $start [expr {$start + ($copies - 1) * $pitch}] $gate_y
+            }
             set first [expr {$centre + [dict get $shape left] + 0.145}]
             set top [expr {$gate_y + $gap + $width}]
             set inside [expr {$top - min(0.3, $width / 2.0)}]
@@ -482,14 +529,6 @@ proc alternate {first second count} {
     return $stripes
 }
 
-proc units {prefix dev stripes gate count} {
-    set found {}
-    for {set k 1} {$k <= $count} {incr k} {
-        lappend found [list ${prefix}_$k $dev $stripes $gate]
-    }
-    return $found
-}
-
 proc draw_swtg {} {
     switch_cell orcgain_swtg [list \
         [list p vss [list [list xmn TGN {a b} on]]] \
@@ -499,14 +538,18 @@ proc draw_swtg {} {
 
 # Two gates in series, the a side on the left and the b side on the right,
 # with the middle tie between them, so that no a stripe faces a b stripe.
+# Every finger shares its stripes and a and b take the inner ones, which
+# keeps their junctions, and so the summing node's load, as small as the
+# sizes allow.
 proc draw_swreset {} {
     global device
     set fingers [lindex $device(RSP) 3]
+    set nfingers [lindex $device(RSN) 3]
     switch_cell orcgain_swreset [list \
-        [list n vdd [list [list xmp1 RSP [alternate mid a $fingers] onb]]] \
-        [list p vss [concat [units xmn1 RSN {a mid} on 6] \
-                         [list [list xmn3 RST {mid vcmo} onb]] \
-                         [units xmn2 RSN {mid b} on 6]]] \
+        [list n vdd [list [list xmp1 RSPA [alternate mid a $fingers] onb]]] \
+        [list p vss [list [list xmn1 RSNA [alternate mid a $nfingers] on] \
+                         [list xmn3 RST {mid vcmo} onb] \
+                         [list xmn2 RSN [alternate mid b $nfingers] on]]] \
         [list n vdd [list [list xmp2 RSP [alternate mid b $fingers] onb]]] ] \
         {{on all} {onb all}} {vdd vss a b on onb vcmo mid}
 }
@@ -579,8 +622,8 @@ array set access {
     orcgain_swtg,on         6.5
     orcgain_swtg,onb        8.5
     orcgain_swreset,a       20.0
-    orcgain_swreset,b       30.0
-    orcgain_swreset,vcmo    26.7
+    orcgain_swreset,b       25.6
+    orcgain_swreset,vcmo    22.2
     orcgain_swreset,on      33.0
     orcgain_swreset,onb     35.0
 }
@@ -796,6 +839,7 @@ set unit_pitch [expr {$unit_across + $unit_space}]
 set strip 3.0
 set strip_width [expr {$strip + 0.4 + 1.46}]
 set units {bottom2 bottom0 feedback bottom1 bottom2}
+
 set array_east [expr {$east_start - 3.0}]
 set unit_west [expr {$array_east - $strip_width - $cap_gap - [llength $units] * $unit_pitch + $unit_space}]
 set k 0
