@@ -621,7 +621,7 @@ array set access {
     orcgain_swtg,b          5.0
     orcgain_swtg,on         6.5
     orcgain_swtg,onb        8.5
-    orcgain_swreset,a       20.0
+    orcgain_swreset,a       3.0
     orcgain_swreset,b       25.6
     orcgain_swreset,vcmo    22.2
     orcgain_swreset,on      33.0
@@ -661,6 +661,27 @@ proc pin_at {instance net {which ""}} {
     return [list $ax [expr {$side * ($row_bottom + $y)}]]
 }
 
+# Where no riser may reach the vdd rail, over a bootstrap capacitor:
+# {x1 x2} for each switch placed.
+proc blocked_spans {} {
+    global placed cell_info
+    set spans {}
+    foreach instance [array names placed] {
+        lassign $placed($instance) cell x side mirror
+        if {![dict exists $cell_info($cell) blocked]} {
+            continue
+        }
+        lassign [dict get $cell_info($cell) blocked] low high
+        set width [dict get $cell_info($cell) width]
+        if {$mirror} {
+            lappend spans [list [expr {$x + $width - $high}] [expr {$x + $width - $low}]]
+        } else {
+            lappend spans [list [expr {$x + $low}] [expr {$x + $high}]]
+        }
+    }
+    return $spans
+}
+
 #----------------------------------------------------------------------------
 # Vertical metal3 and its check
 #----------------------------------------------------------------------------
@@ -688,23 +709,38 @@ proc riser {net x y1 y2} {
 # C2's bottom plate is the output in phase 2, so its track runs lowest,
 # between two vdd shields, and no bottom-plate track lies beside it. The
 # shields meet the vdd rail below, the upper one past the track's end.
-proc pack_channel {side base feedback} {
+# The output's own track runs next, between the upper shield and vcmo,
+# whose track spans it, because the units stand over it.
+proc pack_channel {side base feedback output} {
     global stops track_pitch track_width channel_y rail_vdd
     set spans {}
     foreach key [array names stops $side,*] {
         set net [lindex [split $key ,] 1]
         set xs $stops($key)
         set span [list $net [expr {[tcl::mathfunc::min {*}$xs] - 0.35}] [expr {[tcl::mathfunc::max {*}$xs] + 0.35}]]
-        if {$net eq $feedback} {
-            set kept $span
+        if {$net in [list $feedback $output vcmo]} {
+            set kept($net) $span
         } else {
             lappend spans $span
         }
     }
-    lassign $kept net x1 x2
+    require {[lindex $kept(vcmo) 1] <= [lindex $kept($output) 1] && [lindex $kept(vcmo) 2] >= [lindex $kept($output) 2]} \
+        "vcmo's track does not span $output's"
+    foreach net [list $output vcmo] slot {3 4} {
+        lassign $kept($net) net x1 x2
+        set channel_y($side,$net) [expr {$side * ($base + $track_pitch * $slot)}]
+        hwire metal2 [expr {max(0, $x1)}] $x2 $channel_y($side,$net) $track_width
+    }
+    lassign $kept($feedback) net x1 x2
     set channel_y($side,$net) [expr {$side * ($base + $track_pitch)}]
     hwire metal2 $x1 $x2 $channel_y($side,$net) $track_width
     set shield_end [expr {$x2 + 1.2}]
+    foreach span [blocked_spans] {
+        lassign $span low high
+        if {$shield_end > $low - 0.5 && $shield_end < $high + 0.5} {
+            set shield_end [expr {$high + 0.6}]
+        }
+    }
     foreach slot {0 2} {
         hwire metal2 [expr {$x1 - 1.2}] $shield_end [expr {$side * ($base + $track_pitch * $slot)}] $track_width
     }
@@ -727,11 +763,11 @@ proc pack_channel {side base feedback} {
         } else {
             lset ends $slot $x2
         }
-        set y [expr {$side * ($base + $track_pitch * ($slot + 3))}]
+        set y [expr {$side * ($base + $track_pitch * ($slot + 5))}]
         set channel_y($side,$net) $y
         hwire metal2 [expr {max(0, $x1)}] $x2 $y $track_width
     }
-    return [expr {[llength $ends] + 3}]
+    return [expr {[llength $ends] + 5}]
 }
 
 #----------------------------------------------------------------------------
@@ -769,11 +805,11 @@ set channel_base [expr {$row_bottom + $cell_height(total) + 0.8}]
 #----------------------------------------------------------------------------
 # Switch rows
 #----------------------------------------------------------------------------
-# Input switches and the rests of the disabled units on both sides, under
-# the units they serve; the bottom-plate shorts above the bus only, with
-# their n-side plates rising through the empty slots below. The C2 and
-# reset switches sit at the east end, the reset switches on the edge that
-# faces the core.
+# Input switches and the rests of the disabled units on both sides, west
+# of the units; the bottom-plate shorts above the bus only, with their
+# n-side plates rising through the empty slots below. The C2 and reset
+# switches sit at the east end under the units, the reset switches on the
+# edge that faces the core.
 #   p side    n side    cell             phases
 set row_plan {
     xinp2     xinn2     orcgain_swboot   {p1g2 p1g2b}
@@ -797,7 +833,6 @@ foreach {name twin cell phases} $row_plan {
     set x [expr {$right + $cell_gap}]
 }
 set x [expr {$x + 4.0}]
-set east_start $x
 foreach {instance cell mirror phases} {
     c2cm    orcgain_swtg     0  {p1e p1eb}
     c2out   orcgain_swboot   0  {p2 p2b}
@@ -840,7 +875,11 @@ set strip 3.0
 set strip_width [expr {$strip + 0.4 + 1.46}]
 set units {bottom2 bottom0 feedback bottom1 bottom2}
 
-set array_east [expr {$east_start - 3.0}]
+# The row ends 1.2 um short of the summing node's riser, which leaves the
+# reset switch 3 um inside its east end, so that the strap runs only about
+# 13 um from the last unit to the port.
+lassign [pin_at xresetp a] riser_x
+set array_east [expr {$riser_x - 1.2}]
 set unit_west [expr {$array_east - $strip_width - $cap_gap - [llength $units] * $unit_pitch + $unit_space}]
 set k 0
 foreach net $units {
@@ -887,7 +926,7 @@ foreach group {0 1 2} {
     stop -1 bottom${group}n xshort$group b bus
 }
 foreach {side sfx} {1 p -1 n} {
-    set channel_count($side) [pack_channel $side $channel_base feedback$sfx]
+    set channel_count($side) [pack_channel $side $channel_base feedback$sfx out$sfx]
 }
 set channel_top [expr {$channel_base + $track_pitch * (max($channel_count(1), $channel_count(-1)) - 1) + 0.2}]
 
