@@ -369,6 +369,46 @@ brought up, with its cause and the fix that the design now carries.
    runs lowest in its channel between two vdd shields. The row reads
    -0.053% at tt, -0.058% at ss_hot and -0.059% at ff_cold.
 
+5.13 Summing-node capacitance over its budget once drawn
+   The first drawn sampler loaded each summing node with 114.8 fF outside
+   C1 and C2 at tt and 120.9 fF at ss_hot (sampler testbench, extracted).
+   With the core's inputs and the estimated route to the core, the model
+   bench, whose capacitance run holds the extracted sampler and core, read
+   Cp at 0.218 pF at tt and 0.223 pF at ss_hot, against the 0.2 pF that the
+   settling plan allows. The capacitor rows stood over the input switches,
+   so the summing node's metal4 strap ran 112 um to the east edge, with
+   8.9 fF to the substrate. The reset switch's first gate put 31.5 fF
+   between the summing node and its middle node, mostly from the fingers'
+   stripes facing each other across each gate, and each of its six
+   single-finger NMOS units had a whole junction on the summing node. The
+   NMOS fingers of each gate now share one diffusion with the summing node
+   on the inner stripes, which halves that junction, and the summing node's
+   stripes in the first gate carry metal1 over the top half of each finger
+   only. This leaves about 6 ohm of local interconnect in series with the
+   NMOS and 3 ohm with the PMOS. The extraction holds capacitance only and
+   the switch testbench judges the schematic, so neither the benches of the
+   extracted sampler nor the switch's 457 ohm at ss_cold include them. The
+   rows now stand at the east edge over the C2 and reset switches, and the
+   strap runs 13 um. The summing node reads 89.5 fF at tt and 94.6 fF at
+   ss_hot, and the model bench reads Cp at 0.193 pF at tt and 0.196 pF at
+   ss_hot.
+
+5.14 Capacitor ratio 0.68% low with the units over the output's track
+   Once the rows stood over the C2 and reset switches, the bottom-plate
+   tracks ran on to the east end of the channel, and the output's track
+   from the C2 switch to the reset switch lay beside one of them for about
+   45 um. The feedback capacitance rose by 3.3 fF, and the ratio row read
+   -0.68% at tt (sampler testbench, extracted). The output's track now runs
+   between the upper shield of C2's track and the vcmo track, which spans
+   it, and the row reads -0.033% at tt, -0.037% at ss_hot and -0.037% at
+   ff_cold.
+
+5.15 Shield riser beside a bootstrap capacitor
+   With the rows moved, C2's track ended over the C2 switch, and the riser
+   that joins its vdd shields to the rail came 1.15 um from that switch's
+   bootstrap capacitor, inside the 1.34 um that capm.11 asks. The riser now
+   stands past any bootstrap capacitor below it.
+
 6. Noise estimate
 =================
 
