@@ -100,60 +100,79 @@ iprobec  0        ota_ctrl  dc 0 ac 0
 * value and a resistor that is 1e15 ohm in the transient and 1 mohm for the
 * AC runs. The summing nodes are tied to their outputs and the core's
 * cmfb_ctrl port to the output common mode, so that the loops stay closed
-* at DC.
+* at DC. A noiseless 1 Tohm across each inductor keeps the node between it
+* and the resistor defined in the transient, where that node floated and
+* stopped the first time step at ss_cold.
 vdcsp    dcsp1    outp   dc 0
 rdcsp    dcsp1    dcsp2  1e15
 ldcsp    dcsp2    sump   1e9
+rpdcsp   dcsp2    sump   1e12 noisy=0
 vdcsn    dcsn1    outn   dc 0
 rdcsn    dcsn1    dcsn2  1e15
 ldcsn    dcsn2    sumn   1e9
+rpdcsn   dcsn2    sumn   1e12 noisy=0
 bdccm    dccm0    0      v = (v(outp) + v(outn)) / 2
 vdccm    dccm0    dccm1  dc 0
 rdccm    dccm1    dccm2  1e15
 ldccm    dccm2    cmfb_ctrl 1e9
+rpdccm   dccm2    cmfb_ctrl 1e12 noisy=0
 
 * bottom plates shorted in phase 2, and the boosted gates of closed
 * bootstrapped switches
 vdcb0    dcb0a 0 dc 0
 rdcb0    dcb0a dcb0b 1e15
 ldcb0    dcb0b xsampler.bottomp0 1e9
+rpdcb0   dcb0b xsampler.bottomp0 1e12 noisy=0
 vdcb1    dcb1a 0 dc 0
 rdcb1    dcb1a dcb1b 1e15
 ldcb1    dcb1b xsampler.bottomp1 1e9
+rpdcb1   dcb1b xsampler.bottomp1 1e12 noisy=0
 vdcb2    dcb2a 0 dc 0
 rdcb2    dcb2a dcb2b 1e15
 ldcb2    dcb2b xsampler.bottomp2 1e9
+rpdcb2   dcb2b xsampler.bottomp2 1e12 noisy=0
 vdcg1    dcg1a 0 dc 0
 rdcg1    dcg1a dcg1b 1e15
 ldcg1    dcg1b xsampler.xinp0_boost 1e9
+rpdcg1   dcg1b xsampler.xinp0_boost 1e12 noisy=0
 vdcg2    dcg2a 0 dc 0
 rdcg2    dcg2a dcg2b 1e15
 ldcg2    dcg2b xsampler.xinn0_boost 1e9
+rpdcg2   dcg2b xsampler.xinn0_boost 1e12 noisy=0
 vdcg3    dcg3a 0 dc 0
 rdcg3    dcg3a dcg3b 1e15
 ldcg3    dcg3b xsampler.xinp1_boost 1e9
+rpdcg3   dcg3b xsampler.xinp1_boost 1e12 noisy=0
 vdcg4    dcg4a 0 dc 0
 rdcg4    dcg4a dcg4b 1e15
 ldcg4    dcg4b xsampler.xinn1_boost 1e9
+rpdcg4   dcg4b xsampler.xinn1_boost 1e12 noisy=0
 vdcg5    dcg5a 0 dc 0
 rdcg5    dcg5a dcg5b 1e15
 ldcg5    dcg5b xsampler.xinp2_boost 1e9
+rpdcg5   dcg5b xsampler.xinp2_boost 1e12 noisy=0
 vdcg6    dcg6a 0 dc 0
 rdcg6    dcg6a dcg6b 1e15
 ldcg6    dcg6b xsampler.xinn2_boost 1e9
+rpdcg6   dcg6b xsampler.xinn2_boost 1e12 noisy=0
 vdcg7    dcg7a 0 dc 0
 rdcg7    dcg7a dcg7b 1e15
 ldcg7    dcg7b xsampler.xshort0_boost 1e9
+rpdcg7   dcg7b xsampler.xshort0_boost 1e12 noisy=0
 vdcg8    dcg8a 0 dc 0
 rdcg8    dcg8a dcg8b 1e15
 ldcg8    dcg8b xsampler.xshort1_boost 1e9
+rpdcg8   dcg8b xsampler.xshort1_boost 1e12 noisy=0
 vdcg9    dcg9a 0 dc 0
 rdcg9    dcg9a dcg9b 1e15
 ldcg9    dcg9b xsampler.xshort2_boost 1e9
+rpdcg9   dcg9b xsampler.xshort2_boost 1e12 noisy=0
 vdcg10   dcg10a 0 dc 0
 rdcg10   dcg10a dcg10b 1e15
 ldcg10   dcg10b xsampler.xc2outp_boost 1e9
+rpdcg10  dcg10b xsampler.xc2outp_boost 1e12 noisy=0
 vdcg11   dcg11a 0 dc 0
 rdcg11   dcg11a dcg11b 1e15
 ldcg11   dcg11b xsampler.xc2outn_boost 1e9
+rpdcg11  dcg11b xsampler.xc2outn_boost 1e12 noisy=0
 

@@ -297,6 +297,16 @@ brought up, with its cause and the fix that the design now carries.
    the trapezoidal rule's, not the circuit's. That transient only settles the
    held state for the AC and noise runs, and it now uses Gear integration.
 
+4.11 Held-stage transient that stopped at its first time step
+   Once the sampler's rows stood at its east edge, the loop and noise
+   testbenches stopped at ss_cold with "timestep too small" at the first
+   time step, on the node between a DC-only element's 1e15 ohm resistor and
+   its 1 GH inductor. With both ends that stiff the node was left floating.
+   A noiseless 1 Tohm resistor across each inductor now holds that node to
+   its source in the transient, and adds less than 1e-6 of the summing
+   node's admittance at 100 kHz in the AC runs. The loop at ss_cold read
+   72.96 degrees with it and 73.15 degrees on the sampler before the move.
+
 5. Layout
 =========
 
