@@ -146,10 +146,11 @@ def crossings():
     out = banner("crossings.rst", "block testbenches at the crossing corners")
     out += ["=" * 24, "orcgain crossing corners", "=" * 24, ""]
     out += ["Typed out by benches/record.py from the folders that ``make crossings`` leaves",
-            "in build/crossings. The leaves are schematic netlists that xschem writes from",
-            "xschem/. Every testbench that places the core (startup, outcm, loop) simulates",
-            "it from its extracted layout, and ota_op places the OTA and CMFB leaves as",
-            "schematics.", ""]
+            "in build/crossings. Where a testbench places the core, the sampler or the",
+            "bias (startup, outcm, loop), they are simulated from their extracted layouts,",
+            "and the other leaves from the schematic netlists that xschem writes from",
+            "xschem/. ota_op places the OTA and CMFB leaves as schematics, and switch and",
+            "clkgen place the switch leaves.", ""]
 
     out += title("1. Run", "=")
     out += ["The sign-off corners join each process to its own passives and to one end of",
@@ -224,9 +225,9 @@ def fast_change():
     out = banner("fast_change.rst", "the amplifier through both changes of fast")
     out += ["=" * 23, "orcgain fast-change run", "=" * 23, ""]
     out += ["Typed out by benches/record.py from the folders that ``make fast-change``",
-            "leaves in build/fast_change. The core is simulated from its extracted layout",
-            "and the other blocks from their schematics, with the sequencer in",
-            "cosimulation.", ""]
+            "leaves in build/fast_change. The core, the sampler and the bias are simulated",
+            "from their extracted layouts and the clock generator from its schematic, with",
+            "the sequencer in cosimulation.", ""]
 
     out += title("1. Run", "=")
     out += ["The testbench benches/fast_change.sp runs the whole amplifier at gain 4, with",
