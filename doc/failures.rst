@@ -400,7 +400,7 @@ brought up, with its cause and the fix that the design now carries.
    45 um. The feedback capacitance rose by 3.3 fF, and the ratio row read
    -0.68% at tt (sampler testbench, extracted). The output's track now runs
    between the upper shield of C2's track and the vcmo track, which spans
-   it, and the row reads -0.033% at tt, -0.037% at ss_hot and -0.037% at
+   it, and the row reads -0.034% at tt, -0.037% at ss_hot and -0.038% at
    ff_cold.
 
 5.15 Shield riser beside a bootstrap capacitor
