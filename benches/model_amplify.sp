@@ -54,10 +54,12 @@ rinn     inn_src  inn 1k
 *----------------------------------------------------------------------------
 .model   pin_in   adc_bridge in_low={vdd/2} in_high={vdd/2}
 .model   pin_out  dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
+.model   pin_low  dac_bridge out_low={vdd} out_high=0 t_rise=1n t_fall=1n
 .model   sequencer d_cosim simulation="$ROOT/build/cosim/orcgain_sequencer_cosim.so"
 ainputs  [clk rst_n en gain0_pin gain1_pin fast_pin] [dclk drstn den dgain0 dgain1 dfast] pin_in
-aseq     [dfast dgain1 dgain0 den drstn dclk] [dready dfastq dgainq1 dgainq0 dhold drun] sequencer
-aoutputs [drun dhold dgainq0 dgainq1 dfastq dready] [run_q hold_q gain0_q gain1_q fast_q ready] pin_out
+aseq     [dfast dgain1 dgain0 den drstn dclk] [dready dfastqb dgainq1b dgainq0 dholdb drun] sequencer
+aoutputs [drun dgainq0 dready] [run_q gain0_q ready] pin_out
+ainverse [dholdb dgainq1b dfastqb] [hold_q gain1_q fast_q] pin_low
 rrun     run_q    run   100
 rhold    hold_q   hold  100
 rgq0     gain0_q  gain0 100

@@ -307,6 +307,19 @@ brought up, with its cause and the fix that the design now carries.
    node's admittance at 100 kHz in the AC runs. The loop at ss_cold read
    72.96 degrees with it and 73.15 degrees on the sampler before the move.
 
+4.12 Second wake run at gain 1 and quarter bias
+   The wake testbench runs its two enable phases as two transients of one
+   deck. vlnggen's cosimulation library keeps each output's last value from
+   one analysis to the next and raises an event only on a change, so in the
+   second run gain_q[1] and fast_q, which reset to the 1 they ended the
+   first run at, never reached their bridges and stayed low. The second run
+   (en 1 ns before a rising edge) amplified at gain 1 on quarter bias, with
+   the output common mode 100 mV low at tt, and at ss_cold its first sample
+   missed its settled value by 1.05 mV, so wake_us had no value. The
+   cosimulation wrapper now sends the outputs that reset to 1 inverted, so
+   every output is 0 in reset, and the testbenches turn them back with
+   inverted bridges. Both runs now settle at gain 4 within 0.02 mV.
+
 5. Layout
 =========
 
