@@ -19,7 +19,7 @@ N 1200 300 1560 300 {}
 N 1840 300 2100 300 {}
 C {lab_pin.sym} 1200 300 0 0 {name=l9 lab=mid}
 
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 700 500 1 1 {name=Mn1 L=0.15 W=36 nf=6 mult=1 ad=10.44 as=10.44 pd=75.48 ps=75.48 nrd=0.008056 nrs=0.008056 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=vss}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 700 500 1 1 {name=Mn1 L=0.15 W=36 nf=6 mult=1 ad=6.96 as=5.22 pd=50.32 ps=37.74 nrd=0.008056 nrs=0.008056 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=vss}
 T {six 6 um units; with Mp1 and the second
 gate in series, Ron 457 ohm at worst over
 0.76 to 0.84 V, ss_cold (switch bench)} 760 548 0 0 0.2 0.2 {}
@@ -43,7 +43,7 @@ N 560 300 560 480 {}
 N 840 120 840 300 {}
 N 840 300 840 480 {}
 
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1700 500 1 1 {name=Mn2 L=0.15 W=36 nf=6 mult=1 ad=10.44 as=10.44 pd=75.48 ps=75.48 nrd=0.008056 nrs=0.008056 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=vss}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1700 500 1 1 {name=Mn2 L=0.15 W=36 nf=6 mult=1 ad=5.22 as=6.96 pd=37.74 ps=50.32 nrd=0.008056 nrs=0.008056 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=vss}
 T {as Mn1} 1760 548 0 0 0.2 0.2 {}
 N 1700 520 1700 560 {}
 N 1700 560 1620 560 {}
