@@ -14,6 +14,7 @@ CONFIG     := signoff/orcgain.toml
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT     := build/layout/orcgain_core.gds
 PICTURE    := doc/orcgain_core_layout.png
+DRAWING    := layout/draw.tcl layout/rows.tcl
 
 .PHONY: all schematics netlists core cosim layout picture test signoff typical crossings fast-change gain-mismatch model-records curves datasheet flow clean
 comma      := ,
@@ -64,7 +65,7 @@ $(CORE): build/xschem/orcgain_ota.spice build/xschem/orcgain_cmfb.spice spice/or
 # failed script leaves no GDS.
 layout: $(LAYOUT)
 
-$(LAYOUT): layout/orcgain_core.tcl
+$(LAYOUT): layout/orcgain_core.tcl $(DRAWING)
 	@mkdir -p build/layout
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/orcgain_core.tcl \
@@ -99,7 +100,7 @@ $(SAMPLER): $(SWITCHES) spice/orcgain_sampler.spice
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $(SWITCHES) > $@
 	cat spice/orcgain_sampler.spice >> $@
 
-$(SAMPLER_GDS): layout/orcgain_sampler.tcl
+$(SAMPLER_GDS): layout/orcgain_sampler.tcl layout/draw.tcl
 	@mkdir -p build/layout
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/orcgain_sampler.tcl \
@@ -120,7 +121,7 @@ BIAS_PICTURE := doc/orcgain_bias_layout.png
 layout: $(BIAS_LAYOUT)
 picture: bias-picture
 
-$(BIAS_LAYOUT): layout/orcgain_bias.tcl
+$(BIAS_LAYOUT): layout/orcgain_bias.tcl $(DRAWING)
 	@mkdir -p build/layout
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/orcgain_bias.tcl \

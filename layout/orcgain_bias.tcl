@@ -2,6 +2,10 @@
 # orcgain_bias.tcl  drawn bias: beta multiplier, start-up and mirrors
 #============================================================================
 
+# Magic runs from the project's root (make layout).
+source layout/draw.tcl
+source layout/rows.tcl
+
 #----------------------------------------------------------------------------
 # Device sizes
 #----------------------------------------------------------------------------
@@ -89,50 +93,8 @@ set pin_length    1.0     ;# port pins above the top ring
 set pin_rise      1.0
 
 #----------------------------------------------------------------------------
-# Painting helpers
+# Port labels
 #----------------------------------------------------------------------------
-proc on_grid {value} {
-    global grid
-    return [format %.3f [expr {round($value / $grid) * $grid}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    set left [on_grid [expr {min($x1, $x2)}]]
-    set right [on_grid [expr {max($x1, $x2)}]]
-    set bottom [on_grid [expr {min($y1, $y2)}]]
-    set top [on_grid [expr {max($y1, $y2)}]]
-    box ${left}um ${bottom}um ${right}um ${top}um
-    paint $layer
-}
-
-proc square {layer x y side} {
-    set half [expr {$side / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-# via1 pads reach 0.085 past the cut in y, where the stubs and tracks run
-proc via1 {x y} {
-    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    square metal2 $x $y 0.32
-    square via1 $x $y 0.26
-}
-
-proc via2 {x y} {
-    square metal2 $x $y 0.38
-    square metal3 $x $y 0.38
-    square via2 $x $y 0.28
-}
-
-proc hwire {layer x1 x2 y width} {
-    set half [expr {$width / 2.0}]
-    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
-}
-
-proc vwire {layer x y1 y2 width} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
-}
-
 # A port is labelled over its whole pin shape, so that the abstract's pin is
 # the shape and not a point.
 proc pin {name layer x1 y1 x2 y2} {
@@ -165,80 +127,9 @@ proc generated {kind width length fingers} {
     return $generated_cell($key)
 }
 
-proc generate {generator params name} {
-    box 0 0 0 0
-    magic::gencell $generator scratch {*}$params
-    cellname rename [instance list celldef scratch] $name
-    select cell scratch
-    delete
-    return $name
-}
-
-proc put_cell {instance cell orientation x y} {
-    getcell $cell $orientation child 0 0 parent [on_grid $x]um [on_grid $y]um
-    identify $instance
-}
-
-proc gate_pitch {length} {
-    global pitch_add
-    return [expr {$length + $pitch_add}]
-}
-
-proc unit_width {name fingers} {
-    global device diff_end
-    lassign $device($name) kind width length
-    return [expr {$fingers * [gate_pitch $length] + 2 * $diff_end}]
-}
-
-proc family {name} {
-    global device
-    return [string index [lindex $device($name) 0] 0]
-}
-
 #----------------------------------------------------------------------------
-# Rows and channels
+# Channels
 #----------------------------------------------------------------------------
-# Devices sit in rows whose gate contacts face one channel and whose source
-# and drain stripes face the next. In a channel, metal1 stubs run from the
-# stripes and gate bars to metal2 tracks, one track per net, and metal3 trunks
-# outside the guard rings join a net's tracks.
-#
-# A row lists its units as {instance device stripe-nets gate-nets}. An "up"
-# row has its gate contacts at the bottom and its stripes towards the channel
-# above; a "down" row is flipped. A channel holds the tracks of the row below
-# (part lo) under those of the row above (part hi), so that stubs from the two
-# sides never pass each other.
-proc row_define {name orientation sd gates units} {
-    global row
-    set row($name,orientation) $orientation
-    set row($name,sd) $sd
-    set row($name,gates) $gates
-    set row($name,units) $units
-}
-
-proc row_height {name} {
-    global row device contact_gap
-    set tallest 0
-    foreach unit $row($name,units) {
-        lassign $unit instance dev
-        set tallest [expr {max($tallest, [lindex $device($dev) 1])}]
-        set kind [family $dev]
-    }
-    return [list $tallest $contact_gap($kind)]
-}
-
-# Returns the top of the row, given the top of the channel below.
-proc row_stack {name y} {
-    global row row_clear poly_end
-    lassign [row_height $name] tallest gap
-    if {$row($name,orientation) eq "up"} {
-        set row($name,gate_y) [expr {$y + $row_clear + 0.2}]
-        return [expr {$row($name,gate_y) + $gap + $tallest + $poly_end + $row_clear}]
-    }
-    set row($name,gate_y) [expr {$y + $row_clear + $poly_end + $tallest + $gap}]
-    return [expr {$row($name,gate_y) + 0.2 + $row_clear}]
-}
-
 # Returns the top of the channel. Between its two parts a boundary channel
 # gets the side of the guard ring below, the well edge and the side of the
 # ring above; another channel may get a tap strip (p or n), which keeps every
@@ -283,31 +174,6 @@ proc channel_stack {name lower upper y {between {}}} {
         set y [expr {$y + $track_pitch}]
     }
     return $y
-}
-
-proc track_y {place net} {
-    global track
-    lassign $place name part
-    if {![info exists track($name,$part,$net)]} {
-        error "channel $name ($part) has no track for $net"
-    }
-    return $track($name,$part,$net)
-}
-
-proc reach {place net x} {
-    global reached merged arrivals
-    lassign $place name part
-    if {[info exists merged($name,$net)]} {
-        lappend arrivals($name,$net,$part) $x
-        set part lo
-    }
-    lappend reached($name,$part,$net) $x
-}
-
-proc stub {x from to} {
-    global stub_width
-    vwire metal1 $x $from $to $stub_width
-    via1 $x $to
 }
 
 # Places a row's units side by side, centred on x = 0, and draws the stubs
@@ -372,86 +238,6 @@ proc row_draw {name} {
     }
     set row($name,half) [expr {$total / 2.0}]
     return $row($name,half)
-}
-
-# Stripe nets of a row of shared diffusion: the source between drains.
-proc shared_stripes {source drains} {
-    set stripes [list $source]
-    foreach drain $drains {
-        lappend stripes $drain $source
-    }
-    return $stripes
-}
-
-# A device of its own diffusion: stripes alternate first and second.
-proc simple {instance name first second gate} {
-    set count [fingers $name]
-    set stripes {}
-    for {set k 0} {$k <= $count} {incr k} {
-        lappend stripes [expr {$k % 2 ? $second : $first}]
-    }
-    return [list $instance $name $stripes [repeat $gate $count]]
-}
-
-proc repeat {net count} {
-    return [lrepeat $count $net]
-}
-
-proc fingers {name} {
-    global device
-    return [lindex $device($name) 3]
-}
-
-proc require {condition message} {
-    if {![uplevel 1 [list expr $condition]]} {
-        error $message
-    }
-}
-
-#----------------------------------------------------------------------------
-# Guard rings and well
-#----------------------------------------------------------------------------
-# Taps and local interconnect run all round; contacts to metal1 and metal1
-# only on the left and right sides, so that stubs cross the top and bottom.
-proc ring {kind x1 y1 x2 y2} {
-    global ring_width
-    set tap [expr {$kind eq "p" ? "psd" : "nsd"}]
-    set contact [expr {$kind eq "p" ? "psc" : "nsc"}]
-    set half [expr {$ring_width / 2.0}]
-    foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + $ring_width}] \
-                           $x1 [expr {$y2 - $ring_width}] $x2 $y2 \
-                           $x1 $y1 [expr {$x1 + $ring_width}] $y2 \
-                           [expr {$x2 - $ring_width}] $y1 $x2 $y2] {
-        rect $tap $a $b $c $d
-    }
-    set left [expr {$x1 + $half}]
-    set right [expr {$x2 - $half}]
-    set bottom [expr {$y1 + $half}]
-    set top [expr {$y2 - $half}]
-    foreach {layer width} [list $contact 0.17 locali 0.33] {
-        set extra [expr {$width / 2.0}]
-        hwire $layer [expr {$left - $extra}] [expr {$right + $extra}] $bottom $width
-        hwire $layer [expr {$left - $extra}] [expr {$right + $extra}] $top $width
-        vwire $layer $left [expr {$bottom - $extra}] [expr {$top + $extra}] $width
-        vwire $layer $right [expr {$bottom - $extra}] [expr {$top + $extra}] $width
-    }
-    foreach x [list $left $right] {
-        vwire mcon $x [expr {$bottom + 0.3}] [expr {$top - 0.3}] 0.17
-        vwire metal1 $x [expr {$bottom + 0.2}] [expr {$top - 0.2}] 0.4
-    }
-}
-
-# A tap strip across a ring, joined to its sides in local interconnect.
-proc strip {kind x1 x2 y} {
-    global ring_width
-    set tap [expr {$kind eq "p" ? "psd" : "nsd"}]
-    set contact [expr {$kind eq "p" ? "psc" : "nsc"}]
-    set middle [expr {$y + $ring_width / 2.0}]
-    rect $tap $x1 $y $x2 [expr {$y + $ring_width}]
-    set left [expr {$x1 + $ring_width / 2.0}]
-    set right [expr {$x2 - $ring_width / 2.0}]
-    hwire $contact $left $right $middle 0.17
-    hwire locali $left $right $middle 0.33
 }
 
 #----------------------------------------------------------------------------
