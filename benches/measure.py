@@ -699,21 +699,74 @@ def sampler_capacitances(folder):
     return sides
 
 
+SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+
+
+def spice_number(word):
+    """A SPICE value such as 1.5e-17, 13.7f or 2meg, units after the scale ignored."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*", word.lower())
+    if not match:
+        raise MeasureError(f"'{word}' is not a SPICE value")
+    return float(match[1]) * SPICE_SCALE.get(match[2], 1.0)
+
+
+def wiring_coupling(path, cell="orcgain_sampler", pairs=(("p", "sump", "outp"), ("n", "sumn", "outn"))):
+    """{side: F}: the capacitors that the extraction puts straight between a summing node and its output."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"no netlist {path}")
+    lines = []
+    with open(path) as stream:
+        for line in stream:
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:].strip()
+            else:
+                lines.append(line.strip())
+    inside = found = False
+    coupling = {side: 0.0 for side, _, _ in pairs}
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+            found = found or inside
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0][0].lower() == "c":
+            if len(words) < 4:
+                raise MeasureError(f"{path}: unread capacitor '{line}'")
+            for side, summing, output in pairs:
+                if {words[1].lower(), words[2].lower()} == {summing, output}:
+                    coupling[side] += spice_number(words[3])
+    if not found:
+        raise MeasureError(f"{path} defines no {cell}")
+    return coupling
+
+
 def sampler(folder):
-    """ratio_error_pct: the signed worse side of C1 / (4 C_feedback) - 1, with each side's capacitances."""
+    """ratio_error_pct: the signed worse side of C1 / (4 C_feedback) - 1, with each side's capacitances.
+
+    open_coupling is what the output reaches of the summing node with every
+    switch open, most of it through C2's open switch and floating plate.
+    wiring_coupling is what the extracted netlist in the folder (cells.spice)
+    puts straight between them.
+    """
     sides = sampler_capacitances(folder)
+    wiring = wiring_coupling(os.path.join(folder, "cells.spice"))
     figures = {}
     errors = []
     for side, values in sides.items():
         figures[f"c1_{side}_pf"] = values["c1"] * 1e12
         figures[f"feedback_{side}_pf"] = values["feedback"] * 1e12
         figures[f"other_{side}_ff"] = values["other"] * 1e15
-        figures[f"coupling_{side}_ff"] = values["coupling"] * 1e15
+        figures[f"open_coupling_{side}_ff"] = values["coupling"] * 1e15
+        figures[f"wiring_coupling_{side}_ff"] = wiring[side] * 1e15
         errors.append((values["c1"] / (4 * values["feedback"]) - 1) * 100)
         figures[f"ratio_error_{side}_pct"] = errors[-1]
     figures["ratio_error_pct"] = larger_magnitude(errors)
     figures["total_match_ff"] = (sides["p"]["total"] - sides["n"]["total"]) * 1e15
-    figures["coupling_match_ff"] = (sides["p"]["coupling"] - sides["n"]["coupling"]) * 1e15
+    figures["open_coupling_match_ff"] = (sides["p"]["coupling"] - sides["n"]["coupling"]) * 1e15
+    figures["wiring_coupling_match_ff"] = (wiring["p"] - wiring["n"]) * 1e15
     return figures
 
 

@@ -723,20 +723,73 @@ def write_caps(folder, sides, runs=("c1", "feedback", "total", "coupling")):
         write_ac(folder, f"sampler_caps_{name}.txt", data)
 
 
+NETLIST = """* extracted
+.subckt orcgain_sampler vdd vss inp inn sump sumn outp outn
+Cw1 outp sump 1.5e-17
+Cw2 sump outp 0.5f
+Cw3 sumn outn
++ 3e-17
+Cw4 sump vss 20f
+Cw5 sumn outp 1f
+.ends orcgain_sampler
+.subckt other sump outp
+C9 sump outp 1p
+.ends other
+"""
+
+
+def write_netlist(folder, text=NETLIST):
+    with open(os.path.join(folder, "cells.spice"), "w") as stream:
+        stream.write(text)
+
+
 class Sampler(unittest.TestCase):
 
-    def test_capacitances_of_both_sides(self):
+    def setUp(self):
+        self.netlist = tempfile.mkdtemp()
+        write_netlist(self.netlist)
+
+    def measured(self, sides):
         folder = tempfile.mkdtemp()
-        write_caps(folder, {"p": (2.0e-12, 0.5e-12, 0.05e-12, 0.3e-15),
-                            "n": (2.1e-12, 0.52e-12, 0.06e-12, 0.1e-15)})
-        figures = measure.sampler(folder)
+        write_caps(folder, sides)
+        write_netlist(folder)
+        return measure.sampler(folder)
+
+    def test_wiring_coupling_of_each_side_in_the_cell_only(self):
+        coupling = measure.wiring_coupling(os.path.join(self.netlist, "cells.spice"))
+        self.assertAlmostEqual(coupling["p"], 0.515e-15, delta=1e-21)
+        self.assertAlmostEqual(coupling["n"], 0.03e-15, delta=1e-21)
+
+    def test_spice_values(self):
+        self.assertAlmostEqual(measure.spice_number("13.7f"), 13.7e-15, delta=1e-20)
+        self.assertAlmostEqual(measure.spice_number("2meg"), 2e6)
+        self.assertAlmostEqual(measure.spice_number("1.5e-17"), 1.5e-17, delta=1e-25)
+        with self.assertRaises(measure.MeasureError):
+            measure.spice_number("f13")
+
+    def test_netlist_without_the_cell_or_garbled_fails(self):
+        folder = tempfile.mkdtemp()
+        write_netlist(folder, ".subckt other a b\nC1 a b 1f\n.ends other\n")
+        with self.assertRaises(measure.MeasureError):
+            measure.wiring_coupling(os.path.join(folder, "cells.spice"))
+        write_netlist(folder, ".subckt orcgain_sampler sump outp\nC1 sump outp\n.ends\n")
+        with self.assertRaises(measure.MeasureError):
+            measure.wiring_coupling(os.path.join(folder, "cells.spice"))
+        with self.assertRaises(measure.MeasureError):
+            measure.wiring_coupling(os.path.join(folder, "absent.spice"))
+
+    def test_capacitances_of_both_sides(self):
+        figures = self.measured({"p": (2.0e-12, 0.5e-12, 0.05e-12, 0.3e-15),
+                                 "n": (2.1e-12, 0.52e-12, 0.06e-12, 0.1e-15)})
         self.assertAlmostEqual(figures["c1_p_pf"], 2.0, delta=1e-6)
         self.assertAlmostEqual(figures["c1_n_pf"], 2.1, delta=1e-6)
         self.assertAlmostEqual(figures["feedback_n_pf"], 0.52, delta=1e-6)
         self.assertAlmostEqual(figures["other_p_ff"], 50, delta=1e-3)
         self.assertAlmostEqual(figures["other_n_ff"], 60, delta=1e-3)
-        self.assertAlmostEqual(figures["coupling_p_ff"], 0.3, delta=1e-6)
-        self.assertAlmostEqual(figures["coupling_match_ff"], 0.2, delta=1e-6)
+        self.assertAlmostEqual(figures["open_coupling_p_ff"], 0.3, delta=1e-6)
+        self.assertAlmostEqual(figures["open_coupling_match_ff"], 0.2, delta=1e-6)
+        self.assertAlmostEqual(figures["wiring_coupling_p_ff"], 0.515, delta=1e-6)
+        self.assertAlmostEqual(figures["wiring_coupling_match_ff"], 0.485, delta=1e-6)
         self.assertAlmostEqual(figures["total_match_ff"], -130, delta=1e-3)
 
     def test_ratio_error_keeps_the_sign_of_the_worse_side_either_way(self):
@@ -746,32 +799,38 @@ class Sampler(unittest.TestCase):
         for sides in ({"p": good, "n": bad}, {"p": bad, "n": good}):
             folder = tempfile.mkdtemp()
             write_caps(folder, sides)
+            write_netlist(folder)
             figures = measure.sampler(folder)
             self.assertAlmostEqual(figures["ratio_error_pct"], expected, delta=1e-6)
         folder = tempfile.mkdtemp()
         write_caps(folder, {"p": (2.0e-12, 0.4995e-12, 0.05e-12, 0.0), "n": bad})
+        write_netlist(folder)
         self.assertAlmostEqual(measure.sampler(folder)["ratio_error_pct"], expected, delta=1e-6)
 
     def test_half_the_feedback_capacitance_doubles_the_ratio(self):
         folder = tempfile.mkdtemp()
         write_caps(folder, {"p": (2.0e-12, 0.25e-12, 0.05e-12, 0.0), "n": (2.0e-12, 0.5e-12, 0.05e-12, 0.0)})
+        write_netlist(folder)
         self.assertAlmostEqual(measure.sampler(folder)["ratio_error_pct"], 100, delta=1e-6)
 
     def test_a_summing_node_drawing_the_wrong_way_fails(self):
         folder = tempfile.mkdtemp()
         write_caps(folder, {"p": (2.0e-12, 0.5e-12, -2.6e-12, 0.0), "n": (2.0e-12, 0.5e-12, 0.05e-12, 0.0)})
+        write_netlist(folder)
         with self.assertRaises(measure.MeasureError):
             measure.sampler(folder)
 
     def test_missing_run_fails(self):
         folder = tempfile.mkdtemp()
         write_caps(folder, {side: (2.0e-12, 0.5e-12, 0.05e-12, 0.0) for side in "pn"}, runs=("c1", "feedback", "total"))
+        write_netlist(folder)
         with self.assertRaises(measure.MeasureError):
             measure.sampler(folder)
 
     def test_missing_side_fails(self):
         folder = tempfile.mkdtemp()
         write_caps(folder, {side: (2.0e-12, 0.5e-12, 0.05e-12, 0.0) for side in "pn"})
+        write_netlist(folder)
         data = measure.read_ac(os.path.join(folder, "sampler_caps_feedback.txt"))
         del data["i(vsumn)"]
         write_ac(folder, "sampler_caps_feedback.txt", data)
