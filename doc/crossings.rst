@@ -7,10 +7,11 @@ orcgain crossing corners
 ========================
 
 Typed out by benches/record.py from the folders that ``make crossings`` leaves
-in build/crossings. The leaves are schematic netlists that xschem writes from
-xschem/. Every testbench that places the core (startup, outcm, loop) simulates
-it from its extracted layout, and ota_op places the OTA and CMFB leaves as
-schematics.
+in build/crossings. Where a testbench places the core, the sampler or the
+bias (startup, outcm, loop), they are simulated from their extracted layouts,
+and the other leaves from the schematic netlists that xschem writes from
+xschem/. ota_op places the OTA and CMFB leaves as schematics, and switch and
+clkgen place the switch leaves.
 
 1. Run
 ======
@@ -58,7 +59,7 @@ The rows of ``startup`` at each crossing are given below.
 =======  ============  ===========  ===========  =============  ==============
 Row      Limit         ff_hot_1v62  ff_hot_1v98  ss_cold_rclow  ff_cold_rchigh
 =======  ============  ===========  ===========  =============  ==============
-startup  at most 1 us  0.1264       0.1067       0.1125         0.08081
+startup  at most 1 us  0.1643       0.1343       0.1714         0.09753
 =======  ============  ===========  ===========  =============  ==============
 
 2.2 Clock generator (``clkgen``)
@@ -70,7 +71,7 @@ The rows of ``clkgen`` at each crossing are given below.
 Row               Limit          ff_hot_1v62  ff_hot_1v98  ss_cold_rclow  ff_cold_rchigh
 ================  =============  ===========  ===========  =============  ==============
 clock_nonoverlap  at least 1 ns  2.836        1.928        3.701          1.686
-clock_early       at least 1 ns  2.65         1.855        3.224          1.505
+clock_early       at least 1 ns  2.419        1.635        3.006          1.324
 clock_lag         at most 10 ns  6.614        4.643        8.487          4.067
 ================  =============  ===========  ===========  =============  ==============
 
@@ -82,12 +83,12 @@ The rows of ``switch`` at each crossing are given below.
 ==============  =================  ===========  ===========  =============  ==============
 Row             Limit              ff_hot_1v62  ff_hot_1v98  ss_cold_rclow  ff_cold_rchigh
 ==============  =================  ===========  ===========  =============  ==============
-switch_reset    at most 500 ohm    96.2         52.4         357.6          39.58
-switch_input    at most 5000 ohm   1142         990.6        1086           729.9
-switch_short    at most 2000 ohm   1142         990.6        1086           729.9
-switch_c2out    at most 2000 ohm   1142         990.6        1086           729.9
+switch_reset    at most 500 ohm    119.4        63.62        457.2          49.08
+switch_input    at most 5000 ohm   1141         994.5        1086           731.7
+switch_short    at most 2000 ohm   1141         994.5        1086           731.7
+switch_c2out    at most 2000 ohm   1141         994.5        1086           731.7
 switch_vcmo     at most 10000 ohm  1356         512.3        6510           364.5
-switch_leakage  at most 1 nA       0.05722      0.005821     0.00138        0.001396
+switch_leakage  at most 1 nA       0.08471      0.004807     0.00138        0.001396
 ==============  =================  ===========  ===========  =============  ==============
 
 2.4 OTA and CMFB (``ota_op``)
@@ -110,7 +111,7 @@ The rows of ``outcm`` at each crossing are given below.
 =========  =============  =============  =============  =============  ==============
 Row        Limit          ff_hot_1v62    ff_hot_1v98    ss_cold_rclow  ff_cold_rchigh
 =========  =============  =============  =============  =============  ==============
-output_cm  at most 20 mV  3.128 / 3.256  3.544 / 3.605  4.494 / 4.682  1.232 / 1.716
+output_cm  at most 20 mV  4.323 / 5.587  5.512 / 7.298  6.994 / 10.13  2.473 / 3.343
 =========  =============  =============  =============  =============  ==============
 
 The two figures are at 0.7 and 1.1 V input common mode.
@@ -123,8 +124,8 @@ The rows of ``loop`` at each crossing are given below.
 ==============  ===============  ===========  ===========  =============  ==============
 Row             Limit            ff_hot_1v62  ff_hot_1v98  ss_cold_rclow  ff_cold_rchigh
 ==============  ===============  ===========  ===========  =============  ==============
-stability_diff  at least 60 deg  85.28        86.53        68.98          86.36
-stability_cm    at least 45 deg  86.48        85.61        85.82          85.03
+stability_diff  at least 60 deg  84.56        84.14        71.4           84.07
+stability_cm    at least 45 deg  87.57        86.23        84.58          85.18
 ==============  ===============  ===========  ===========  =============  ==============
 
 3. Misses

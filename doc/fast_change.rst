@@ -7,9 +7,9 @@ orcgain fast-change run
 =======================
 
 Typed out by benches/record.py from the folders that ``make fast-change``
-leaves in build/fast_change. The core is simulated from its extracted layout
-and the other blocks from their schematics, with the sequencer in
-cosimulation.
+leaves in build/fast_change. The core, the sampler and the bias are simulated
+from their extracted layouts and the clock generator from its schematic, with
+the sequencer in cosimulation.
 
 1. Run
 ======
@@ -36,12 +36,12 @@ in that mode). The error of the first sample is given beside it.
 =======  ============  ================  ================  =====================  ================
 Corner   Change        ready falls (us)  ready rises (us)  First valid (n at us)  First error (mV)
 =======  ============  ================  ================  =====================  ================
-tt       fast falling  5.503             9.503             1 at 11.5              0.004383
-tt       fast rising   5.503             7.503             1 at 8                 0.01269
-ss_hot   fast falling  5.503             9.503             1 at 11.5              0.004134
-ss_hot   fast rising   5.503             7.503             1 at 8                 0.01609
-ff_cold  fast falling  5.503             9.503             1 at 11.5              0.01027
-ff_cold  fast rising   5.503             7.503             1 at 8                 0.03028
+tt       fast falling  5.503             9.503             1 at 11.5              0.01439
+tt       fast rising   5.503             7.503             1 at 8                 0.01984
+ss_hot   fast falling  5.503             9.503             1 at 11.5              0.002193
+ss_hot   fast rising   5.503             7.503             1 at 8                 0.004128
+ff_cold  fast falling  5.503             9.503             1 at 11.5              0.02479
+ff_cold  fast rising   5.503             7.503             1 at 8                 0.02925
 =======  ============  ================  ================  =====================  ================
 
 3. Output common mode after the rerun hold
@@ -50,15 +50,15 @@ ff_cold  fast rising   5.503             7.503             1 at 8               
 The table below gives (outp + outn)/2 - V_CMO at each phase-2 end after ready
 rises again, in mV, against the 20 mV of the specification.
 
-=======  ============  =====  =========  =======  ======  ======  ======
-Corner   Change        1      2          3        4       5       6
-=======  ============  =====  =========  =======  ======  ======  ======
-tt       fast falling  2.15   0.007084   -0.8272  -1.869  -2.041  -2.606
-tt       fast rising   8.017  4.703      3.197    1.686   1.306   0.488
-ss_hot   fast falling  1.924  -0.005665  -0.7121  -1.647  -1.738  -2.297
-ss_hot   fast rising   6.481  3.927      2.971    1.726   1.599   0.8666
-ff_cold  fast falling  3.267  0.6675     -0.5274  -1.648  -1.974  -2.552
-ff_cold  fast rising   10.33  6.101      4.014    2.168   1.561   0.5755
-=======  ============  =====  =========  =======  ======  ======  ======
+=======  ============  =======  =======  =======  ======  =======  ======
+Corner   Change        1        2        3        4       5        6
+=======  ============  =======  =======  =======  ======  =======  ======
+tt       fast falling  1.287    -0.8383  -0.1405  -1.726  -0.7072  -2.083
+tt       fast rising   7.027    3.111    5.122    1.815   4.355    1.33
+ss_hot   fast falling  0.07592  -1.388   -0.5445  -1.778  -0.786   -1.93
+ss_hot   fast rising   6.383    2.997    5.069    2.126   4.558    1.775
+ff_cold  fast falling  3.692    0.5932   1.091    -1.066  0.05038  -1.717
+ff_cold  fast rising   9.251    4.3      6.307    2.306   5.153    1.474
+=======  ============  =======  =======  =======  ======  =======  ======
 
 Every phase-2 end lies within 20 mV of V_CMO.

@@ -4,22 +4,22 @@
 `timescale 1ns / 1ps
 
 // The defaults are the typical corner's parameters from a run of the model
-// bench (extracted core, make model-records). The bench writes each
-// corner's set as a macro of instance parameters.
+// bench (extracted core, sampler and bias, make model-records). The bench
+// writes each corner's set as a macro of instance parameters.
 module orcgain_model #(
-  parameter real CHORD_GAIN   = 2626.1,   // core, between the +-0.8 V outputs
-  parameter real CHORD_GAIN_Q = 1699.1,   // the same at quarter bias
-  parameter real C1_PF        = 0.49928,  // one C1 unit
-  parameter real C2_PF        = 0.49928,
-  parameter real CP_PF        = 0.15512,  // summing node, less C1 and C2
-  parameter real OFFSET_V     = 0.000152, // V_os, at the output
-  parameter real CM_ERROR_V   = 0.0020,   // output common mode less V_CMO
-  parameter real TAU_NS       = 11.40,    // full bias
-  parameter real SLEW_V_NS    = 0.04524,  // differential, full bias
-  parameter real TAU_Q_NS     = 36.59,    // quarter bias
-  parameter real SLEW_Q_V_NS  = 0.01204,  // differential, quarter bias
-  parameter real LAG_NS       = 8.47,     // dead time from the clk edge
-  parameter real LAG_Q_NS     = 18.00,    // the same at quarter bias
+  parameter real CHORD_GAIN   = 2624.6,   // core, between the +-0.8 V outputs
+  parameter real CHORD_GAIN_Q = 1697.7,   // the same at quarter bias
+  parameter real C1_PF        = 0.52184,  // one C1 unit
+  parameter real C2_PF        = 0.52201,  // whole feedback capacitance
+  parameter real CP_PF        = 0.19311,  // summing node, less C1 and C2
+  parameter real OFFSET_V     = 0.000864, // V_os, at the output
+  parameter real CM_ERROR_V   = 0.0038,   // output common mode less V_CMO
+  parameter real TAU_NS       = 12.49,    // full bias
+  parameter real SLEW_V_NS    = 0.04013,  // differential, full bias
+  parameter real TAU_Q_NS     = 39.96,    // quarter bias
+  parameter real SLEW_Q_V_NS  = 0.01087,  // differential, quarter bias
+  parameter real LAG_NS       = 9.40,     // dead time from the clk edge
+  parameter real LAG_Q_NS     = 19.07,    // the same at quarter bias
   parameter real SWING_V      = 1.653,    // V_od limit, full bias
   parameter real SWING_Q_V    = 1.652,    // the same at quarter bias
   parameter real STEP_NS      = 0.5       // output update interval
