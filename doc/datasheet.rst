@@ -31,9 +31,9 @@ switched capacitor amplifier, with V_RO = V_CMO, and the CMFB follows the
 section SC CMFB of ECE 614, Lecture 7 (switched-capacitor circuits), with a
 replica branch for its bias level.
 
-The amplifier contains the blocks below. The OTA and its CMFB form the core,
-which is drawn and simulated from its extracted layout. The other blocks are
-simulated from their schematics.
+The amplifier contains the blocks below. The core (the OTA and its CMFB), the
+sampler and the bias are drawn and simulated from their extracted layouts.
+The clock generator is simulated from its schematic.
 
 =================  ==========================================================
 Block              Contents
@@ -46,7 +46,8 @@ Bias               beta multiplier with res_high_po, start-up, power-down,
                    outputs at full and quarter current
 Clock generator    non-overlapping phases p1e, p1, p2 and CMFB phases c1, c2
 Sampler            C1 units and C2 of cap_mim_m3_1, bootstrapped input,
-                   short and C2 switches, reset and V_CMO transmission gates
+                   short and C2 switches, reset switch of two LVT gates in
+                   series, V_CMO transmission gates
 Sequencer          synthesisable SystemVerilog: synchronisers, hold count,
                    gain and speed registers, ready
 =================  ==========================================================
@@ -125,15 +126,15 @@ ready       output     the next phase 2 is valid
 ----------
 
 The clock generator's phases were measured by the clkgen testbench in the
-CI sign-off run (schematic). The table gives the least gap between phase 1
+CI sign-off run (schematic, under its switch loads). The table gives the least gap between phase 1
 and phase 2 and between c1 and c2, the lead of p1e over p1, and the largest
 lag of a phase edge behind its clk edge.
 
 =========================  =======  ====  =======  ======  =======
 Figure                     Limit    tt    ss_cold  ss_hot  ff_cold
 =========================  =======  ====  =======  ======  =======
-Non-overlap (ns)           1.0 min  2.48  3.70     3.58    1.69
-p1e ahead of p1 (ns)       1.0 min  2.30  3.22     3.45    1.50
+Non-overlap (ns)           1.0 min  2.48  3.70     3.59    1.69
+p1e ahead of p1 (ns)       1.0 min  2.07  3.01     3.16    1.32
 Phase lag behind clk (ns)  10 max   5.89  8.49     8.48    4.07
 =========================  =======  ====  =======  ======  =======
 
@@ -150,11 +151,11 @@ Event                                            Worst    Earliest
 First synchroniser flip-flop                     T        0
 Second flip-flop, run rises                      2 T      0.5 us
 Hold falls and ready rises after two more edges  4 T      1.5 us
-Output of the first phase 2 within 1 mV          2.37 us
+Output of the first phase 2 within 1 mV          2.38 us
 ===============================================  =======  ========
 
-The last line is the wake figure of the CI sign-off run, worst corner, with
-the core extracted. The wake-up takes the same four edges at quarter bias,
+The last line is the wake figure of the CI sign-off run, worst corner
+(ss_cold), with the core, the sampler and the bias extracted. The wake-up takes the same four edges at quarter bias,
 8 us at 500 kHz.
 
 4.3 Gain latency
@@ -202,9 +203,10 @@ ff_cold  ff       1.98      -40              low
 -------------
 
 The table gives the amplifier's figures from the sign-off run that .ci/run
-made of signoff/orcgain.toml on a clean clone (CI sign-off run). The core is
-simulated from its extracted layout and every other block from its
-schematic, with the sequencer in cosimulation where the testbench runs it.
+made of signoff/orcgain.toml on a clean clone (CI sign-off run). The core,
+the sampler and the bias are simulated from their extracted layouts and the
+clock generator from its schematic, with the sequencer in cosimulation where
+the testbench runs it.
 Gain error is read at the end of a normal phase 2 at full scale, and
 settling is the time from the clk edge that starts phase 2 to the last
 instant at which V_od is more than 1 mV from its final value.
@@ -212,64 +214,72 @@ instant at which V_od is more than 1 mV from its final value.
 =================================================  ======  ======  =======  ======  =======
 Figure                                             Limit   tt      ss_cold  ss_hot  ff_cold
 =================================================  ======  ======  =======  ======  =======
-Gain error at gain 4, 2 MS/s (%)                   +-1.0   -0.232  -0.287   -0.272  -0.224
-Gain error, worst of gains 1, 2 and 4, 2 MS/s (%)  1.0     0.238   0.287    0.275   0.226
-Gain error at gain 4, 500 kS/s (%)                 +-1.0   -0.342  -0.548   -0.327  -0.390
-Settling at 2 MS/s, gain 4, full scale (ns)        200     85.8    114.9    116.5   62.3
-Settling at 500 kS/s, gain 4, full scale (ns)      800     270     390      365     200
-Wake-up at 2 MS/s (us)                             3.0     2.33    2.36     2.37    2.31
-Output common mode from V_CMO, 2 MS/s (mV)         20      2.9     1.8      2.8     2.9
-Output common mode from V_CMO, 500 kS/s (mV)       20      2.3     2.5      2.1     1.8
-Differential phase margin (deg)                    60 min  83.6    72.0     84.6    85.7
-Common-mode phase margin (deg)                     45 min  85.4    85.0     86.8    85.1
-Bias start-up to 2% (us)                           1.0     0.069   0.123    0.119   0.067
-Supply current at 2 MS/s (mA)                      0.8     0.350
-Input-referred noise, estimate (uVrms), stretch    200     213     209      244     178
-Power-down current at 85 C (uA), stretch           1.0                              0.358
+Gain error at gain 4, 2 MS/s (%)                   +-1.0   -0.345  -0.356   -0.382  -0.324
+Gain error, worst of gains 1, 2 and 4, 2 MS/s (%)  1.0     0.345   0.387    0.382   0.324
+Gain error at gain 4, 500 kS/s (%)                 +-1.0   -0.452  -0.630   -0.433  -0.488
+Settling at 2 MS/s, gain 4, full scale (ns)        200     95.1    134.0    124.1   71.6
+Settling at 500 kS/s, gain 4, full scale (ns)      800     295     454      391     227
+Wake-up at 2 MS/s (us)                             3.0     2.34    2.38     2.38    2.32
+Output common mode from V_CMO, 2 MS/s (mV)         20      5.3     4.5      5.9     6.1
+Output common mode from V_CMO, 500 kS/s (mV)       20      1.3     1.5      1.2     0.8
+Differential phase margin (deg)                    60 min  80.1    73.0     84.9    75.4
+Common-mode phase margin (deg)                     45 min  86.0    84.5     87.3    85.4
+Bias start-up to 2% (us)                           1.0     0.109   0.181    0.163   0.088
+Supply current at 2 MS/s (mA)                      0.8     0.354
+Input-referred noise, estimate (uVrms), stretch    200     155     132      159     145
+Power-down current at 85 C (uA), stretch           1.0                              0.357
 =================================================  ======  ======  =======  ======  =======
 
 The output common mode is the largest error over the phase-2 ends after
 hold, at input common modes of 0.7 and 1.1 V. The phase margins are the worst
 of phase 1 and phase 2 at gains 1 and 4, from loop-gain probes with the
-switches held, and are estimates. The noise is estimated from .noise in both
-phases plus kT/C, because ngspice has no periodic noise analysis. It misses
-the stretch limit (section 9.4). The power-down current is taken from a
-transient at ff_cold and 85 C.
+switches held, and are estimates. The noise is an estimate from .noise of
+the held charge and of the output, which carries the kT/C of the sampling,
+because ngspice has no periodic noise analysis (section 9.4). The
+power-down current is taken from a transient at ff_cold and 85 C.
 
 5.3 Mismatch
 ------------
 
 The mismatch figures are the mean plus and minus three sigma of 30
-fixed-seed samples at tt, from the CI sign-off run with the extracted core.
+fixed-seed samples at tt, from the CI sign-off run with the core, the sampler
+and the bias extracted. These testbenches run at a time step of at most 1 ns.
 
 ===================================================  =====  ===========  ===========  =====  =====
 Figure                                               Limit  Mean - 3 sd  Mean + 3 sd  Mean   Sigma
 ===================================================  =====  ===========  ===========  =====  =====
-Input-referred offset at gain 4 (mV)                 +-3.0  -0.28        0.37         0.04   0.109
-Output common mode, signed, vicm 0.7 and 1.1 V (mV)  +-20   -11.6        17.8         3.1    4.90
-Gain error at gain 4 (%)                             +-1.0  -0.44        -0.08        -0.26  0.060
+Input-referred offset at gain 4 (mV)                 +-3.0  -0.79        0.94         0.07   0.288
+Output common mode, signed, vicm 0.7 and 1.1 V (mV)  +-20   -2.1         12.7         5.3    2.47
+Gain error at gain 4 (%)                             +-1.0  -0.68        -0.07        -0.37  0.102
 ===================================================  =====  ===========  ===========  =====  =====
 
 5.4 Blocks
 ----------
 
 The blocks are held to the project's own rows in the same CI sign-off run.
-The switches and the clock generator are schematic leaves, and the OTA
-testbench places the OTA and CMFB leaves as schematics because it reads
-device operating points by instance name.
+The switch testbench places the switch leaves as schematics, the clock
+generator is a schematic leaf, and the OTA testbench places the OTA and
+CMFB leaves as schematics because it reads device operating points by
+instance name. The reset switch is two LVT gates in series whose middle is
+tied to V_CMO while they are open, so that the summing node sees no
+capacitance to the output through it.
 
 ==============================================  ======  =====  =======  ======  =======
 Figure                                          Limit   tt     ss_cold  ss_hot  ff_cold
 ==============================================  ======  =====  =======  ======  =======
-Reset switch on-resistance (ohm)                500     75     358      177     40
-Input switch on-resistance, 0.3 to 1.5 V (ohm)  5000    1029   1064     1508    741
-Bottom-plate short on-resistance (ohm)          2000    1029   1064     1508    741
-C2-to-output switch on-resistance (ohm)         2000    1029   1064     1508    741
+Reset switch on-resistance (ohm)                500     94     457      224     49
+Input switch on-resistance, 0.3 to 1.5 V (ohm)  5000    1031   1064     1506    738
+Bottom-plate short on-resistance (ohm)          2000    1031   1064     1506    738
+C2-to-output switch on-resistance (ohm)         2000    1031   1064     1506    738
 V_CMO switch on-resistance (ohm)                10000   769    6510     3117    364
 Open switch leakage (nA)                        1.0     0.001  0.001    0.006   0.001
 OTA and CMFB least Vds - Vdsat (mV)             0 min   71.7   69.8     56.4    60.5
 OTA chord gain over +-0.4 V per output (dB)     60 min  68.3   67.0     66.7    68.5
+OTA thermal-noise factor                                4.04   4.17     4.04    4.14
 ==============================================  ======  =====  =======  ======  =======
+
+The noise factor is 1 + (gm_source + gm_sink)/gm_input of the folded
+cascode at V_CMO, the worse of its two halves.
 
 6. Typical curves
 =================
@@ -280,8 +290,8 @@ source in its corner.
 
 Figure 1 shows the settling of a +0.8 V step at gain 4 and 2 MS/s at each
 corner, as the error of V_od against its final value after the clk edge that
-starts phase 2. It comes from amplify_2m in the CI sign-off run, with the core
-extracted.
+starts phase 2. It comes from amplify_2m in the CI sign-off run, with the core,
+the sampler and the bias extracted.
 
 .. image:: orcgain_settling.png
 
@@ -297,7 +307,8 @@ transistors.
 Figure 3 shows the output common-mode error against the input common mode
 from 0.6 to 1.2 V, at gain 4 with full-scale inputs, as the signed error of
 largest magnitude over the phase-2 ends. It comes from the outcm testbench
-run over the range by `make curves`, with the core extracted. The shaded band
+run over the range by `make curves`, with the core, the sampler and the bias
+extracted. The shaded band
 is the specified input range.
 
 .. image:: orcgain_common_mode.png
@@ -312,7 +323,9 @@ Verilog and Verilator. In phase 2 the output moves toward
    V_od = G V_id / (1 + 1/(A beta)) + V_os,   beta = C2 / (4 C1 + C2 + Cp)
 
 first at the slew rate and then with one time constant, starting a dead time
-after the falling clk edge. In phase 1 it returns to its reset level, and in
+after the falling clk edge, and stops at the output's swing limit, which an
+overloaded input reaches in the transistors too. Each bias has its own dead
+time and swing limit. In phase 1 it returns to its reset level, and in
 power-down both outputs sit at V_CMO. The output common mode is V_CMO plus
 its measured error. ready, gain and fast act through the sequencer's own RTL.
 A is the core's chord gain between the plus and minus full-scale outputs
@@ -320,46 +333,53 @@ from a DC transfer, because the transistors settle to that gain and not to
 the small-signal gain at mid-swing.
 
 The model bench (signoff/orcgain.toml, bench model) takes every parameter at
-each corner from runs of the blocks: the extracted core's DC transfer for A
-at full and quarter bias, an AC run of the sampler and core for C1, C2 and
-the summing node's other capacitance Cp, and steps of the gain stage for the
-offset, the common-mode error, the slew rates and the time constants. The
-dead time is fitted so that the model's full-scale step settles to 1 mV at
-the instant that the gain stage does. The bench then runs the model and the
-whole amplifier at gain 4 at the same corner and compares their settled
-gains. The table gives the parameters and the agreement from the CI sign-off
-run. The parameters come from block runs with the core extracted and the
-other blocks schematic, the model's gain from the model, and the
-transistors' gain from the whole amplifier with the core extracted.
+each corner from runs of the blocks. A and the swing limit come from the
+extracted core's DC transfer at full and quarter bias, the swing limit
+where a servo asks the outputs for 2 V differential. C1, C2 and the summing
+node's other capacitance Cp come from AC runs of the extracted sampler and
+core that reach the sampler through its ports alone, with its phases held
+at static levels, so C2 is the whole feedback capacitance, couplings
+included. The offset, the common-mode error, the slew rates and the time
+constants come from steps of the gain stage. Each dead time is fitted so
+that the model's full-scale step at that bias settles to 1 mV at the instant
+that the gain stage does. The bench then runs the model and the whole
+amplifier at gain 4 at the same corner and compares their settled gains.
+The table gives the parameters and the agreement from the CI sign-off run.
+The parameters come from block runs with the core, the sampler and the bias
+extracted, the model's gain from the model, and the transistors' gain from
+the whole amplifier with the same blocks extracted.
 
 =========================================  ======  =======  ======  =======
 Parameter                                  tt      ss_cold  ss_hot  ff_cold
 =========================================  ======  =======  ======  =======
-Chord gain A, full bias                    2626    1989     2190    2796
-Chord gain A, quarter bias                 1699    999      1774    1521
-C1 unit (pF)                               0.4993  0.5634   0.5634  0.4390
-C2 (pF)                                    0.4993  0.5634   0.5634  0.4390
-Cp (pF)                                    0.1551  0.1590   0.1585  0.1526
-V_os at the output (mV)                    0.15    0.07     0.11    0.17
-Output common-mode error (mV)              2.01    0.97     1.95    1.44
-Slew rate, full bias (V/us, differential)  45.2    31.0     35.0    58.5
-Time constant, full bias (ns)              11.40   14.77    15.53   8.14
-Slew rate, quarter bias (V/us)             12.0    7.6      9.6     15.0
-Time constant, quarter bias (ns)           36.59   51.79    49.94   26.60
-Dead time (ns)                             8.47    13.38    11.76   6.25
-Settled gain at gain 4, model              3.9927  3.9897   3.9909  3.9932
-Settled gain at gain 4, transistors        3.9922  3.9904   3.9902  3.9939
-Agreement, worse sign (%, 0.3 max)         0.0125  0.0154   0.0204  0.0162
+Chord gain A, full bias                    2625    1933     2184    2769
+Chord gain A, quarter bias                 1698    980      1778    1506
+Swing limit of V_od, full bias (V)         1.653   1.566    1.542   1.667
+Swing limit of V_od, quarter bias (V)      1.652   1.584    1.572   1.642
+C1 unit (pF)                               0.5218  0.5860   0.5860  0.4616
+C2, whole feedback capacitance (pF)        0.5220  0.5862   0.5862  0.4618
+Cp (pF)                                    0.1931  0.1970   0.1963  0.1908
+V_os at the output (mV)                    0.86    0.23     0.79    0.79
+Output common-mode error (mV)              3.75    2.99     4.34    4.09
+Slew rate, full bias (V/us, differential)  40.1    26.2     31.4    49.6
+Time constant, full bias (ns)              12.49   17.05    16.72   9.34
+Dead time, full bias (ns)                  9.40    16.40    12.83   6.75
+Slew rate, quarter bias (V/us)             10.9    6.5      8.9     13.0
+Time constant, quarter bias (ns)           39.96   59.50    53.42   30.07
+Dead time, quarter bias (ns)               19.07   32.11    24.36   15.10
+Settled gain at gain 4, model              3.9948  3.9889   3.9927  3.9946
+Settled gain at gain 4, transistors        3.9939  3.9885   3.9923  3.9940
+Agreement, worse sign (%, 0.3 max)         0.0225  0.0258   0.0101  0.0158
 =========================================  ======  =======  ======  =======
 
 The settled gains are those of + full scale, and the agreement is the worse of
 the two signs. The module's defaults are the tt parameters from the run of
 the model bench that `make model-records` made, which equal the tt column to
 the digits shown. The bench writes each corner's set as a macro of instance
-parameters (orcgain_params.svh in its run folder). Records too long for CI go through the model: `make model-records`
-runs the model bench at every corner and then the linearity and burst
-testbenches with each corner's parameters, and types the record out in
-doc/model_records.rst.
+parameters (orcgain_params.svh in its run folder). Records too long for CI go
+through the model: `make model-records` runs the model bench at every corner
+and then the linearity and burst testbenches with each corner's parameters,
+and types the record out in doc/model_records.rst.
 
 8. Wake-up sequencer
 ====================
@@ -398,56 +418,167 @@ and late derates, on a 60 by 60 um die.
 9.1 Power-down
 --------------
 
-With en low the amplifier draws 0.358 uA at ff_cold and 85 C (CI sign-off
+With en low the amplifier draws 0.357 uA at ff_cold and 85 C (CI sign-off
 run, stretch row of 1 uA), and the outputs are tied to V_CMO.
 
 9.2 Changing speed while running
 --------------------------------
 
 The fast-change record (doc/fast_change.rst, `make fast-change`, extracted
-core) changes fast both ways at tt, ss_hot and ff_cold. ready falls on the
-second rising edge after the change and returns after the hold sequence.
-The first sample after ready is within 0.03 mV of its settled value, and the
-output common mode is within 10.3 mV of V_CMO at every phase-2 end after the
-rerun hold.
+core, sampler and bias) changes fast both ways at tt, ss_hot and ff_cold.
+ready falls on the second rising edge after the change and returns after the
+hold sequence. The first sample after ready is within 0.03 mV of its settled
+value, and the output common mode is within 9.3 mV of V_CMO at every phase-2
+end after the rerun hold.
 
 9.3 Crossing corners
 --------------------
 
 Each block's shortest testbench was run at ff at 85 C with 1.62 and 1.98 V,
 and at each process against the opposite passives (doc/crossings.rst,
-`make crossings`, extracted core where a testbench places the core). Every
+`make crossings`, extracted core, sampler and bias where a testbench places
+them). Every
 row is met there.
 
 9.4 Noise
 ---------
 
-The input-referred noise estimate misses the stretch limit of 200 uVrms at
-tt, ss_cold and ss_hot. The noise that the summing nodes hold at the end of
-phase 1 dominates the estimate. The stretch row gates nothing and stands on
-the pending list.
+ngspice has no periodic noise analysis, so the input-referred noise is an
+estimate from two .noise analyses of the gain stage at gain 4 with its
+switches held. The first holds phase 1 and integrates, from 100 kHz (below
+which correlated double sampling removes the noise) to 100 GHz, the charge
+that each summing node isolates when p1e opens the reset switch:
+
+   q = C1 (v_s - v_b) + C2 (v_s - v_f) + Cp v_s
+
+with v_s the summing node, v_b the C1 bottom plates and v_f the C2 plate.
+Phase 2 moves exactly that charge onto C2, so q / C1, taken differentially,
+is the noise in input terms. It contains the OTA's noise in unity gain and
+the kT/C noise of the reset switches, of the C2-to-V_CMO switches and of the
+input network (input switches and the 1 kohm source). Noise that moves a
+summing node together with the plates behind its switches is not held, and
+does not count. The second analysis holds phase 2 and integrates the output
+noise, which the ADC samples, referred to the input with C2/C1. The ratios
+C2/C1 and Cp/C1 are the corner's, from the same capacitance runs that the
+model bench uses. The kT/C of C1 alone, 2kT/C1 differentially, is given for
+comparison. It is part of the held charge and is not added again.
+
+The table gives the estimate from the CI sign-off run, with the core, the
+sampler and the bias extracted, against the stretch limit of 200 uVrms.
+
+=====================================  ======  =======  ======  =======
+Figure (uVrms)                         tt      ss_cold  ss_hot  ff_cold
+=====================================  ======  =======  ======  =======
+Held charge at the end of phase 1      120.9   99.9     125.9   111.2
+Output noise of phase 2, at the input  97.2    86.0     97.0    93.6
+Estimate                               155.1   131.8    159.0   145.3
+kT/C of C1 alone, for comparison       63.0    52.4     65.0    59.0
+=====================================  ======  =======  ======  =======
+
+The OTA's thermal-noise factor is 4.0 to 4.2 (section 5.4). Before the
+estimate counted the held charge, it referred the summing nodes' whole
+noise voltage to the input and read 255 uVrms at ss_hot, and three sizings
+that brought the factor down to 2.4 to 2.8 with more phase-1 capacitance
+still read 217 to 234 uVrms (design failures 6.2). Most of that figure was
+the reset switches' noise above 100 MHz, which moves each summing node with
+the plates behind it and is not held. With the held charge the landed
+devices meet the stretch limit with 20% margin at the worst corner, so the
+core keeps them and its headroom.
 
 9.5 Not characterised
 ---------------------
 
-Inputs beyond full scale, input common modes outside 0.6 to 1.2 V and gain
-mismatch at corners other than tt are not part of the CI sign-off run. The
-30-sample gain testbench was run once at all four corners outside CI, on the
-schematic core before its cascodes were widened, and reached -1.01% mean
-minus three sigma at ss_cold. The widening moved the mean gain error at
-ss_cold from -0.49 to -0.29%, and that run was not repeated.
+Inputs beyond full scale and input common modes outside 0.6 to 1.2 V are not
+part of the CI sign-off run. The model stops at the output's swing limit,
+which the model bench measures at each corner. The gain error over mismatch
+is held to its row at tt in CI, and `make gain-mismatch` runs the same 30
+samples at every corner outside CI (doc/gain_mismatch.rst, extracted core,
+sampler and bias). Mean minus three sigma lies between -0.63 and -0.72% at
+every corner, ff_cold worst.
 
 10. Layout
 ==========
 
-The core is drawn by layout/orcgain_core.tcl with the kit's Magic device
-generators and measures 66.2 by 178.2 um (11804 um^2). The input pair is a
-common-centroid quad with dummies, the folding sources, sinks and cascodes are
-interdigitated with their replica devices, the halves are mirror images, and
-the CMFB capacitors sit symmetrically between the outputs. In the CI sign-off
-run of signoff/orcgain_core.toml, KLayout's and Magic's sky130 rule decks
-find no violation, LVS matches its schematic, and the core's chord gain over
-+-0.8 V differential is 68.3, 66.7 and 68.4 dB at tt, ss_hot and ff_cold on
-the extracted layout.
+Three blocks are drawn by Magic scripts with the kit's device generators,
+each script sourcing the shared helpers in layout/draw.tcl (and, for the
+core and the bias, the row and ring helpers in layout/rows.tcl). Each block
+has its own configuration, which checks it in KLayout's and Magic's sky130
+rule decks, matches it to its schematic in LVS, extracts its wiring
+capacitance and holds one row on the extracted layout. The table gives the
+blocks from the CI sign-off runs of those configurations. In every one the
+rule decks find no violation and LVS matches.
+
+========  ================  =========  ===============  =======================================
+Block     Size (um)         Devices    Wiring (fF)      Row, tt / slow / fast (extracted)
+========  ================  =========  ===============  =======================================
+Core      66.2 x 178.2      60         1519             chord gain 68.3 / 66.7 / 68.4 dB (60 min)
+Sampler   331.7 x 123.8     164        2273             C1 / 4 C2 error -0.034 / -0.037 /
+                                                        -0.038% (+-0.1)
+Bias      78.9 x 94.8       35         838              start-up 0.111 / 0.181 / 0.088 us
+                                                        (1.0 max)
+========  ================  =========  ===============  =======================================
+
+The slow corner is ss_hot for the core and the sampler and ss_cold for the
+bias, whose start-up is slowest there (0.135 us at ss_hot). The wiring
+figure counts each net's coupling to the others.
+
+10.1 Core
+---------
+
+The input pair is a common-centroid quad with dummies, the folding sources,
+sinks and cascodes are interdigitated with their replica devices, the halves
+are mirror images, and the CMFB capacitors sit symmetrically between the
+outputs.
 
 .. image:: orcgain_core_layout.png
+
+10.2 Sampler
+------------
+
+The capacitor rows stand at the east edge, which faces the core, one per
+side and mirrored about the phase bus. Each row holds, west to east, C1
+group 2, group 0, C2, group 1 and group 2, so that gains 2 and 4 share C2's
+centroid exactly and gain 1 lies one unit off it. Dummy strips line every
+outer edge, a vss shield stands between each two units, and C2's plate
+track runs between two vdd shields. The top plates face the summing nodes
+in metal4, whose strap to the east edge is 13 um long, and no clock line
+crosses a summing node. Each switch type is drawn once as a cell and placed
+as instances, the input switches at the west edge, the two identical reset
+switches under the summing-node risers at the east edge, and the
+bottom-plate shorts between the sides. The table gives the sampler
+testbench's figures from the CI sign-off run, per side (both sides read the
+same to the digits shown).
+
+===============================================  ======  ======  =======
+Figure                                           tt      ss_hot  ff_cold
+===============================================  ======  ======  =======
+C1, four units (pF)                              2.0874  2.3439  1.8464
+Whole feedback capacitance (pF)                  0.5220  0.5862  0.4618
+Summing node outside the units (fF)              89.5    94.6    84.4
+Wiring from summing node to output (fF)          0.014   0.014   0.014
+Summing node to output, every switch open (fF)   3.88    3.94    3.85
+===============================================  ======  ======  =======
+
+The two summing nodes match within 0.0001 fF. With every switch open the
+output still reaches its summing node through C2's open switch and C2, which
+is not a coupling in operation, because the switch is closed in phase 2 and
+C2's plate sits on V_CMO in phase 1. With the core's inputs and the estimated
+route to them, the summing node carries 0.191 to 0.197 pF outside C1 and C2
+(model bench), inside the 0.2 pF of the settling budget.
+
+.. image:: orcgain_sampler_layout.png
+
+10.3 Bias
+---------
+
+The resistor (res_high_po, 1.41 by 31 um) lies at the bottom between two
+dummy bars, away from the start-up and power-down logic at the top. The
+beta multiplier's two devices share one diffusion of 2.5 um unit fingers as
+B B B B A A B B B B, so they share a centroid, with a held-off dummy finger
+parting M1's sources from M2's and a dummy on degen at each end. The
+mirror sources M3, M4 and the four output units share one 26-finger
+diffusion, M3 and M4 on one centroid and the output units on another, with
+vdd dummies at the ends, and the cascodes are units of one size. The ports
+are metal3 pins at the top edge.
+
+.. image:: orcgain_bias_layout.png

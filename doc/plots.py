@@ -62,7 +62,7 @@ def settling(signoff, out):
     axes.set_ylim(1e-2, 1e3)
     axes.set_xlabel("time from the clk edge that starts phase 2 (ns)")
     axes.set_ylabel("|V_od - final| (mV)")
-    axes.set_title("Settling of a +0.8 V step at gain 4, 2 MS/s, extracted core")
+    axes.set_title("Settling of a +0.8 V step at gain 4, 2 MS/s")
     axes.legend(fontsize=8)
     finish(figure, os.path.join(out, "orcgain_settling.png"), "the sign-off run, amplify_2m")
 
@@ -115,7 +115,7 @@ def common_mode(curves, out):
     axes.axvspan(0.7, 1.1, color="grey", alpha=0.1)
     axes.set_xlabel("input common mode (V)")
     axes.set_ylabel("output common mode - V_CMO (mV)")
-    axes.set_title("Output common mode, gain 4, +-0.8 V, extracted core")
+    axes.set_title("Output common mode, gain 4, +-0.8 V")
     axes.legend(fontsize=8)
     finish(figure, os.path.join(out, "orcgain_common_mode.png"), "make curves, outcm")
 

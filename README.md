@@ -4,7 +4,7 @@ orcgain is a fully differential switched-capacitor programmable-gain amplifier f
 
 ## 1. Block diagram
 
-The gain stage, its OTA and CMFB, the bias and the clock generator are transistor circuits; the wake-up sequencer is synthesisable SystemVerilog.
+The gain stage, its OTA and CMFB, the bias and the clock generator are transistor circuits; the wake-up sequencer is synthesisable SystemVerilog. The core (OTA and CMFB), the sampler and the bias are drawn, and the clock generator is still a schematic.
 
 ```
   inp --1k--+--[ sampler: C1 units per side, bootstrapped input switches ]--+-- sump --+-----------+
@@ -17,41 +17,41 @@ The gain stage, its OTA and CMFB, the bias and the clock generator are transisto
 
 ## 2. Results
 
-The table gives every row of the specification, and the project's own rows on the amplifier, at every corner from the sign-off run that .ci/run made of signoff/orcgain.toml on a clean clone (CI run). In that run the core (OTA and CMFB) is simulated from its extracted layout and every other block from its schematic. doc/datasheet.rst gives the conditions, the block rows, the model's parameters and the curves.
+The table gives every row of the specification, and the project's own rows on the amplifier, at every corner from the sign-off run that .ci/run made of signoff/orcgain.toml on a clean clone (CI run). In that run the core (OTA and CMFB), the sampler and the bias are simulated from their extracted layouts and the clock generator from its schematic. doc/datasheet.rst gives the conditions, the block rows, the model's parameters, the noise analysis and the curves.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| Gain error, worst of gains 1, 2, 4, 2 MS/s (%) | 1.0 | 0.238 | 0.287 | 0.275 | 0.226 |
-| Gain error at gain 4, 2 MS/s (%) | +-1.0 | -0.232 | -0.287 | -0.272 | -0.224 |
-| Gain error at gain 4, 500 kS/s (%) | +-1.0 | -0.342 | -0.548 | -0.327 | -0.390 |
-| Settling at 2 MS/s, gain 4 (ns) | 200 | 85.8 | 114.9 | 116.5 | 62.3 |
-| Settling at 500 kS/s, gain 4 (ns) | 800 | 270 | 390 | 365 | 200 |
-| Wake-up (us) | 3.0 | 2.33 | 2.36 | 2.37 | 2.31 |
-| Output common mode from V_CMO, vicm 0.7 and 1.1 V (mV) | 20 | 2.9 | 1.8 | 2.8 | 2.9 |
-| Output common mode at quarter bias (mV) | 20 | 2.3 | 2.5 | 2.1 | 1.8 |
-| Supply current at 2 MS/s (mA) | 0.8 | 0.350 |  |  |  |
-| Differential phase margin, worst of both phases, gains 1 and 4 (deg) | 60 min | 83.6 | 72.0 | 84.6 | 85.7 |
-| Common-mode phase margin, same (deg) | 45 min | 85.4 | 85.0 | 86.8 | 85.1 |
-| Bias start-up to 2% (us) | 1.0 | 0.069 | 0.123 | 0.119 | 0.067 |
-| Model against transistors, settled gain at gain 4 (%) | 0.3 | 0.0125 | 0.0154 | 0.0204 | 0.0162 |
-| Input-referred noise, estimate (uVrms), stretch | 200 | 213 | 209 | 244 | 178 |
-| Power-down current at 85 C (uA), stretch | 1.0 |  |  |  | 0.358 |
+| Gain error, worst of gains 1, 2, 4, 2 MS/s (%) | 1.0 | 0.345 | 0.387 | 0.382 | 0.324 |
+| Gain error at gain 4, 2 MS/s (%) | +-1.0 | -0.345 | -0.356 | -0.382 | -0.324 |
+| Gain error at gain 4, 500 kS/s (%) | +-1.0 | -0.452 | -0.630 | -0.433 | -0.488 |
+| Settling at 2 MS/s, gain 4 (ns) | 200 | 95.1 | 134.0 | 124.1 | 71.6 |
+| Settling at 500 kS/s, gain 4 (ns) | 800 | 295 | 454 | 391 | 227 |
+| Wake-up (us) | 3.0 | 2.34 | 2.38 | 2.38 | 2.32 |
+| Output common mode from V_CMO, vicm 0.7 and 1.1 V (mV) | 20 | 5.3 | 4.5 | 5.9 | 6.1 |
+| Output common mode at quarter bias (mV) | 20 | 1.3 | 1.5 | 1.2 | 0.8 |
+| Supply current at 2 MS/s (mA) | 0.8 | 0.354 |  |  |  |
+| Differential phase margin, worst of both phases, gains 1 and 4 (deg) | 60 min | 80.1 | 73.0 | 84.9 | 75.4 |
+| Common-mode phase margin, same (deg) | 45 min | 86.0 | 84.5 | 87.3 | 85.4 |
+| Bias start-up to 2% (us) | 1.0 | 0.109 | 0.181 | 0.163 | 0.088 |
+| Model against transistors, settled gain at gain 4 (%) | 0.3 | 0.0225 | 0.0258 | 0.0101 | 0.0158 |
+| Input-referred noise, estimate (uVrms), stretch | 200 | 155 | 132 | 159 | 145 |
+| Power-down current at 85 C (uA), stretch | 1.0 |  |  |  | 0.357 |
 
 The mismatch rows are the mean plus and minus three sigma of 30 fixed-seed samples at tt, from the same run.
 
 | Row | Limit | Mean - 3 sigma | Mean + 3 sigma |
 |---|---|---|---|
-| Input-referred offset at gain 4 (mV) | +-3.0 | -0.28 | 0.37 |
-| Output common mode, signed, vicm 0.7 and 1.1 V (mV) | +-20 | -11.6 | 17.8 |
-| Gain error at gain 4 (%) | +-1.0 | -0.44 | -0.08 |
+| Input-referred offset at gain 4 (mV) | +-3.0 | -0.79 | 0.94 |
+| Output common mode, signed, vicm 0.7 and 1.1 V (mV) | +-20 | -2.1 | 12.7 |
+| Gain error at gain 4 (%) | +-1.0 | -0.68 | -0.07 |
 
-The OTA's own offset in the offset samples has a sigma of 2.7 mV, against 0.109 mV for the amplifier's input-referred offset, which shows the correlated double sampling at work.
+The OTA's own offset in the offset samples has a sigma of 2.37 mV, against 0.288 mV for the amplifier's input-referred offset, which shows the correlated double sampling at work.
 
 The logic rows come from the same run. The sequencer bench around the model counts 0 failed checks and the Icarus reset test 0 unknown output bits. The sequencer's flow ends with 397.33 ns of setup slack, 0.1051 ns of hold slack and 0 route violations.
 
 ## 3. Getting started
 
-On a fresh machine with the tools of section 8, two commands do the work. The first builds the schematics, netlists, cosimulation library and core layout and runs the main testbench (the whole amplifier at 2 MS/s, with the sequencer in cosimulation) at the typical corner; the second runs the project's own tests (the measurements' known-answer tests, the sequencer test in Icarus, the sequencer bench around the real-number model built by Verilator, and a synthesis check of the sequencer).
+On a fresh machine with the tools of section 8, two commands do the work. The first builds the schematics, netlists, cosimulation library and the layouts of the core, the sampler and the bias, and runs the main testbench (the whole amplifier at 2 MS/s, with the sequencer in cosimulation) at the typical corner; the second runs the project's own tests (the measurements' known-answer tests, the sequencer test in Icarus, the sequencer bench around the real-number model built by Verilator, and a synthesis check of the sequencer).
 
 ```
 make typical
@@ -64,18 +64,19 @@ The continuous integration script .ci/run runs `make test`, then `signoff run` o
 
 The project needs the `signoff` command of this machine. It is the project's sign-off: `signoff run signoff/orcgain.toml` simulates every testbench at the four corners of signoff/orcgain.limits.toml (tt; ss at 1.62 V, -40 and 85 C; ff at 1.98 V, -40 C) and holds each figure to its row. Only its last line SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands in signoff/pending. `signoff sim signoff/orcgain.toml BENCH --corner tt` runs one testbench at one corner while designing.
 
-The core (OTA and CMFB) is drawn by layout/orcgain_core.tcl with the kit's Magic device generators, and `make layout` writes build/layout/orcgain_core.gds. Its own configuration, signoff/orcgain_core.toml, checks the layout in KLayout's and Magic's sky130 rules, matches it to build/core/orcgain_core.spice in LVS, extracts its wiring capacitance and simulates the extracted core at tt, ss_hot and ff_cold. The table below gives its one row from the CI run, on the extracted layout, and from one `signoff sim signoff/orcgain_core.toml core_gain --schematic` on the schematic.
+Three blocks are drawn by Magic scripts with the kit's device generators, which share their painting, placement, row and ring helpers in layout/draw.tcl and layout/rows.tcl: the core (OTA and CMFB) by layout/orcgain_core.tcl, the sampler (capacitor arrays and switches) by layout/orcgain_sampler.tcl and the bias by layout/orcgain_bias.tcl. `make layout` writes their GDS files to build/layout and `make picture` their pictures to doc/. Each block has its own configuration (signoff/orcgain_core.toml, signoff/orcgain_sampler.toml, signoff/orcgain_bias.toml), which checks the layout in KLayout's and Magic's sky130 rules, matches it in LVS to its schematic (build/core/orcgain_core.spice, build/sampler/orcgain_sampler.spice, build/xschem/orcgain_bias.spice), extracts its wiring capacitance and holds one row on the extracted layout. The main configuration simulates all three from their extractions. The table below gives each block's row from the CI run. In all three, both rule decks find no violation and LVS matches.
 
-| Figure | Limit | Netlist | tt | ss_hot | ff_cold |
-|---|---|---|---|---|---|
-| Core chord gain over +-0.8 V differential, from port voltages (dB) | 60 min | extracted | 68.3 | 66.7 | 68.4 |
-| | | schematic | 68.3 | 66.7 | 68.5 |
+| Block | Row | Limit | tt | slow | ff_cold | Size (um) |
+|---|---|---|---|---|---|---|
+| Core | chord gain over +-0.8 V differential, from port voltages (dB) | 60 min | 68.3 | 66.7 (ss_hot) | 68.4 | 66.2 x 178.2 |
+| Sampler | C1 of each side against 4 times its whole feedback capacitance (%) | +-0.1 | -0.034 | -0.037 (ss_hot) | -0.038 | 331.7 x 123.8 |
+| Bias | start-up from en to 2% of the settled current, into a stand-in for the core's ibias input (us) | 1.0 | 0.111 | 0.181 (ss_cold) | 0.088 | 78.9 x 94.8 |
 
-Both rule decks find no violation, and the 60 devices and 16 ports match. The extracted wiring adds 1519 fF in all, counted with each net's coupling to the others. The core measures 66.2 by 178.2 um (11804 um^2). The input pair is a common-centroid quad with dummies, the folding sources, sinks and cascodes are interdigitated with their replica devices, the halves are mirrored, and the CMFB capacitors sit symmetrically between the outputs. doc/orcgain_core_layout.png is its picture, made by `make picture`.
+The sampler's testbench also prints each summing node's capacitance outside the units (89.5 fF at tt, the two sides equal within 0.0001 fF) and the extracted wiring between each summing node and its output (0.014 fF per side, against a budget of 0.5 fF). doc/datasheet.rst section 10 describes the three layouts and shows their pictures.
 
-Four planted faults are caught in the CI run, each a patch in tests/faults/ applied to a copy. small_bootstrap enters the bootstrap capacitor of the bootstrapped switch 0.8 um square in place of 8 um, and the row switch_input misses at every corner. c2_size enters both C2 capacitors of the sampler 16.65 um square in place of 15.65 um, which moves the model's capacitor ratio. The model bench takes C2 from the same sampler, so model_gain still agrees, and the row function_typical catches it. In a tt run of the patched copy with the present core, model_gain was 0.006% and the gain error 11.7%. unsteady_gain loads gain_q without the equal-code check, and the sequencer bench counted 15 failed checks in a run of the patched copy. cap_plate_via drops the via under the Cc plates in the layout script, and LVS of the core fails.
+Six planted faults are caught in the CI run, each a patch in tests/faults/ applied to a copy. small_bootstrap enters the bootstrap capacitor of the bootstrapped switch 0.8 um square in place of 8 um, and the row switch_input misses at every corner. c2_size enters both C2 capacitors 16.65 um square in place of 15.65 um, in the sampler's layout script and its SPICE level together, and is built with make, so LVS still matches and the extracted sampler carries it. It moves the model's capacitor ratio, and the model bench takes C2 from the same sampler, so model_gain follows it and the row function_typical catches it (11.86% gain error in a tt run of amplify_2m on a patched copy). unsteady_gain loads gain_q without the equal-code check, and the sequencer bench counted 15 failed checks in a run of the patched copy. cap_plate_via drops the via under the Cc plates in the core's layout script, and LVS of the core fails. beta_finger draws the beta multiplier's wide NMOS in the bias with one finger too few, and LVS of the bias fails.
 
-Three records are kept outside CI and typed out from their runs. `make crossings` runs each block's shortest testbench at ff, 85 C at 1.62 and 1.98 V, and at each process against the opposite passives, and writes doc/crossings.rst. Every row is met there. `make fast-change` runs the whole amplifier through both changes of fast at tt, ss_hot and ff_cold and writes doc/fast_change.rst. The first sample after ready is within 0.03 mV of its settled value, and the output common mode is within 10.3 mV of V_CMO at every phase-2 end after the rerun hold. Both records come from the extracted core. `make model-records` runs the model bench at every corner and then the model through the whole input range at each gain and through a burst with gain changes, and writes doc/model_records.rst. The model is linear by construction. Its fitted line has a gain error of -0.19 to -0.27% at every gain and corner, no sample lies more than 0.1 uV from that line, and every sample of the burst is within 0.2 uV of its settled value, with a new gain taking effect four samples after the pins change.
+Four records are kept outside CI and typed out from their runs, all with the core, the sampler and the bias extracted. `make crossings` runs each block's shortest testbench at ff, 85 C at 1.62 and 1.98 V, and at each process against the opposite passives, and writes doc/crossings.rst. Every row is met there. `make fast-change` runs the whole amplifier through both changes of fast at tt, ss_hot and ff_cold and writes doc/fast_change.rst. The first sample after ready is within 0.03 mV of its settled value, and the output common mode is within 9.3 mV of V_CMO at every phase-2 end after the rerun hold. `make gain-mismatch` runs the 30 gain samples at every corner and writes doc/gain_mismatch.rst. Mean minus three sigma lies between -0.63 and -0.72%. `make model-records` runs the model bench at every corner and then the model through the whole input range at each gain and through a burst with gain changes, and writes doc/model_records.rst. The model is linear by construction. Its fitted line has a gain error of -0.23 to -0.31% at every gain and corner, no sample lies more than 0.1 uV from that line, and every sample of the burst is within 1 uV of its settled value, with a new gain taking effect four samples after the pins change.
 
 ### 4.1 Sequencer flow
 
@@ -91,7 +92,7 @@ The figures below come from the routed and extracted layout, in the flow bench o
 
 ### 4.2 Real-number model
 
-model/orcgain_model.sv models the whole amplifier, sequencer included, for chip simulation, and compiles in Icarus Verilog and Verilator. In phase 2 its output moves toward V_od = G V_id / (1 + 1/(A beta)) + V_os, slew-limited and then with one time constant, and in phase 1 it returns to its reset level. The command bench `model` (benches/model.py) takes A from the extracted core's DC transfer between the full-scale outputs, C1, C2 and the summing node's capacitance from an AC run of the sampler and core, and the offset, common-mode error, slew rates and time constants from steps of the gain stage, all at the corner. It then runs the model and the whole amplifier at gain 4 and prints the worse disagreement of their settled gains as gain_agreement_pct. Its decks include $SIGNOFF_NETLIST and no copy of the core, and it fails unless that netlist holds the extracted core. The model's parameters at each corner are in doc/datasheet.rst.
+model/orcgain_model.sv models the whole amplifier, sequencer included, for chip simulation, and compiles in Icarus Verilog and Verilator. In phase 2 its output moves toward V_od = G V_id / (1 + 1/(A beta)) + V_os, slew-limited and then with one time constant after a dead time, and stops at the output's swing limit; in phase 1 it returns to its reset level. Each bias has its own dead time and swing limit. The command bench `model` (benches/model.py) takes A and the swing limit from the extracted core's DC transfer, C1, the whole feedback capacitance C2 and the summing node's other capacitance from AC runs that reach the extracted sampler through its ports alone (benches/sampler_caps.spice), and the offset, common-mode error, slew rates, time constants and dead times from steps of the gain stage, all at the corner. It then runs the model and the whole amplifier at gain 4 and prints the worse disagreement of their settled gains as gain_agreement_pct. Its decks include $SIGNOFF_NETLIST and no copy of the core, and it fails unless that netlist holds the extracted core. The model's parameters at each corner are in doc/datasheet.rst.
 
 ### 4.3 Sequencer bench and reset test
 
@@ -99,7 +100,7 @@ The command bench `sequencer` (benches/sequencer.py) runs two testbenches in Ica
 
 ## 5. Status
 
-Every part of the specification is built. The CI run signs off both configurations: signoff/orcgain.toml ends in SIGNOFF PASS and signoff/orcgain_core.toml in SIGNOFF PASS. Every binding row is met at every corner with the core simulated from its extracted layout, the model agrees with the transistors, the sequencer's bench, reset test and flow are clean, and the four planted faults are caught. The gain error at 500 kS/s is held to the specification's 1% by a row of the project's own. The noise estimate misses its stretch row, which gates nothing and stands in signoff/pending.
+Every part of the specification is built. The CI run signs off all four configurations: signoff/orcgain.toml, signoff/orcgain_core.toml, signoff/orcgain_sampler.toml and signoff/orcgain_bias.toml each end in SIGNOFF PASS. Every binding row is met at every corner with the core, the sampler and the bias simulated from their extracted layouts, the model agrees with the transistors, the sequencer's bench, reset test and flow are clean, and the six planted faults are caught. Both stretch rows are met. The gain error at 500 kS/s is held to the specification's 1% by a row of the project's own. signoff/pending holds no row. The clock generator is still simulated from its schematic, and the amplifier is not yet one drawn macro.
 
 ## 6. Ports
 
@@ -124,7 +125,7 @@ clk must be at 500 kHz whenever fast is low. After fast rises, clk must stay at 
 
 ## 7. Simulation cost
 
-With the extracted core, amplify_2m simulates 9.26 us of the whole amplifier (about 440 MOSFETs and the sequencer through d_cosim) in 150 s of CPU at tt, measured around `signoff sim` with /usr/bin/time while other simulations shared the machine, which is 0.27 CPU minutes per simulated microsecond. The model bench simulates about 11 us of blocks and whole amplifier at each corner. The last CI run (.ci/run on a clean clone with an empty HOME, both configurations signed off, the same figures as the run that the tables quote) took 21 minutes 20 seconds of wall time and 147 CPU minutes on this machine's 8 cores. The run that the tables quote took 26 minutes 3 seconds and 181 CPU minutes.
+With the core, the sampler and the bias extracted, amplify_2m simulates 9.26 us of the whole amplifier (about 710 MOSFET instances, each finger of an extracted block counted apart, 1300 extracted capacitors and the sequencer through d_cosim) in 169 s of CPU at tt, measured around `signoff sim` with /usr/bin/time on an otherwise idle machine, which is 0.30 CPU minutes per simulated microsecond (0.27 with only the core extracted). The model bench simulates about 11 us of gain stage and whole amplifier and 12 us of the core alone at each corner. The 30-sample testbenches (offset, gain_mc, outcm_mc) run at a time step of at most 1 ns, which halves their CPU and moved their figures by at most 6 uV, 0.007% and 0.2 mV in trial samples. The CI run that the tables quote (.ci/run on a clean clone with an empty HOME, all four configurations signed off) took 19 minutes 53 seconds of wall time and 134.5 CPU minutes on this machine's 8 cores.
 
 ## 8. Files
 
@@ -133,12 +134,12 @@ With the extracted core, amplify_2m simulates 9.26 us of the whole amplifier (ab
 | xschem/ | leaf schematics: the OTA, CMFB, bias and three switch types drawn by hand, and the clock generator typed out by xschem/gen/leaves.py as a regular array of gates |
 | spice/ | hand-written levels above the leaves: orcgain_core, orcgain_sampler, orcgain |
 | rtl/ | the wake-up sequencer and its cosimulation wrapper |
-| layout/ | the Magic script that draws the core, and the script that pictures a layout |
+| layout/ | the Magic scripts that draw the core, the sampler and the bias, their shared helpers (draw.tcl, rows.tcl), and the script that pictures a layout |
 | flow/ | the sequencer's stock OpenROAD flow: its configuration, SDC, run script and figure reader |
 | benches/ | ngspice testbenches and measure.py, which computes their figures |
-| signoff/ | sign-off configurations of the amplifier and of the drawn core, the locked limits and the pending list |
+| signoff/ | sign-off configurations of the amplifier and of the drawn core, sampler and bias, the locked limits and the pending list |
 | model/ | the real-number SystemVerilog model of the amplifier |
 | tests/ | tests of the measurements and of the sequencer, and planted faults |
-| doc/ | the datasheet and its curves with their script, design review findings, design failure notes, the netgen match of the drawn schematics, and the crossings, fast-change and model records |
+| doc/ | the datasheet and its curves with their script, design review findings, design failure notes, the netgen match of the drawn schematics, and the crossings, fast-change, gain-mismatch and model records |
 
-The Makefile builds the schematics, netlists, cosimulation library and core layout into build/ (`make all`) and names the targets `layout`, `picture`, `typical`, `test` and `signoff`, `flow` for the sequencer's OpenROAD flow, `crossings`, `fast-change` and `model-records` for the records outside CI, and `curves` and `datasheet` for the datasheet's plots. The cosimulation wrapper is plain Verilog because ngspice's vlnggen script takes .v files only. The project uses ngspice 45, xschem, Verilator, Icarus Verilog, Yosys, OpenROAD and its stock flow under $FLOW_HOME, Magic, netgen, KLayout (and its Python module in $PYTHON_EXE), the sky130A PDK under $PDK_ROOT and Python 3 with NumPy. The datasheet's plots need matplotlib, which `make datasheet` installs from PyPI.
+The Makefile builds the schematics, netlists, cosimulation library and the three layouts into build/ (`make all`) and names the targets `layout`, `picture`, `typical`, `test` and `signoff`, `flow` for the sequencer's OpenROAD flow, `crossings`, `fast-change`, `gain-mismatch` and `model-records` for the records outside CI, and `curves` and `datasheet` for the datasheet's plots. The cosimulation wrapper is plain Verilog because ngspice's vlnggen script takes .v files only. The project uses ngspice 45, xschem, Verilator, Icarus Verilog, Yosys, OpenROAD and its stock flow under $FLOW_HOME, Magic, netgen, KLayout (and its Python module in $PYTHON_EXE), the sky130A PDK under $PDK_ROOT and Python 3 with NumPy. The datasheet's plots need matplotlib, which `make datasheet` installs from PyPI.
