@@ -119,6 +119,151 @@ proc fingers {name} {
 }
 
 #----------------------------------------------------------------------------
+# Device cells
+#----------------------------------------------------------------------------
+# The generator is called once for each size. Its instance is then placed
+# again with the cell's own origin at (x, y), because the generator puts the
+# lower-left corner of the bounding box at the cursor, which depends on the
+# well and contact margins.
+#
+# The generator names a cell by a short hash of its parameters, and two sizes
+# can get the same name (w 4 nf 2 and w 8 nf 1 do), which draws both into one
+# cell. Each cell is therefore renamed after its size at once, under the
+# block's cell_prefix so that the blocks' cells never share a name.
+proc generated {kind width length fingers} {
+    global model generated_cell cell_prefix
+    set key "$kind $width $length $fingers"
+    if {![info exists generated_cell($key)]} {
+        set params [sky130::$model($kind)_defaults]
+        set params [dict merge $params [dict create w $width l $length nf $fingers \
+                guard 0 topc 0 botc 1]]
+        set name [string map {. p} "${cell_prefix}_${kind}_w${width}_l${length}_f${fingers}"]
+        set generated_cell($key) [generate sky130::$model($kind) $params $name]
+    }
+    return $generated_cell($key)
+}
+
+#----------------------------------------------------------------------------
+# Channels
+#----------------------------------------------------------------------------
+# region_now is the well below the next channel part; a boundary channel
+# switches it.
+set region_now p
+
+# Returns the top of the channel. Between its two parts a boundary channel
+# gets the side of the guard ring below, the well edge and the side of the
+# ring above; another channel may get a tap strip (p or n), which keeps every
+# diffusion within the latch-up distance of a tap. Stubs cross a strip and a
+# ring side, which have no metal1. Each part is in the p or n region, so that
+# a supply track lands only on its own ring.
+#
+# When the last lower net is also the first upper one, the two parts share
+# that track. Stubs from the two rows can't meet on it, because no other
+# track lies between their ends.
+proc channel_stack {name lower upper y {between {}}} {
+    global track track_pitch ring_width well_gap row_clear strips merged region region_now
+    set region($name,lo) $region_now
+    foreach net $lower {
+        set track($name,lo,$net) [expr {$y + $track_pitch / 2.0}]
+        set y [expr {$y + $track_pitch}]
+    }
+    if {[llength $lower] > 0 && [lindex $lower end] eq [lindex $upper 0]} {
+        set net [lindex $upper 0]
+        set track($name,hi,$net) $track($name,lo,$net)
+        set merged($name,$net) 1
+        set upper [lrange $upper 1 end]
+    }
+    if {[llength $between] == 2} {
+        lassign $between below above
+        set y [expr {$y + $row_clear}]
+        set track($name,$below) $y
+        set y [expr {$y + $ring_width + $well_gap}]
+        set track($name,well) $y
+        set y [expr {$y + $well_gap}]
+        set track($name,$above) $y
+        set y [expr {$y + $ring_width + $row_clear}]
+        set region_now [expr {$region_now eq "p" ? "n" : "p"}]
+    } elseif {$between ne {}} {
+        set y [expr {$y + $row_clear}]
+        lappend strips $between $y
+        set y [expr {$y + $ring_width + $row_clear}]
+    }
+    set region($name,hi) $region_now
+    foreach net $upper {
+        set track($name,hi,$net) [expr {$y + $track_pitch / 2.0}]
+        set y [expr {$y + $track_pitch}]
+    }
+    return $y
+}
+
+#----------------------------------------------------------------------------
+# Drawing a row
+#----------------------------------------------------------------------------
+# Places a row's units side by side, centred on x = shift, each slot at
+# least slot wide, and draws the stubs of every stripe and gate group.
+proc row_draw {name {slot 0} {shift 0}} {
+    global row device unit_gap contact_gap stub_width
+    set units $row($name,units)
+    set widths {}
+    foreach unit $units {
+        lassign $unit instance dev stripes gates
+        lappend widths [expr {max($slot, [unit_width $dev [llength $gates]])}]
+    }
+    set total [expr {[tcl::mathop::+ {*}$widths] + $unit_gap * ([llength $widths] - 1)}]
+    set x [expr {$shift - $total / 2.0}]
+    set up [expr {$row($name,orientation) eq "up" ? 1 : -1}]
+    set gate_y $row($name,gate_y)
+
+    foreach unit $units unit_w $widths {
+        lassign $unit instance dev stripes gates
+        lassign $device($dev) kind width length
+        set fingers [llength $gates]
+        if {[llength $stripes] != $fingers + 1} {
+            error "$instance: $fingers gates need [expr {$fingers + 1}] stripes"
+        }
+        set centre [expr {$x + $unit_w / 2.0}]
+        set x [expr {$x + $unit_w + $unit_gap}]
+        set gap $contact_gap([family $dev])
+        set pitch [gate_pitch $length]
+
+        # device, with its origin set from the gate contact line
+        set lift [expr {($gap + 0.035) / 2.0}]
+        set origin [expr {$gate_y + $up * ($gap + $width / 2.0 - $lift)}]
+        set cell [generated $kind $width $length $fingers]
+        put_cell $instance $cell [expr {$up > 0 ? 0 : "v"}] $centre $origin
+
+        # source and drain stubs
+        set edge [expr {$gate_y + $up * ($gap + $width)}]
+        set inside [expr {$edge - $up * min(0.3, $width / 2.0)}]
+        for {set k 0} {$k <= $fingers} {incr k} {
+            set stripe_x [expr {$centre + ($k - $fingers / 2.0) * $pitch}]
+            set net [lindex $stripes $k]
+            stub $stripe_x $inside [track_y $row($name,sd) $net]
+            reach $row($name,sd) $net $stripe_x
+        }
+
+        # gate groups: one bar over each run of equal nets, one stub
+        set first 0
+        for {set k 1} {$k <= $fingers} {incr k} {
+            if {$k < $fingers && [lindex $gates $k] eq [lindex $gates $first]} {
+                continue
+            }
+            set net [lindex $gates $first]
+            set left [expr {$centre + ($first + 0.5 - $fingers / 2.0) * $pitch}]
+            set right [expr {$centre + ($k - 0.5 - $fingers / 2.0) * $pitch}]
+            hwire metal1 [expr {$left - $stub_width / 2.0}] [expr {$right + $stub_width / 2.0}] \
+                $gate_y $stub_width
+            set middle [expr {$centre + (($first + $k - 1) / 2 + 0.5 - $fingers / 2.0) * $pitch}]
+            stub $middle $gate_y [track_y $row($name,gates) $net]
+            reach $row($name,gates) $net $middle
+            set first $k
+        }
+    }
+    set row($name,half) [expr {$total / 2.0 + abs($shift)}]
+    return $row($name,half)
+}
+
+#----------------------------------------------------------------------------
 # Guard rings
 #----------------------------------------------------------------------------
 # Taps and local interconnect run all round; contacts to metal1 and metal1
