@@ -1,7 +1,24 @@
 #============================================================================
 # draw.tcl  painting and placement helpers for the layout scripts
 #============================================================================
-# Each script sets grid, the manufacturing grid in um, before it paints.
+
+#----------------------------------------------------------------------------
+# Kit
+#----------------------------------------------------------------------------
+# Device models of the generators, and from the kit's sky130A.tcl the gate
+# contact centre's distance from the diffusion edge.
+array set model {
+    nfet    sky130_fd_pr__nfet_01v8
+    nlvt    sky130_fd_pr__nfet_01v8_lvt
+    pfet    sky130_fd_pr__pfet_01v8
+    plvt    sky130_fd_pr__pfet_01v8_lvt
+}
+array set contact_gap {
+    n       0.275
+    p       0.32
+}
+
+set grid          0.005   ;# manufacturing grid, um
 
 #----------------------------------------------------------------------------
 # Painting

@@ -58,18 +58,6 @@ set resistor_bars    3
 # and the gate contact centre lies 0.275 (NMOS) or 0.32 (PMOS) off the
 # diffusion edge. The resistor's bars lie 1.89 apart, and its end pads of
 # metal1 are 1.31 wide and reach 2.1 in from each end.
-array set model {
-    nfet    sky130_fd_pr__nfet_01v8
-    nlvt    sky130_fd_pr__nfet_01v8_lvt
-    pfet    sky130_fd_pr__pfet_01v8
-    plvt    sky130_fd_pr__pfet_01v8_lvt
-}
-array set contact_gap {
-    n       0.275
-    p       0.32
-}
-
-set grid          0.005   ;# manufacturing grid
 set cell_prefix   orcgain_bias ;# names of the generated cells
 set pitch_add     0.29    ;# gate pitch beyond l
 set diff_end      0.145   ;# diffusion past the outer stripe

@@ -65,22 +65,8 @@ foreach {name kind width length fingers} $devices {
 #----------------------------------------------------------------------------
 # Drawing rules
 #----------------------------------------------------------------------------
-# Generator geometry from the kit's sky130A.tcl: the gate pitch is l + 0.29,
-# and the gate contact centre lies 0.275 (NMOS) or 0.32 (PMOS) off the
-# diffusion edge.
-array set model {
-    nfet    sky130_fd_pr__nfet_01v8
-    nlvt    sky130_fd_pr__nfet_01v8_lvt
-    pfet    sky130_fd_pr__pfet_01v8
-    plvt    sky130_fd_pr__pfet_01v8_lvt
-}
-array set contact_gap {
-    n       0.275
-    p       0.32
-}
-
-set grid          0.005   ;# manufacturing grid
-set cell_prefix   orcgain  ;# names of the generated cells
+# The gate pitch of the kit's generators is l + 0.29 (sky130A.tcl).
+set cell_prefix   orcgain ;# names of the generated cells
 set pitch_add     0.29    ;# gate pitch beyond l
 set diff_end      0.145   ;# diffusion past the outer stripe
 set poly_end      0.13    ;# poly past the diffusion

@@ -53,18 +53,6 @@ set top_half {RSNA RSPA}
 #----------------------------------------------------------------------------
 # Drawing rules
 #----------------------------------------------------------------------------
-array set model {
-    nfet    sky130_fd_pr__nfet_01v8
-    nlvt    sky130_fd_pr__nfet_01v8_lvt
-    pfet    sky130_fd_pr__pfet_01v8
-    plvt    sky130_fd_pr__pfet_01v8_lvt
-}
-array set contact_gap {
-    n       0.275
-    p       0.32
-}
-
-set grid          0.005   ;# manufacturing grid
 set diff_end      0.145   ;# diffusion past the outer stripe centre
 set stub_width    0.23    ;# metal1 stubs and gate bars
 set track_width   0.4     ;# metal2 tracks
