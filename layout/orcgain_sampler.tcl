@@ -137,40 +137,6 @@ proc mim {name width length} {
 }
 
 #----------------------------------------------------------------------------
-# Guard rings
-#----------------------------------------------------------------------------
-# Taps and local interconnect run all round; contacts to metal1 and metal1
-# only on the left and right sides, so that stubs cross the top and bottom.
-proc ring {kind x1 y1 x2 y2} {
-    global ring_width
-    set tap [expr {$kind eq "p" ? "psd" : "nsd"}]
-    set contact [expr {$kind eq "p" ? "psc" : "nsc"}]
-    set half [expr {$ring_width / 2.0}]
-    foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + $ring_width}] \
-                           $x1 [expr {$y2 - $ring_width}] $x2 $y2 \
-                           $x1 $y1 [expr {$x1 + $ring_width}] $y2 \
-                           [expr {$x2 - $ring_width}] $y1 $x2 $y2] {
-        rect $tap $a $b $c $d
-    }
-    set left [expr {$x1 + $half}]
-    set right [expr {$x2 - $half}]
-    set bottom [expr {$y1 + $half}]
-    set top [expr {$y2 - $half}]
-    foreach {layer width} [list $contact 0.17 locali 0.33] {
-        set extra [expr {$width / 2.0}]
-        hwire $layer [expr {$left - $extra}] [expr {$right + $extra}] $bottom $width
-        hwire $layer [expr {$left - $extra}] [expr {$right + $extra}] $top $width
-        vwire $layer $left [expr {$bottom - $extra}] [expr {$top + $extra}] $width
-        vwire $layer $right [expr {$bottom - $extra}] [expr {$top + $extra}] $width
-    }
-    foreach x [list $left $right] {
-        vwire mcon $x [expr {$bottom + 0.3}] [expr {$top - 0.3}] 0.17
-        vwire metal1 $x [expr {$bottom + 0.2}] [expr {$top - 0.2}] 0.4
-    }
-    return [list $left $right]
-}
-
-#----------------------------------------------------------------------------
 # Switch cells
 #----------------------------------------------------------------------------
 # A switch cell is one row of devices in guard rings, gate contacts at the
