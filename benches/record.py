@@ -67,6 +67,11 @@ def read_table(path):
     return rows
 
 
+def corner_key(name):
+    """Sort key: the specification's corners in their order, then others by name."""
+    return (CORNER_ORDER.index(name) if name in CORNER_ORDER else len(CORNER_ORDER), name)
+
+
 def read_values(path):
     """{row: [(where, value, unit)]} from a values.csv that signoff sim left."""
     if not os.path.isfile(path):
@@ -213,8 +218,7 @@ def fast_change():
     corners = sorted(os.listdir(FAST_CHANGE)) if os.path.isdir(FAST_CHANGE) else []
     if not corners:
         raise RecordError(f"no run under {FAST_CHANGE}")
-    order = {"tt": 0, "ss_hot": 1, "ff_cold": 2}
-    corners.sort(key=lambda name: order.get(name, len(order)))
+    corners.sort(key=corner_key)
     figures = {corner: read_figures(os.path.join(FAST_CHANGE, corner, "post.log")) for corner in corners}
 
     def get(corner, name):
@@ -311,8 +315,7 @@ def gain_samples(folder=GAIN_MISMATCH):
 
 def gain_mismatch(folder=GAIN_MISMATCH):
     samples = gain_samples(folder)
-    corners = sorted(samples, key=lambda name: (CORNER_ORDER.index(name) if name in CORNER_ORDER
-                                                else len(CORNER_ORDER), name))
+    corners = sorted(samples, key=corner_key)
     out = banner("gain_mismatch.rst", "gain error over mismatch at every corner")
     out += ["=" * 29, "orcgain gain error, mismatch", "=" * 29, ""]
     out += ["Typed out by benches/record.py from the folders that ``make gain-mismatch``",
