@@ -69,7 +69,10 @@ is sampled on the bottom plates. The output is valid at the end of phase 2,
 where the ADC samples it. The CMFB's sampling capacitors sit across the
 outputs and the control node during phase 1 and are precharged between V_CMO
 and V_bcm during phase 2, so the outputs see only the fixed CMFB capacitor
-while they settle.
+while they settle. The inputs are characterised changing 100 ns (2 MS/s) or
+250 ns (500 kS/s) after phase 2 starts. A full-scale change late in phase 2
+couples through the open input switches into the output that the ADC
+samples.
 
 2.2 Gain
 --------
@@ -508,8 +511,8 @@ tied to V_CMO.
 
 The fast-change record (doc/fast_change.rst, `make fast-change`, whole
 extracted macro) changes fast both ways at tt, ss_hot and ff_cold. ready
-falls on the second rising edge after the change and returns after the hold
-sequence. The first sample after ready is within 0.043 mV of its settled
+falls on the third rising clk edge after the change and returns after the
+hold sequence. The first sample after ready is within 0.043 mV of its settled
 value, and the output common mode is within 11.6 mV of V_CMO at every
 phase-2 end after the rerun hold.
 

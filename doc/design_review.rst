@@ -476,6 +476,13 @@ against the files or runs it names before it was fixed.
      - None. The supply-current figure integrates charge over whole
        cycles, and no plot shows the raw trace.
      - Reading of the plots.
+   * - D26
+     - The datasheet put ready's fall on the second clk edge after fast
+       changes, and gave no input timing within phase 2.
+     - medium
+     - Datasheet sections 2.1 and 9.2.
+     - Fast-change record for ready; no testbench changes inputs late in
+       phase 2.
 
 A planted fault, following_cascode_bias, gives MB2C its gate from ibias
 in the core's layout script and the OTA's schematic together, so that the

@@ -166,6 +166,8 @@ The chip sees the ports below. Digital pins are 1.8 V CMOS levels.
 | fast | input | 1 = full bias, 0 = quarter bias |
 | ready | output | the next phase 2 is valid |
 
+The inputs are characterised changing 100 ns (2 MS/s) or 250 ns (500 kS/s) after phase 2 starts. A full-scale change late in phase 2 couples through the open input switches into the output that the ADC samples.
+
 A new gain code reaches gain_q on the fourth rising clk edge after the gain pins change, and on the fifth when the two bits change on either side of an edge, because the sequencer takes a code only when two successive synchronised codes are equal. The latency is therefore 1.5 to 2.5 us at 2 MS/s and 6 to 10 us at 500 kS/s, and the first phase 2 at the new gain follows a whole phase 1.
 
 clk must be at 500 kHz whenever fast is low. After fast rises, clk must stay at 500 kHz until ready has fallen, because the sequencer needs two clk edges to see the change, and samples taken at 2 MHz on quarter bias are not settled.
